@@ -1,0 +1,130 @@
+* ------------------------------------------------------------------
+* slicer.sp : slicer offset before and after trim
+* ------------------------------------------------------------------
+.option reltol=1e-4
+
+* ==================================================================
+* Stimulus
+* ==================================================================
+* Each run holds two decisions on the same input, and the second is read.
+.param vcm={vdd-0.35} vd=0 code=16
+.param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)} b2={floor(code/4)-2*floor(code/8)}
+.param b3={floor(code/8)-2*floor(code/16)} b4={floor(code/16)}
+
+Vdd  vdd  0 {vdd}
+Vip  sip  0 {vcm+vd/2}
+Vin  sin  0 {vcm-vd/2}
+Rip  sip  ip  500
+Rin  sin  in  500
+Vref sref 0   {vcm}
+Rrp  sref rp  5k
+Rrn  sref rn  5k
+Crp  rp   0   1p
+Crn  rn   0   1p
+Vck  sck  0   pulse(0 {vdd} 0.6n 60p 60p 565p 1.25n)
+Rck  sck  ck  50
+Vt0  t0   0   {vdd*b0}
+Vt1  t1   0   {vdd*b1}
+Vt2  t2   0   {vdd*b2}
+Vt3  t3   0   {vdd*b3}
+Vt4  t4   0   {vdd*b4}
+
+Xdut ip in rp rn t0 t1 t2 t3 t4 ck q qb vdd 0 rx_slicer
+Cq   q    0   5f
+Cqb  qb   0   5f
+
+.control
+set num_threads=1
+
+* ==================================================================
+* Trim search at zero input, as training runs it
+* ==================================================================
+* The first code whose threshold lies above zero is found by bisection.
+alterparam vd = 0
+set lo = 0
+set hi = 32
+repeat 5
+  let mid = floor(($lo + $hi)/2)
+  set code = $&mid
+  alterparam code = $code
+  reset
+  tran 10p 2.5n
+  meas tran qa find v(q) at=2.4n
+  if qa > 0.5
+    set lo = $code
+  else
+    set hi = $code
+  end
+  destroy all
+end
+set clow = $lo
+set chigh = $hi
+if $hi > 31
+  set chigh = 31
+end
+
+* ==================================================================
+* Offset searches
+* ==================================================================
+set job = 0
+foreach c 16 $clow $chigh 0 31
+  alterparam code = $c
+  set lo = -0.3
+  set hi = 0.3
+  repeat 11
+    let mid = ($lo + $hi)/2
+    set vmid = $&mid
+    alterparam vd = $vmid
+    reset
+    tran 10p 2.5n
+    meas tran qa find v(q) at=2.4n
+    if qa > 0.5
+      set hi = $vmid
+    else
+      set lo = $vmid
+    end
+    destroy all
+  end
+  let offset = 500*($lo + $hi)
+  set value = $&offset
+  if $job = 0
+    set off16 = $value
+  end
+  if $job = 1
+    set offlow = $value
+  end
+  if $job = 2
+    set offhigh = $value
+  end
+  if $job = 3
+    set off0 = $value
+  end
+  if $job = 4
+    set off31 = $value
+  end
+  let next = $job + 1
+  set job = $&next
+end
+
+* ==================================================================
+* Figures
+* ==================================================================
+let untrimmed = abs($off16)
+let residual = abs($offlow)
+let trim = $clow
+if abs($offhigh) < abs($offlow)
+  let residual = abs($offhigh)
+  let trim = $chigh
+end
+let step = ($off31 - $off0)/31
+let range_low = $off16 - $off0
+let range_high = $off31 - $off16
+echo offset_untrimmed_mv = $&untrimmed
+echo offset_trimmed_mv = $&residual
+echo trim_code = $&trim
+echo trim_step_mv = $&step
+echo trim_range_low_mv = $&range_low
+echo trim_range_high_mv = $&range_high
+echo offset_code16_mv = $off16
+.endc
+.end

@@ -1,0 +1,218 @@
+==========================
+Bunquat design review
+==========================
+
+1. Scope
+========
+
+The plan was reviewed before any circuit existed, by readers who were given only the specification and
+the plan and worked concrete cases through it. Their findings R1 to R11 were folded into the architecture.
+A second reading of the plan found cases S1 to S5. Their fixes changed the architecture, so the changed
+plan was reviewed once more in the same way, which gave findings V1 onwards. Each finding is listed with
+its failing case, its severity, the fix, the test or run that covers it and its status. Severity A stops
+the lane or fails a row at some corner. Severity B costs margin or measures the wrong thing.
+
+2. Findings of the first review
+===============================
+
+The table below gives R1 to R11 and where each stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 4 27 20 12
+
+   * - id
+     - failing case
+     - sev.
+     - fix
+     - test or run
+     - status
+   * - R1
+     - Offset training with the driver gated saw the outer references at full threshold and trimmed at
+       1 mA of CG current instead of 4 mA.
+     - A
+     - rx_ladder has a zero input that ties the outer references to mid. OFFSET runs with the driver
+       balanced (bal) and the strobe running.
+     - model and logic bench, nominal cold training at three corners
+     - ports built (tx_predrv bal, rx_ladder zero); training owed by the logic and model
+   * - R2
+     - Threshold training ran before the strobe was centred, so at slow with E at its budget edge no
+       outer trim was error-free.
+     - A
+     - Phase order OFFSET, STROBE coarse, THRESHOLD, STROBE fine, ALIGN, CHECK.
+     - model, cold training at slow with E at both ends and +-20 ps skew
+     - owed by the logic and model
+   * - R3
+     - Half-speed training found codes on a repeated-symbol eye that are wrong at full rate.
+     - A
+     - Training always runs at the line rate with repetition off.
+     - model, half-speed training then switch and wake at full rate
+     - owed by the logic and model
+   * - R4
+     - Series code switches in the input legs pushed Zin past 115 ohm at slow.
+     - A
+     - Fixed rppd legs with no switch. Each code leg has its own CG finger, selected at its gate.
+     - rxfe bench at three corners, codes 0, default and 15
+     - circuit built; bench row status in section 4
+   * - R5
+     - The DC stack at slow did not fit 1.14 V.
+     - A
+     - Gain moved from the CG stage to rx_gain, no enable in series with the driver tails, stack terms
+       printed.
+     - driver and lane benches print the stack terms
+     - circuit built; lane bench prints the heavy-side pad voltage
+   * - R6
+     - Outer thresholds from a replica of the settled level sat above the real eye centre, so threshold
+       training saturated.
+     - A
+     - rx_ladder gains a 3-bit tap code for the main cursor. Trims re-budgeted to 8 mV steps and
+       +-75 mV range.
+     - ladder at three corners, slicer bench step and range
+     - circuit built; tap chosen by the lane bench until the model trains it
+   * - R7
+     - The fine delay line alone could not reach E over its corner spread.
+     - A
+     - A coarse step of 0.5 UI ahead of the 6-bit fine line.
+     - delay bench, coarse step at three corners
+     - circuit built; coarse step printed by the lane bench's strobe run
+   * - R8
+     - Idle stopped the strobe, and the strobe-domain divider lost alignment. An asynchronous clock gate
+       could pass a runt pulse.
+     - A
+     - Glitch-free gate clocked by the strobe, divider held and released after a preamble, ALIGN phase.
+     - model wake with either sign of rx_s2c offset, logic bench idle and wake
+     - rx_clkbuf gate built; the rest owed by the logic and model
+   * - R9
+     - The driver bench loaded the pins with an ideal termination of its own and hid a starved driver.
+     - B
+     - Driver pins loaded by 50 ohm a side returned to rx_cgfe's input voltage at the corner.
+     - driver bench at three corners
+     - see section 4
+   * - R10
+     - The constant-gm bias has a zero-current state.
+     - A
+     - Start-up circuit, and every bench holding rx_cgfe starts from a supply ramp.
+     - rxfe and lane benches after a ramp
+     - built; the lane bench ramps its supplies
+   * - R11
+     - A wake bench running the whole transmitter through 500 ns of idle costs 27 CPU minutes a corner.
+     - B
+     - The wake bench holds only the analog path, fed by sources through real impedances.
+     - wake bench time
+     - owed by the wake bench
+
+3. Cases of the second reading
+==============================
+
+Each case below held for the plan. Its fix is in the architecture now, and the parts that are not built
+yet carry the rule in their pending row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 4 27 20 12
+
+   * - id
+     - failing case
+     - sev.
+     - fix
+     - test or run
+     - status
+   * - S1
+     - A word written just before an idle request is cut off at the line, or left in the FIFO until
+       wake, because idle gated everything at the next word boundary.
+     - A
+     - Stop accepting words at the request and drain serialiser, line, deserialiser and FIFO for a fixed
+       count before gating.
+     - logic bench, last word before idle is read at the DRAM side
+     - not built yet (logic)
+   * - S2
+     - Full-rate alignment fixes the word position modulo 16 symbols, so after an odd number of words a
+       switch to half speed joins halves of two words.
+     - A
+     - In half speed the half-word position is taken from a marker word after the wake preamble.
+     - model, full rate to half speed after odd and even word counts
+     - not built yet (logic and model)
+   * - S3
+     - With bal on, the driver pairs amplify their own offset (about 12.5 mV at the slicer), which the
+       middle trims absorb and which vanishes once data flows.
+     - A
+     - THRESHOLD retrains the middle trims on PRBS7Q. The model adds a balanced-driver offset.
+     - model, middle trims after THRESHOLD; slicer offset row
+     - not built yet (logic and model)
+   * - S4
+     - One strobe clocks 96 slicers, but rx_clkbuf was sized and tested for six.
+     - A
+     - rx_clkbuf drives 48 slicer clocks a bank plus 200 fF of spine wire. The lane bench loads it with
+       the other 15 lanes' slicer clock devices, and its energy counts the whole spine.
+     - lane bench at three corners, delay bench
+     - built in rx_clkbuf and the lane bench
+   * - S5
+     - The strobe sweeps (+-16 fine codes, one coarse setting) are narrower than a good eye, so healthy
+       lanes raise the error flag.
+     - A
+     - Both strobe phases sweep both coarse settings joined with the bank swap into one sweep of a whole
+       UI. Training grows to about 4300 word clocks.
+     - model, cold training at three corners flags nothing
+     - not built yet (logic and model)
+
+4. Findings on the changed plan
+===============================
+
+The changed plan (S1 to S5) was read by one more reviewer who had only the specification and the plan.
+The table gives the findings and their fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 4 27 20 12
+
+   * - id
+     - failing case
+     - sev.
+     - fix
+     - test or run
+     - status
+   * - V1
+     - The drain count of S1 (pipeline latency plus 2, about 4 word clocks) is short. The transmit
+       stages, line, 1:8 stage and a two-flop pointer synchroniser give 5 to 6 word clocks at full
+       rate, the lanes differ by up to one word of slip, and the writer keeps filling the FIFO with
+       filler until the gate.
+     - A
+     - Count words accepted against words delivered. Stop the writer at the word boundary after the
+       last word, let reads run until the synchronised pointers show empty, then gate. At wake, hold
+       reads until the FIFO is back at its trained occupancy. Bench case with a write and the idle
+       request in the same clock.
+     - logic bench
+     - not built yet (logic)
+   * - V2
+     - Trimming the middle slicers on data (S3) cannot see both vertical edges of a healthy middle eye,
+       because the eye's half height (60 mV or more) is close to the trim range (+-75 mV).
+     - A
+     - Trim the middle slicers at the zero crossing of an alternating +1/-1 pattern sampled 0.5 UI from
+       the trained centre, where the driver pairs switch fully, averaging rising and falling
+       crossings. The slicer bench reads its offset at the code this search chooses.
+     - model, middle trims after THRESHOLD; slicer bench
+     - not built yet (logic and model)
+   * - V3
+     - Two coarse settings 312.5 ps apart and a fine range of +-150 ps leave two 12.5 ps gaps in the
+       joined sweep, and up to 75 ps with a 20 % coarse spread. An eye edge can fall in a gap.
+     - A
+     - Fine range of +-190 ps or more at every corner (beyond the specification's +-150 ps), the coarse
+       step measured from the overlap of the two settings, and edges taken from both banks' records.
+     - delay bench, model cold training at three corners
+     - open: the delay line is built to the specification's range; the wider range is owed
+   * - V4
+     - STROBE fine at +-40 codes spans only +-188 ps with a 4.7 ps step, narrower than a wide middle eye
+       at fast, so the flag fires on a good lane.
+     - A
+     - Set the STROBE fine span in picoseconds (about +-0.4 UI, up to +-54 codes). Training grows to
+       about 4700 word clocks.
+     - model, cold training at fast
+     - not built yet (logic and model)
+   * - V5
+     - The spine is a lumped 200 fF in the benches. Spread over 1.3 mm of thin metal it is about 170 ohm,
+       so the far lane's clock lags the near lane's by about 44 ps, which one strobe code cannot serve.
+     - B
+     - Route the spine on a thick top metal, model it as distributed RC in the lane bench with the lane
+       at the far tap, and add its delay to the model's skew.
+     - lane bench, model
+     - lane bench carries the spine as a distributed RC with the lane at the far end

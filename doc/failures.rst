@@ -1,0 +1,204 @@
+=========================
+Bunquat design failures
+=========================
+
+1. Transmitter
+==============
+
+Each failure met while the transmitter was designed is listed with its cause and its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 43 43
+
+   * - block
+     - failure and cause
+     - fix
+   * - tx_mux4
+     - A three-transistor clocked stack per branch switched its shared node in 150 to 200 ps, and its
+       floating stack nodes shared charge, giving about 40 ps of pattern-dependent jitter.
+     - Each branch is a driver plus two transmission gates, with the stop gate on the driver side so the
+       middle node is refreshed before the start gate opens.
+   * - tx_mux4
+     - Pre-gating the start edge with NOR and NAND gates cost about 150 ps at slow with 5 fF of wire on
+       each gate net.
+     - Dropped.
+   * - tx_mux4
+     - y and yb were skewed by 40 to 76 ps because the shared node rose slowly through the weak pmos
+       path.
+     - Stronger drivers, wider pmos gates and a cross-coupled pair ahead of the outputs (skew now
+       6.6 ps at most).
+   * - tx_clkbuf
+     - Odd phases arrived 13 ps early because they drive one mux and even phases drive two.
+     - A dummy gate load of one mux on c1, c3, c5 and c7 (phase spread now 3.8 ps).
+   * - tx_drv
+     - Tail restore after en rose took over 7 ns with a 400 uA replica fed from a weak pmos reference.
+     - Reference raised to 200 uA and replica to 800 uA (restore 1.0 to 1.5 ns).
+   * - tx_predrv
+     - Enabling the predriver tails kicked nb by 9 mV and moved the driver current by about 15 % for
+       several ns.
+     - The predriver tails sit behind an RC from nb.
+   * - tx_bias
+     - nb from the bare 50 uA diode was too soft, and restore stretched to 6 ns.
+     - nb comes from a 400 uA diode through a 1:8 pmos mirror, decoupled by 3.9 pF.
+   * - tx_bias
+     - The mirror chain ran 28 % high at fast through channel-length modulation.
+     - Longer pmos (1 um) and a 0.12 V drop that brings the reference drain near nb (+13 % left).
+   * - tx_drv
+     - Equal MSB and LSB switch widths cut the level ratio to 0.91 at slow.
+     - Switches scaled 2:1, with dummy gates to keep the predriver loads equal.
+   * - tx_predrv
+     - The first bal legs set a mid level so low that the driver's common-mode current fell to 3.2 mA
+       at slow.
+     - Smaller bal legs (0.25 mA a side) give 4.7 mA, as in data mode.
+
+2. Channel
+==========
+
+The channel's failures are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 43 43
+
+   * - block
+     - failure and cause
+     - fix
+   * - ch_rlgc
+     - The first section modelled skin loss with R-L pairs whose corners reached 2 MHz, so a section's
+       inductance at low frequency was 7.6 nH against 0.4 nH at 800 MHz. In the lane the pads crept for
+       nanoseconds after every transition and the PAM4 eye closed at the receiver. The cause was 4 dB of
+       loss at 800 MHz over a 360 ps line with only 4 ohm of DC resistance, which is not a physical
+       trace.
+     - The channel is now a 120 ps package and a 2.24 ns FR4 stripline board trace of 16 ps sections,
+       with a skin corner at 40 MHz and a roughness factor for the rest of the loss. The DC resistance
+       is 4.5 ohm a line, a section's inductance at 1 MHz is within 11 % of its value at 800 MHz, and
+       the receiver's step reaches 95 % within 1.1 ns of its 50 % point.
+   * - ch_rlgc
+     - Dielectric branches roughly halved the channel's simulation speed.
+     - Two dielectric branches, accepting a 7 % ripple of the loss tangent from 200 MHz to 5 GHz.
+   * - bench
+     - The first reflection figure (13.5 %) mixed the lossy line's rising input impedance with the echo
+       of the step.
+     - A reference line without the step, and the difference of the two transmitter pads.
+   * - channel_check
+     - The first comparison showed 0.7 % of peak difference from ringing at the cut end of the
+       transient record.
+     - The record is continued smoothly to zero in the padding (0.04 % now).
+
+3. Receiver
+===========
+
+The receiver's failures are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 43 43
+
+   * - block
+     - failure and cause
+     - fix
+   * - rx_cgfe
+     - The first reference resistor gave 50 uA a unit instead of 25 uA, because the unit runs in
+       moderate inversion rather than square law.
+     - Longer reference resistor (about 3.7 kohm).
+   * - rx_cgfe
+     - The heavy-side pad at slow was 0.279 V because the CG source sat too low.
+     - Larger replica resistor and wider pmos mirror, keeping the replica pmos saturated.
+   * - rx_gain
+     - Gain 4 at VDD - 0.35 V of output common mode needed a 480 um pair, which cut the level ratio to
+       0.88 and the front-end bandwidth to 0.8 GHz.
+     - Gain traded for linearity (gain 2.8, level ratio 0.956 at slow). The outer levels are +-0.38 V
+       instead of +-0.5 V, and the ladder's thresholds were scaled to match.
+   * - rx_slicer
+     - Trim sinks gated directly by the trim bits changed their channel load with the code, and the
+       step changed sign as the length grew.
+     - The sinks are gated at vdd with a switch at the source.
+   * - rx_slicer
+     - A switched MOS-capacitor trim spread its step 4.6 to 8.4 mV over corners.
+     - Current-sink trim (5.4 to 7.3 mV).
+   * - rx_slicer
+     - Inverter-driven complementary trim lines coupled to the tail node and gave -50 mV of offset at
+       code 16.
+     - Single-sided trim with switch gates driven straight from t0 to t4.
+   * - rx_slicer
+     - The sinks charged the tail node during precharge, so internal nodes reached only 0.8 to 0.9 V at
+       slow and decisions became erratic.
+     - 2 um precharge devices and an equaliser between the two nodes.
+   * - rx_slicer
+     - The first NAND latch loaded the StrongARM outputs by its stored state, giving 15 mV of
+       hysteresis.
+     - Inverters and a set/reset latch with pull-downs and pull-ups.
+   * - rx_slicer
+     - Weak regeneration at slow: 466 to 576 ps to resolve 10 mV, against a 300 ps budget.
+     - Wider tail (8 um) gained about 100 ps. Still open: the latches are read half a strobe period
+       after the decision, so the lane does not depend on it, but the budget is unmet.
+   * - rx_ladder
+     - The mirror drain sat 0.2 V above nb and carried 13 % extra current.
+     - A foot resistor that puts the drain near nb at typical.
+   * - rx_dly
+     - nmos starve devices ran in weak inversion, so a 15 mV kick on their bias changed the current by
+       about 50 %.
+     - Narrower starve devices and 0.9 pF on both bias nodes.
+   * - rx_dly
+     - With two heavy nodes, swings could not finish within 625 ps at high codes, compressing the upper
+       steps (late range 108 ps at slow).
+     - The loads are spread over four heavy nodes.
+   * - rx_dly
+     - A separate starved coarse line tracked gate delay (402 ps at slow, 1.58 from slow to fast).
+     - The coarse step switches unit loads on the fine line's nodes (289 to 347 ps).
+   * - rx_dly
+     - Unequal detector loads gave unequal steps (4 ps at the 47 to 48 carry), and bits on nodes of one
+       polarity made steps alternate between 7.6 and 6.1 ps.
+     - The same detector on every heavy node, each bit split between rising and falling nodes.
+   * - rx_clkbuf
+     - A strong cross-coupled pair in the phase split latched, and a weak one left cko at 53.8 % duty.
+     - A weak pair with the split inverter's nmos upsized.
+   * - bench
+     - The delay bench took the cke edge after start-up while the line was longer than a period, giving
+       a false -15.7 ps step at slow.
+     - The bench finds the cke edge of the third input edge near the expected delay.
+
+4. Lane
+=======
+
+These failures were met when the blocks were first put together in the lane.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 43 43
+
+   * - part
+     - failure and cause
+     - fix
+   * - lane bench
+     - The first lane run took about 40 CPU seconds a simulated nanosecond for the transmitter alone,
+       because the transient's maximum step was 2 ps and 16 kit flip-flops modelled the logic's
+       output stage.
+     - 25 ps maximum step (the time step still shrinks at every edge) and the planes driven with 70 ps
+       edges through 200 ohm, as flip-flop outputs launched on c200 would be.
+   * - lane bench
+     - Data changed half a cycle before the launching c200 edge, but tx_ser2 holds d6 and d7 in
+       latches past the next launch, so the late symbols were overwritten.
+     - The planes change 250 ps after the c200 edge, as flip-flop outputs do.
+   * - tx_predrv
+     - The tail gates sat behind 9.9 kohm and 2.2 pF of gate and filter capacitance, so the driver's
+       swing took about 60 ns to build up after the supply ramp.
+     - 1.6 kohm, a time constant of about 3.5 ns.
+   * - rx_ladder
+     - Four 1 pF reference capacitors charged through a 10 kohm string took about 150 ns to settle from
+       the supply ramp.
+     - The string runs at 100 uA with resistors a quarter of the value, and the capacitors return to
+       vdd, to which the references are tied.
+   * - rx_ladder
+     - The references still settled after 80 ns, because three minimum-size transmission gates in
+       series charged each 1 pF reference capacitor.
+     - Tap gates eight times wider.
+   * - rx_ladder
+     - The thresholds were sized for +-0.5 V outer levels, but rx_gain gives +-0.38 V, so the upper
+       eye's centre fell below the lowest tap.
+     - The spans to mid shrink from 14 to 9.5 steps, putting code 4 at 208 mV.
+   * - lane bench
+     - The strobe delay run stopped after 25 ns, before rx_dly's own bias had started, so two of its
+       three chains never toggled.
+     - The run lasts 70 ns, and the lane waits 55 ns before data for the same start-up.
