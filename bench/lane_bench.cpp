@@ -34,7 +34,7 @@ constexpr double launch_delay   = 250e-12;
 constexpr int    preroll        = 8;
 constexpr int    checked        = 127;
 constexpr int    trailing       = 24;         // covers the lane's latency
-constexpr int    probe_symbols  = 40;
+constexpr int    probe_symbols  = 48;
 
 // Default codes until training on the model exists
 constexpr int default_strobe_code = 32;
@@ -151,6 +151,10 @@ std::string lane_deck(const Corner& corner, const std::vector<int>& levels, cons
          << "+ qe0 qe1 qe2 qo0 qo1 qo2 sp sn cke cko\n"
          << "+ vddclk vddtx vddtxs vddrx vddrxs 0 lane\n\n";
 
+    deck << "* constant-gm current, read by a unit device mirroring ibias\n"
+         << "vicgm icgm 0 0.6\n"
+         << "xmicgm icgm xlane.xrx.ibias 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u\n\n";
+
     deck << ".tran " << number(max_step) << " " << number(stop) << "\n"
          << ".control\n"
          << "set wr_singlescale\n"
@@ -159,6 +163,7 @@ std::string lane_deck(const Corner& corner, const std::vector<int>& levels, cons
          << "wrdata " << output
          << " v(sp) v(sn) v(qe0) v(qe1) v(qe2) v(qo0) v(qo1) v(qo2) v(cke) v(cko)"
          << " v(xlane.xrx.thp) v(xlane.xrx.thn) v(xlane.rxp) v(xlane.rxn)"
+         << " v(xlane.xrx.fn) v(xlane.xrx.xfe.sp) v(xlane.txp) i(vicgm)"
          << " i(vvddclk) i(vvddtx) i(vvddtxs) i(vvddrx) i(vvddrxs)\n"
          << ".endc\n.end\n";
     return deck.str();
@@ -323,7 +328,7 @@ int run() {
         int count = static_cast<int>(probe.decisions.size());
         for (int lag = -count; lag < probe_symbols; ++lag) {
             int first = std::max(preroll / 2, lag), last = std::min(probe_symbols, count + lag);
-            if (last - first < 32) continue;
+            if (last - first < 24) continue;
             EyeScan scan = eye_scan(probe.decisions, probe_levels, lag, first, last);
             for (double offset = -unit_interval / 2; offset < unit_interval / 2; offset += 5e-12) {
                 if (scan.instants.back() + offset > probe.wave.stop()) continue;
@@ -426,13 +431,34 @@ int run() {
     }
     std::printf("energy_pj_per_bit = %.3f\n", energy / (2.0 * checked) * 1e12);
 
-    // stack: the heavy pad is the lower one at an outer level
+    // stack terms on the heavy side (inp at level 3), worst over the checked symbols
     {
-        int plus = lane.wave.column("v(xlane.rxp)"), minus = lane.wave.column("v(xlane.rxn)");
-        double pad = 1e9;
-        for (double instant : scan.instants)
-            pad = std::min({pad, lane.wave.at(plus, instant), lane.wave.at(minus, instant)});
-        std::printf("pad_v_heavy = %.3f\n", pad);
+        auto worst = [&](const char* name, bool lowest) {
+            int column = lane.wave.column(name);
+            const auto& time = lane.wave.time();
+            const auto& value = lane.wave.values(column);
+            double extreme = lowest ? 1e9 : -1e9;
+            for (size_t i = 0; i < time.size(); ++i)
+                if (time[i] >= from && time[i] <= to)
+                    extreme = lowest ? std::min(extreme, value[i]) : std::max(extreme, value[i]);
+            return extreme;
+        };
+        int pad = lane.wave.column("v(xlane.rxp)"), source = lane.wave.column("v(xlane.xrx.xfe.sp)");
+        int drain = lane.wave.column("v(xlane.xrx.fn)");
+        double drain_source = 1e9, resistor_drop = -1e9;
+        const auto& time = lane.wave.time();
+        for (size_t i = 0; i < time.size(); ++i) {
+            if (time[i] < from || time[i] > to) continue;
+            drain_source = std::min(drain_source, lane.wave.values(drain)[i] - lane.wave.values(source)[i]);
+            resistor_drop = std::max(resistor_drop, lane.wave.values(pad)[i] - lane.wave.values(source)[i]);
+        }
+        std::printf("stack_load_drop_v = %.3f\n", corner.vdd - worst("v(xlane.xrx.fn)", true));
+        std::printf("stack_cg_drain_source_v = %.3f\n", drain_source);
+        std::printf("stack_rz_drop_v = %.3f\n", resistor_drop);
+        std::printf("stack_pad_heavy_v = %.3f\n", worst("v(xlane.rxp)", true));
+        std::printf("stack_driver_pad_v = %.3f\n", worst("v(xlane.txp)", true));
+        double current = -lane.wave.integral(lane.wave.column("i(vicgm)"), from, to) / (to - from);
+        std::printf("icgm_ua = %.2f\n", current * 1e6);
     }
     return 0;
 }

@@ -198,6 +198,12 @@ These failures were met when the blocks were first put together in the lane.
      - The thresholds were sized for +-0.5 V outer levels, but rx_gain gives +-0.38 V, so the upper
        eye's centre fell below the lowest tap.
      - The spans to mid shrink from 14 to 9.5 steps, putting code 4 at 208 mV.
+   * - rx_s2c
+     - In the lane at slow the strobe reaches rx_s2c with +-0.12 V a side, half of what the block was
+       designed for, because rx_gain's gain is 2.8 and the channel takes 4 dB off the 800 MHz strobe.
+       The input inverters' cross-coupled pair held its state and the slicer clocks never started.
+     - Coupling capacitors four times larger and a long, narrow cross-coupled pair. rx_s2c now
+       toggles down to +-0.08 V a side at slow.
    * - lane bench
      - The strobe delay run stopped after 25 ns, before rx_dly's own bias had started, so two of its
        three chains never toggled.
