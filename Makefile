@@ -8,7 +8,7 @@ BUILD    := build
 TOOLS    := tools/prbs.cpp tools/waveform.cpp tools/eye.cpp tools/decisions.cpp tools/spice.cpp
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test check lane signoff pending plots channel-plot clean
+.PHONY: all setup test check lane signoff pending plots channel-plot clean
 
 all: $(BUILD)/bin/lane_bench $(BUILD)/bin/channel_check $(BUILD)/test/test_tools
 
@@ -28,6 +28,12 @@ $(BUILD)/test/test_tools: tests/tools/test_tools.cpp $(TOOLS) $(wildcard tools/*
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) -Itools tests/tools/test_tools.cpp $(TOOLS) -o $@
 
+# Debian packages the build and plots need, installed where missing
+setup:
+	@if ! command -v g++ >/dev/null || [ ! -f /usr/include/fftw3.h ] || ! command -v gnuplot >/dev/null; then \
+	    apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq --no-install-recommends \
+	        g++ make libfftw3-dev gnuplot-nox >/dev/null; fi
+
 # ==================================================================
 # Tests and sign-off
 # ==================================================================
@@ -43,9 +49,11 @@ pending:
 signoff: all
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-check: test pending signoff
+check: setup
+	$(MAKE) test pending signoff
 
-lane: all
+lane: setup
+	$(MAKE) all
 	signoff sim signoff/bunquat.toml lane --corner tt
 
 plots:

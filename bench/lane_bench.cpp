@@ -450,7 +450,7 @@ int run() {
         for (size_t i = 0; i < time.size(); ++i) {
             if (time[i] < from || time[i] > to) continue;
             drain_source = std::min(drain_source, lane.wave.values(drain)[i] - lane.wave.values(source)[i]);
-            resistor_drop = std::max(resistor_drop, lane.wave.values(pad)[i] - lane.wave.values(source)[i]);
+            resistor_drop = std::max(resistor_drop, lane.wave.values(source)[i] - lane.wave.values(pad)[i]);
         }
         std::printf("stack_load_drop_v = %.3f\n", corner.vdd - worst("v(xlane.xrx.fn)", true));
         std::printf("stack_cg_drain_source_v = %.3f\n", drain_source);

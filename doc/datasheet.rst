@@ -129,12 +129,84 @@ the block benches at tt, slow and fast.
 5. Results
 ==========
 
-RESULTS_TABLE
+The rows of the specification and their status are tabled in the README. The lane bench also prints
+the figures below, from the same sign-off run on the schematic, over the 127 checked symbols. The fast
+corner's lane run did not finish within that run's time limit, so its column is empty.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow
+   * - latency, launch to decision
+     - 9 symbols, 6.01 ns
+     - 9 symbols, 6.12 ns
+   * - strobe codes chosen (coarse, fine), ladder tap
+     - 0, 60, 1
+     - 1, 34, 0
+   * - fine step and coarse step of the strobe path
+     - 6.58 ps, 372.8 ps
+     - 6.76 ps, 384.9 ps
+   * - best eye of the probe run (48 symbols)
+     - 93.7 mV
+     - 75.5 mV
+   * - smallest eye at the chosen instant, width
+     - 80.1 mV, 0.40 UI
+     - -19.3 mV, 0 UI
+   * - load drop of the common-gate stage, heavy side
+     - 0.241 V
+     - 0.231 V
+   * - common-gate drain to source
+     - 0.427 V
+     - 0.403 V
+   * - heavy-side pad at the receiver
+     - 0.380 V
+     - 0.337 V
+   * - heavy-side pad at the driver
+     - 0.349 V
+     - 0.314 V
+   * - constant-gm current a unit
+     - 27.9 uA
+     - 25.7 uA
+
+At slow the probe run found a 75 mV eye, but the strobe codes that reach it wrap by a whole UI and add
+the coarse step, and the lane's eye at the resulting instant is closed. The R_z drop printed by that run
+had its sign reversed, and is left out here.
 
 6. Power
 ========
 
-POWER_TABLE
+Supply power of one DQ lane with the whole strobe path at tt and full rate is given below, from the
+lane bench's supply currents over the 127 checked symbols (schematic). The driver tails of data and
+strobe (about 6 mA each) are drawn through the receivers, so they appear in the receiver supplies.
+
+.. list-table::
+   :header-rows: 1
+
+   * - supply
+     - contents
+     - mW
+   * - vddclk
+     - tx_clkbuf
+     - 1.7
+   * - vddtx
+     - data serialisers, muxes, predrivers, driver bias
+     - 5.1
+   * - vddtxs
+     - strobe mux, predrivers and driver bias
+     - 4.1
+   * - vddrx
+     - data front end, gain, ladder, slicers, data driver tails
+     - 14.7
+   * - vddrxs
+     - strobe front end, gain, rx_s2c, rx_dly, rx_clkbuf and spine, strobe driver tails
+     - 18.7
+   * - total
+     - 13.8 pJ/bit at 3.2 Gb/s
+     - 44.1
+
+Half speed and idle were not simulated, so no power is given for them.
 
 7. Training, wake and area
 ==========================

@@ -53,14 +53,14 @@ The table below gives R1 to R11 and where each stands.
      - A
      - Fixed rppd legs with no switch. Each code leg has its own CG finger, selected at its gate.
      - rxfe bench at three corners, codes 0, default and 15
-     - circuit built; bench row status in section 4
+     - met: 89.9 to 107.7 ohm at the reset code (schematic)
    * - R5
      - The DC stack at slow did not fit 1.14 V.
      - A
      - Gain moved from the CG stage to rx_gain, no enable in series with the driver tails, stack terms
        printed.
      - driver and lane benches print the stack terms
-     - circuit built; lane bench prints the heavy-side pad voltage
+     - lane bench prints the stack terms; heavy pad 0.337 V at slow (schematic)
    * - R6
      - Outer thresholds from a replica of the settled level sat above the real eye centre, so threshold
        training saturated.
@@ -87,13 +87,13 @@ The table below gives R1 to R11 and where each stands.
      - B
      - Driver pins loaded by 50 ohm a side returned to rx_cgfe's input voltage at the corner.
      - driver bench at three corners
-     - see section 4
+     - met: level ratio 0.984 to 0.993 (schematic), pins at 0.40 to 0.50 V, the rxfe bench's pad voltages
    * - R10
      - The constant-gm bias has a zero-current state.
      - A
      - Start-up circuit, and every bench holding rx_cgfe starts from a supply ramp.
      - rxfe and lane benches after a ramp
-     - built; the lane bench ramps its supplies
+     - lane bench ramps its supplies and prints the constant-gm current (25.7 uA at slow)
    * - R11
      - A wake bench running the whole transmitter through 500 ns of idle costs 27 CPU minutes a corner.
      - B

@@ -27,11 +27,40 @@ Every figure below comes from the schematic (kit devices with junction areas and
 run by `signoff` at the corner named. No block is drawn yet, so nothing comes from an extracted layout,
 and the link model does not exist yet. Rows not met stand in `signoff/pending`.
 
-RESULTS_TABLE
+The table gives each row of the specification with the figure of the last whole sign-off run
+(`make check` on a clean clone, all benches on the schematic). Rows marked unmet stand in
+`signoff/pending` with their reason.
+
+| row | limit | figure | source | status |
+|---|---|---|---|---|
+| error-free PRBS7Q, typical | 127 symbols at tt | 58 symbols, then 3 errors in 127 (320 bits simulated) | lane bench, schematic | unmet |
+| error-free PRBS7Q, every corner | 127 symbols | tt 58, slow 32; fast did not finish within the 40-minute run limit of that run (now 90) | lane bench, schematic | unmet |
+| smallest eye height, slow, extracted | 40 mV | -19.3 mV at slow (80.1 mV at tt) | lane bench, schematic (no layout yet) | unmet |
+| smallest eye width, slow, extracted | 0.35 UI | 0 UI at slow (0.40 UI at tt) | lane bench, schematic (no layout yet) | unmet |
+| untrimmed level ratio | 0.92 | 0.984 slow, 0.990 tt, 0.993 fast | driver bench, schematic | met |
+| input impedance at reset code, 800 MHz | 85 to 115 ohm | 107.7 slow, 98.2 tt, 89.9 fast | rxfe bench, schematic | met |
+| slicer offset after trim, 30 samples | 10 mV | 3.66 mV worst (0.15 to 3.66) | slicer bench, schematic with mismatch | met |
+| slicer offset before trim | printed | up to 52.9 mV over 30 samples (19.9 mV rms) | slicer bench, schematic with mismatch, `signoff sim --samples 30` | printed |
+| first symbol after 500 ns idle | 90 % | not measured | wake bench not built | unmet |
+| cold training, wake, each mode | 8192, 64 word clocks | not measured | logic and model not built | unmet |
+| model against transistors | 20 % | not measured | model not built | unmet |
+| energy, tt, full rate | 35 pJ/bit | 13.8 pJ/bit | lane bench, schematic | met |
+| stretch: energy | 20 pJ/bit | 13.8 pJ/bit | lane bench, schematic | met (gates nothing) |
+| stretch: error-rate estimate | 1e-12 | not measured | model not built | unmet |
+| strobe delay step | 8 ps | 7.25 ps worst (slow) | delay bench, schematic | met |
+| strobe delay range, early and late | 150 ps | 161.2 and 162.3 ps worst (fast) | delay bench, schematic | met |
+| logic bench, unreachable offset, reset test | 0 failures, flag, 0 unknown | not measured | logic not built | unmet |
+| OpenROAD flow, slack and violations | 0 ns, 0 | not measured | logic not built | unmet |
+
+The lane's eye at typical is open at the slicer input (80 mV and 0.40 UI at the trained instant), yet
+the slicers still make three errors in 127 symbols, so the miss lies between the slicer input and
+the latch outputs rather than in the channel. The strobe codes, the ladder tap and the trims of the
+lane come from its own probe run (a short PRBS7Q run at default codes and a run of the strobe path), not
+yet from training on the link model. The trims stay at code 16.
 
 ## Commands
 
-Run the lane at typical (PRBS7Q through the transistor lane, pads and channel; about 25 minutes):
+Run the lane at typical (PRBS7Q through the transistor lane, pads and channel; about 35 minutes):
 
     make lane
 
