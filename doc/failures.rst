@@ -208,3 +208,32 @@ These failures were met when the blocks were first put together in the lane.
      - The strobe delay run stopped after 25 ns, before rx_dly's own bias had started, so two of its
        three chains never toggled.
      - The run lasts 70 ns, and the lane waits 55 ns before data for the same start-up.
+
+5. Open misses
+==============
+
+The misses below are still open after the runs named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 43 43
+
+   * - part
+     - miss and what is known
+     - next step
+   * - lane, tt
+     - The whole sign-off run gives 58 error-free symbols, then 3 errors in 127, while the eye at the
+       slicer input is 80 mV high and 0.40 UI wide at the strobe edge. The miss therefore lies in the
+       slicers or in the way their latches are read, not in the channel or the front end.
+     - Probe the six StrongARM outputs and SR latches at the failing symbols; check the slicers'
+       sampling instant against the clock edge, and their resolve time at the smallest overdrive.
+   * - lane, slow
+     - The probe run finds a 75 mV eye, but the codes that reach it wrap a whole UI and add the coarse
+       step, and the eye at the resulting instant is closed (-19 mV, 32 error-free symbols). The
+       strobe's duty error moves banks E and O differently, so a whole-UI wrap is not free.
+     - Choose codes without a whole-UI wrap where the range allows, or search the codes on the lane's
+       own decisions; later, train them on the model.
+   * - lane, fast
+     - The lane run did not finish within 40 minutes in the whole sign-off run, with every bench running
+       at once. Its limit is now 90 minutes.
+     - Read the figures of the next whole run.
