@@ -223,10 +223,13 @@ The misses below are still open after the runs named.
      - next step
    * - lane, tt
      - The whole sign-off run gives 58 error-free symbols, then 3 errors in 127, while the eye at the
-       slicer input is 80 mV high and 0.40 UI wide at the strobe edge. The miss therefore lies in the
-       slicers or in the way their latches are read, not in the channel or the front end.
-     - Probe the six StrongARM outputs and SR latches at the failing symbols; check the slicers'
-       sampling instant against the clock edge, and their resolve time at the smallest overdrive.
+       slicer input is 80 mV high and 0.40 UI wide at the strobe edge. All three errors are in bank O's
+       outer slicers: an inner level of -150 mV (or +151 mV) was taken as below (or above) a -169 mV
+       (+169 mV) reference. The probe run set tap 1 (169 mV) against a wanted 181 mV, leaving about
+       20 mV to the inner levels, and the untrained trims (code 16) and the reference pair's
+       compression at 85 mV a side take up more than that.
+     - Take the tap from the slicers' own decisions, as the THRESHOLD phase will, train the outer trims
+       on data, and check the StrongARM's reference gain at large references.
    * - lane, slow
      - The probe run finds a 75 mV eye, but the codes that reach it wrap a whole UI and add the coarse
        step, and the eye at the resulting instant is closed (-19 mV, 32 error-free symbols). The

@@ -53,8 +53,8 @@ The table gives each row of the specification with the figure of the last whole 
 | OpenROAD flow, slack and violations | 0 ns, 0 | not measured | logic not built | unmet |
 
 The lane's eye at typical is open at the slicer input (80 mV and 0.40 UI at the trained instant), yet
-the slicers still make three errors in 127 symbols, so the miss lies between the slicer input and
-the latch outputs rather than in the channel. The strobe codes, the ladder tap and the trims of the
+bank O's outer slicers make three errors in 127 symbols: inner levels of +-150 mV cross references of
++-169 mV, because the ladder tap and the trims are not trained on the slicers' own decisions yet. The strobe codes, the ladder tap and the trims of the
 lane come from its own probe run (a short PRBS7Q run at default codes and a run of the strobe path), not
 yet from training on the link model. The trims stay at code 16.
 
