@@ -6,7 +6,8 @@
 if (!exists("run")) run = 'build/signoff/bunquat/spec/lane/tt'
 set terminal pngcairo size 640,400 font ",10"
 
-# eye at the slicer input
+# eye at the slicer input, without antialiasing to keep the file small
+set terminal png size 640,400
 set output 'doc/eye_tt.png'
 set title "Slicer input, 127 PRBS7Q symbols, schematic lane at tt (make plots)"
 set xlabel "time from the strobe edge (ps)"
@@ -15,6 +16,7 @@ set grid
 plot run.'/eye.dat' using 1:2 with lines linecolor rgb "#1f4e9a" linewidth 0.6 notitle
 
 # eye height against sampling offset
+set terminal pngcairo size 640,400 font ",10"
 set output 'doc/eye_scan_tt.png'
 set title "Eye height against sampling offset, schematic lane at tt (make plots)"
 set xlabel "offset from the strobe edge (ps)"

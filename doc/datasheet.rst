@@ -170,6 +170,17 @@ corner's lane run did not finish within that run's time limit, so its column is 
      - 27.9 uA
      - 25.7 uA
 
+The eye at the slicer input at tt and its height against the sampling offset are plotted below, from
+the same run (schematic, 127 symbols, drawn by the plots target of the Makefile).
+
+.. image:: eye_tt.png
+
+.. image:: eye_scan_tt.png
+
+The channel's loss against frequency comes from the channel bench at tt.
+
+.. image:: channel_loss.png
+
 At slow the probe run found a 75 mV eye, but the strobe codes that reach it wrap by a whole UI and add
 the coarse step, and the lane's eye at the resulting instant is closed. The R_z drop printed by that run
 had its sign reversed, and is left out here.
