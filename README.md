@@ -24,12 +24,9 @@ GaAs technology", Microelectronics Journal 33 (2002), section 2.
 ## Results
 
 Every figure below comes from the schematic (kit devices with junction areas and estimated wire loads),
-run by `signoff` at the corner named. No block is drawn yet, so nothing comes from an extracted layout,
-and the link model does not exist yet. Rows not met stand in `signoff/pending`.
-
-The table gives each row of the specification with the figure of the last whole sign-off run
-(`make check` on a clean clone, all benches on the schematic). Rows marked unmet stand in
-`signoff/pending` with their reason.
+from the last whole sign-off run (`make check` on a clean clone) at the corner named. No block is drawn
+yet, so nothing comes from an extracted layout, and the link model does not exist yet. Rows marked
+unmet stand in `signoff/pending` with their reason.
 
 | row | limit | figure | source | status |
 |---|---|---|---|---|
@@ -71,7 +68,8 @@ Build everything and pass the tests, including the whole sign-off (this is what 
 The project needs `signoff`, the sign-off command of this machine, with ngspice 45 and the IHP SG13G2
 PDK under `$PDK_ROOT`. `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that every failing item stands in `signoff/pending`. The C++ tools need g++ and FFTW
-(Debian's libfftw3-dev), which `.ci/run` installs.
+(Debian's libfftw3-dev) and the plots need gnuplot. Both commands install these Debian packages where
+they are missing, and `make check` takes about an hour on 8 cores.
 
 ## Layout of the repository
 
