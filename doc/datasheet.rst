@@ -130,8 +130,9 @@ the block benches at tt, slow and fast.
 ==========
 
 The rows of the specification and their status are tabled in the README. The lane bench also prints
-the figures below, from the same sign-off run on the schematic, over the 127 checked symbols. The fast
-corner's lane run did not finish within that run's time limit, so its column is empty.
+the figures below, from the same sign-off run on the schematic, over the 127 checked symbols. At fast
+a later whole run gave 127 error-free symbols, an eye of 97.2 mV and 0.45 UI, 16.8 pJ/bit, a latency of
+9 symbols (5.86 ns), codes 0, 32 and tap 3, and a heavy-side receiver pad of 0.407 V.
 
 .. list-table::
    :header-rows: 1

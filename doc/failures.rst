@@ -237,6 +237,6 @@ The misses below are still open after the runs named.
      - Choose codes without a whole-UI wrap where the range allows, or search the codes on the lane's
        own decisions; later, train them on the model.
    * - lane, fast
-     - The lane run did not finish within 40 minutes in the whole sign-off run, with every bench running
-       at once. Its limit is now 90 minutes.
-     - Read the figures of the next whole run.
+     - The first whole run stopped the fast lane at its 40-minute limit, with every bench running at once.
+       With a 90-minute limit the fast lane carries all 127 symbols (97.2 mV, 0.45 UI).
+     - None at fast.

@@ -31,7 +31,7 @@ unmet stand in `signoff/pending` with their reason.
 | row | limit | figure | source | status |
 |---|---|---|---|---|
 | error-free PRBS7Q, typical | 127 symbols at tt | 58 symbols, then 3 errors in 127 (320 bits simulated) | lane bench, schematic | unmet |
-| error-free PRBS7Q, every corner | 127 symbols | tt 58, slow 32; fast did not finish within the 40-minute run limit of that run (now 90) | lane bench, schematic | unmet |
+| error-free PRBS7Q, every corner | 127 symbols | tt 58, slow 32, fast 127 | lane bench, schematic | unmet |
 | smallest eye height, slow, extracted | 40 mV | -19.3 mV at slow (80.1 mV at tt) | lane bench, schematic (no layout yet) | unmet |
 | smallest eye width, slow, extracted | 0.35 UI | 0 UI at slow (0.40 UI at tt) | lane bench, schematic (no layout yet) | unmet |
 | untrimmed level ratio | 0.92 | 0.984 slow, 0.990 tt, 0.993 fast | driver bench, schematic | met |
