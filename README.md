@@ -24,7 +24,7 @@ GaAs technology", Microelectronics Journal 33 (2002), section 2.
 ## Results
 
 Every figure below comes from the schematic (kit devices with junction areas and estimated wire loads),
-from the last whole sign-off run (`make check` on a clean clone) at the corner named. No block is drawn
+from the whole sign-off runs (`bash .ci/run` on clean clones) of commits c5b55f5 and 80dbed7, which agree to the digit where both finished; the fast lane figure is from the second, whose lane run limit is 90 minutes. No block is drawn
 yet, so nothing comes from an extracted layout, and the link model does not exist yet. Rows marked
 unmet stand in `signoff/pending` with their reason.
 
