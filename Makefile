@@ -8,17 +8,34 @@ BUILD    := build
 TOOLS    := tools/prbs.cpp tools/waveform.cpp tools/eye.cpp tools/decisions.cpp tools/spice.cpp
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# Verilated logic and the link model around it
+VERILATOR      ?= verilator
+VERILATOR_ROOT := $(shell $(VERILATOR) --getenv VERILATOR_ROOT 2>/dev/null)
+RTL            ?= $(wildcard rtl/*.sv)
+VERILATED      ?= $(BUILD)/verilated
+VERILATED_LIBS := $(VERILATED)/libVbq_top.a $(VERILATED)/libverilated.a
+LINK_SOURCES   := model/link_params.cpp model/link_model.cpp model/link_eye.cpp
+MODEL_SOURCES  := $(LINK_SOURCES) model/link_harness.cpp model/link_cases.cpp
+MODEL_LIB      := $(BUILD)/lib/libbqmodel.a
+MODEL_FLAGS    := -Imodel -Itools -Ibench -isystem $(VERILATED) -isystem $(VERILATOR_ROOT)/include \
+                  -isystem $(VERILATOR_ROOT)/include/vltstd
+
 .PHONY: all setup test check lane signoff pending plots channel-plot clean
 
-all: $(BUILD)/bin/lane_bench $(BUILD)/bin/channel_check $(BUILD)/test/test_tools
+all: $(BUILD)/bin/lane_bench $(BUILD)/bin/channel_check $(BUILD)/test/test_tools \
+     $(BUILD)/bin/model_bench $(BUILD)/bin/logic_bench $(BUILD)/test/test_model
 
 # ==================================================================
 # Programs
 # ==================================================================
 
-$(BUILD)/bin/lane_bench: bench/lane_bench.cpp $(TOOLS) $(wildcard tools/*.hpp)
+# The lane bench trains lane 0 on the model, so it links the model and the Verilated logic
+LANE_SOURCES := bench/lane_bench.cpp bench/characterise.cpp
+
+$(BUILD)/bin/lane_bench: $(LANE_SOURCES) bench/characterise.hpp $(MODEL_LIB) $(TOOLS) $(wildcard tools/*.hpp) \
+                         $(wildcard model/*.hpp)
 	@mkdir -p $(dir $@)
-	$(CXX) $(CXXFLAGS) -Itools bench/lane_bench.cpp $(TOOLS) -o $@
+	$(CXX) $(CXXFLAGS) $(MODEL_FLAGS) $(LANE_SOURCES) $(TOOLS) $(MODEL_LIB) $(VERILATED_LIBS) -pthread -o $@
 
 $(BUILD)/bin/channel_check: tools/channel_check.cpp
 	@mkdir -p $(dir $@)
@@ -27,6 +44,46 @@ $(BUILD)/bin/channel_check: tools/channel_check.cpp
 $(BUILD)/test/test_tools: tests/tools/test_tools.cpp $(TOOLS) $(wildcard tools/*.hpp)
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) -Itools tests/tools/test_tools.cpp $(TOOLS) -o $@
+
+# ==================================================================
+# Verilated logic and the link model
+# ==================================================================
+
+# The whole folder is remade, so no object of an older top survives
+$(VERILATED)/libVbq_top.a: $(RTL)
+	@test -n "$(RTL)" || { echo "no SystemVerilog in rtl/"; exit 1; }
+	rm -rf $(VERILATED)
+	$(VERILATOR) --cc --build -j 4 -O2 --x-assign 0 --x-initial 0 --top-module bq_top -Mdir $(VERILATED) \
+	    -CFLAGS -O2 $(RTL)
+
+$(VERILATED)/libverilated.a: $(VERILATED)/libVbq_top.a
+
+$(BUILD)/obj/model/%.o: model/%.cpp $(VERILATED)/libVbq_top.a
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) -MMD -MP $(MODEL_FLAGS) -c $< -o $@
+
+$(MODEL_LIB): $(patsubst model/%.cpp,$(BUILD)/obj/model/%.o,$(MODEL_SOURCES))
+	@mkdir -p $(dir $@)
+	rm -f $@
+	ar rcs $@ $^
+
+$(BUILD)/bin/model_bench: bench/model_bench.cpp bench/characterise.cpp bench/characterise.hpp $(MODEL_LIB) \
+                          $(TOOLS) $(wildcard tools/*.hpp) $(wildcard model/*.hpp)
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) $(MODEL_FLAGS) bench/model_bench.cpp bench/characterise.cpp $(TOOLS) $(MODEL_LIB) \
+	    $(VERILATED_LIBS) -pthread -o $@
+
+$(BUILD)/bin/logic_bench: bench/logic_bench.cpp $(MODEL_LIB) $(TOOLS) $(wildcard tools/*.hpp) $(wildcard model/*.hpp)
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) $(MODEL_FLAGS) bench/logic_bench.cpp $(TOOLS) $(MODEL_LIB) $(VERILATED_LIBS) -pthread -o $@
+
+# The model's eye and error-rate code, without the Verilated logic
+$(BUILD)/test/test_model: tests/model/test_model.cpp tests/model/synthetic_link.hpp $(LINK_SOURCES) $(TOOLS) \
+                          $(wildcard tools/*.hpp) $(wildcard model/*.hpp)
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) -Imodel -Itools -Itests/model tests/model/test_model.cpp $(LINK_SOURCES) $(TOOLS) -o $@
+
+-include $(wildcard $(BUILD)/obj/model/*.d)
 
 # Debian packages the build and plots need, installed where missing
 setup:
@@ -40,6 +97,7 @@ setup:
 
 test: all
 	$(BUILD)/test/test_tools tests/cases
+	$(BUILD)/test/test_model tests/cases
 	bash tests/cases/channel_check_test.sh $(BUILD)/bin/channel_check
 
 pending:

@@ -12,7 +12,8 @@ namespace bq {
 std::vector<Decision> read_decisions(const Waveform& wave, const std::vector<Bank>& banks, double vdd,
                                      double from) {
     std::vector<Decision> decisions;
-    for (const auto& bank : banks) {
+    for (size_t index = 0; index < banks.size(); ++index) {
+        const auto& bank = banks[index];
         int clock = wave.column(bank.clock);
         int q[3] = {wave.column(bank.low), wave.column(bank.middle), wave.column(bank.high)};
         auto rising = wave.crossings(clock, vdd / 2, +1);
@@ -23,7 +24,7 @@ std::vector<Decision> read_decisions(const Waveform& wave, const std::vector<Ban
             if (next == falling.end()) break;
             int bits[3];
             for (int s = 0; s < 3; ++s) bits[s] = wave.at(q[s], *next) > vdd / 2;
-            decisions.push_back({edge, level_from_thermometer(bits[0], bits[1], bits[2])});
+            decisions.push_back({edge, level_from_thermometer(bits[0], bits[1], bits[2]), static_cast<int>(index)});
         }
     }
     std::sort(decisions.begin(), decisions.end(),

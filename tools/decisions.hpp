@@ -12,6 +12,7 @@ namespace bq {
 struct Decision {
     double instant;   // slicer clock edge at vdd / 2
     int level;        // -1 for a bubble
+    int bank = 0;     // index into the banks read
 };
 
 // A bank is its clock and its low, middle and high SR-latch outputs

@@ -226,6 +226,10 @@ void test_decisions() {
         spaced &= near(decisions[j].instant - decisions[j - 1].instant, 625e-12, 10e-12);
     }
     check(ordered && spaced, "decisions alternate banks a UI apart");
+    bool alternate = true;
+    for (size_t j = 0; j < decisions.size(); ++j)
+        alternate &= decisions[j].bank == static_cast<int>((j + (decisions[0].bank)) % 2);
+    check(alternate && decisions[0].bank == 0, "each decision names its bank, E first");
 
     int matches = 0;
     int found = bq::best_lag(decisions, levels, 16, 70, matches);

@@ -1,0 +1,180 @@
+// ------------------------------------------------------------------
+// model_bench.cpp : training, wake and error rate on the link model
+// ------------------------------------------------------------------
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <cstring>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "characterise.hpp"
+#include "link_cases.hpp"
+#include "link_eye.hpp"
+#include "link_params.hpp"
+
+namespace {
+
+// A count no limit accepts, printed for a mode with a failed case
+constexpr int64_t failed_count = 65535;
+
+void print(const std::string& name, double value) { std::printf("%-34s = %.6g\n", name.c_str(), value); }
+void print_count(const std::string& name, int64_t value) {
+    std::printf("%-34s = %lld\n", name.c_str(), static_cast<long long>(value));
+}
+
+std::string slicer_name(int s) { return std::string(s < 3 ? "qe" : "qo") + std::to_string(s % 3); }
+
+// ==================================================================
+// Figures of each mode
+// ==================================================================
+
+struct ModeFigure {
+    int64_t worst = 0;
+    bool seen = false;
+    std::vector<std::string> failed;
+};
+
+void add_count(ModeFigure& figure, int64_t count) {
+    figure.worst = std::max(figure.worst, count);
+    figure.seen = true;
+}
+
+int64_t figure_value(const ModeFigure& figure) {
+    return figure.failed.empty() && figure.seen ? figure.worst : failed_count;
+}
+
+void print_phases(const std::string& mode, const bq::TrainingOutcome& training) {
+    int64_t total = 0;
+    for (int phase = 0; phase < bq::phase_count; ++phase) {
+        print_count("phase_" + mode + "_" + bq::phase_names[phase] + "_cycles", training.phase_clocks[phase]);
+        total += training.phase_clocks[phase];
+    }
+    print_count("phase_" + mode + "_total_cycles", total);
+}
+
+// ==================================================================
+// Lane 0 and the error rate
+// ==================================================================
+
+void print_lane0(const bq::LinkParameters& parameters, const bq::TrainingOutcome& training) {
+    const bq::Codes& codes = training.codes;
+    print_count("coarse_step_codes", bq::coarse_step_codes(parameters));
+    print_count("lane0_coarse", codes.coarse);
+    print_count("lane0_fine", codes.fine);
+    print_count("lane0_tap", codes.tap);
+    print_count("lane0_impedance", codes.impedance);
+    for (int s = 0; s < bq::slicer_count; ++s) print_count("lane0_trim_" + slicer_name(s), codes.trim[s]);
+    print("lane0_instant_e_ps", training.instant_e * 1e12);
+    print("lane0_instant_o_ps", training.instant_o * 1e12);
+
+    // Noise off, the same 127 PRBS7Q symbols as the transistor lane
+    bq::ModelEye eye = bq::lane0_eye(parameters, codes, 127);
+    print("model_eye_height_mv", eye.height * 1e3);
+    print("model_eye_width_ui", eye.width / parameters.unit_interval);
+    for (int bank = 0; bank < 2; ++bank)
+        for (int position = 0; position < 3; ++position) {
+            std::string name = slicer_name(3 * bank + position);
+            print("eye_" + name + "_height_mv", eye.bank[bank].height[position] * 1e3);
+            print("eye_" + name + "_centre_mv", eye.bank[bank].centre[position] * 1e3);
+            print("eye_" + name + "_threshold_mv", eye.bank[bank].threshold[position] * 1e3);
+        }
+}
+
+void print_error_rate(const bq::LinkParameters& parameters, const bq::ModelCase& model_case,
+                      const bq::TrainingOutcome& training) {
+    bq::ErrorRateEstimate estimate = bq::estimate_error_rate(parameters, model_case, training.codes.coarse,
+                                                             training.codes.fine, training.lanes);
+    std::printf("error-rate estimate from the statistical eye of every lane and slicer at the trained codes,\n"
+                "with the noise, jitter, skew and offset below as stated assumptions\n");
+    print("ber_log10", estimate.log10_rate);
+    print_count("ber_worst_lane", estimate.worst_lane);
+    print_count("ber_worst_slicer_lane", estimate.worst_slicer_lane);
+    print_count("ber_worst_slicer", estimate.worst_slicer);
+    print("assumed_noise_rms_mv", parameters.noise_rms * 1e3);
+    print("assumed_jitter_rms_ps", parameters.jitter_rms * 1e12);
+    print("assumed_skew_max_ps", parameters.skew_max * 1e12);
+    print("assumed_offset_sigma_mv", parameters.offset_sigma * 1e3);
+    print("metastable_window_mv", parameters.metastable * 1e3);
+}
+
+int run_model(const bq::LinkParameters& parameters) {
+    bq::check_link_parameters(parameters);
+    ModeFigure cold[2], woken[2];
+    const bq::CaseResult* nominal[2] = {nullptr, nullptr};
+    bq::ModelCase nominal_case;
+
+    std::vector<bq::CaseSpec> specs = bq::model_cases();
+    std::vector<bq::CaseResult> results;
+    results.reserve(specs.size());
+    for (const auto& spec : specs) results.push_back(bq::run_case(parameters, spec));
+
+    for (size_t i = 0; i < specs.size(); ++i) {
+        const bq::CaseSpec& spec = specs[i];
+        const bq::CaseResult& result = results[i];
+        int mode = spec.model.half ? 1 : 0;
+        print_count("case_" + result.name, result.passed ? 1 : 0);
+        if (!result.passed) std::printf("case %s failed: %s\n", result.name.c_str(), result.failure.c_str());
+
+        if (result.training.failure.empty()) add_count(cold[mode], result.training.cycles);
+        if (!result.passed && !result.failed_at_wake) cold[mode].failed.push_back(result.name);
+        for (const auto& w : result.wakes)
+            if (w.failure.empty()) add_count(woken[w.mode_half ? 1 : 0], w.cycles);
+        if (!result.passed && result.failed_at_wake) {
+            bool half_after = spec.scenario == bq::Scenario::switch_mode ? !spec.model.half : spec.model.half;
+            woken[half_after ? 1 : 0].failed.push_back(result.name);
+        }
+        if (spec.scenario == bq::Scenario::cold && spec.model.strobe_shift == 0 && result.training.failure.empty()) {
+            nominal[mode] = &result;
+            if (mode == 0) nominal_case = spec.model;
+        }
+    }
+
+    const char* mode_name[2] = {"full", "half"};
+    for (int mode = 0; mode < 2; ++mode) {
+        print_count(std::string("cold_training_") + mode_name[mode] + "_cycles", figure_value(cold[mode]));
+        for (const auto& name : cold[mode].failed)
+            std::printf("cold training %s failed in case %s\n", mode_name[mode], name.c_str());
+        print_count(std::string("wake_") + mode_name[mode] + "_cycles", figure_value(woken[mode]));
+        for (const auto& name : woken[mode].failed)
+            std::printf("wake %s failed in case %s\n", mode_name[mode], name.c_str());
+        if (!woken[mode].seen && woken[mode].failed.empty())
+            std::printf("wake %s: no case woke in this mode\n", mode_name[mode]);
+    }
+    for (int mode = 0; mode < 2; ++mode)
+        if (nominal[mode]) print_phases(mode_name[mode], nominal[mode]->training);
+
+    // Lane 0's codes, eye and the error rate need a trained nominal case at full rate
+    if (!nominal[0]) {
+        std::printf("no nominal full-rate training: lane 0's eye and the error-rate estimate are not computed\n");
+        return 0;
+    }
+    print_lane0(parameters, nominal[0]->training);
+    print_error_rate(parameters, nominal_case, nominal[0]->training);
+    return 0;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    std::string write_path;
+    for (int i = 1; i < argc; ++i) {
+        if (std::strcmp(argv[i], "--write-params") == 0 && i + 1 < argc) {
+            write_path = argv[++i];
+        } else {
+            std::fprintf(stderr, "usage: model_bench [--write-params FILE]\n");
+            return 2;
+        }
+    }
+
+    try {
+        bq::CornerRun corner = bq::corner_from_environment();
+        bq::LinkParameters parameters = bq::characterise(corner);
+        if (!write_path.empty()) bq::write_link_parameters(parameters, write_path);
+        return run_model(parameters);
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "model_bench: %s\n", error.what());
+        return 1;
+    }
+}

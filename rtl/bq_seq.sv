@@ -1,0 +1,1057 @@
+// ------------------------------------------------------------------
+// bq_seq.sv : training, idle, wake and mode change
+// ------------------------------------------------------------------
+module bq_seq #(
+    parameter int LANES = 16
+) (
+    input  logic                 clk,
+    input  logic                 rst_n,
+
+    // requests
+    input  logic                 train_req,
+    input  logic                 idle_req,
+    input  logic                 wake_req,
+    input  logic                 tx_valid,
+
+    // codes in effect
+    input  logic [LANES*30-1:0]  trims,
+    input  logic [5:0]           coarse_step,
+    input  logic [7:0]           unit_interval,
+    input  logic                 mode_request,
+    input  logic                 bank_slip,
+    input  logic [2:0]           word_slip,
+
+    // code writes
+    output logic [LANES*6-1:0]   trim_load,
+    output logic [LANES*30-1:0]  trim_value,
+    output logic [LANES-1:0]     tap_load,
+    output logic [LANES*3-1:0]   tap_value,
+    output logic                 strobe_load,
+    output logic [1:0]           coarse_value,
+    output logic [5:0]           fine_value,
+    output logic                 slip_load,
+    output logic                 bank_slip_value,
+    output logic [2:0]           word_slip_value,
+    output logic                 train_cycles_load,
+    output logic                 wake_cycles_load,
+    output logic [LANES-1:0]     lane_error,
+
+    // transmit side
+    output logic                 tx_en,
+    output logic                 tx_bal,
+    output logic                 tx_ready,
+    output logic                 tx_accept,
+    output logic [1:0]           tx_kind,
+    output logic                 tx_wide,
+    output logic                 tx_gen_load,
+    output logic                 alternate_phase,
+    output logic                 mode_half,
+
+    // receive side
+    output logic                 rx_zero,
+    output logic                 clk_en,
+    output logic                 divider_run,
+    output logic [1:0]           read_mode,
+    output logic                 stall,
+    output logic [1:0]           epoch_gray,
+    output logic                 count_errors,
+    output logic                 stats_add,
+    output logic                 stats_fresh,
+    output logic                 ref_load,
+    output logic                 check,
+    output logic                 check_repeated,
+    input  logic                 line_valid,
+    input  logic [1:0]           line_tag,
+    input  logic                 read_started,
+    input  logic [3:0]           occupancy,
+    input  logic                 marker_found,
+    input  logic [4:0]           marker_position,
+    input  logic [LANES*48-1:0]  counts,
+    input  logic                 checked,
+    input  logic [LANES*6-1:0]   mismatch,
+    output logic                 rx_valid,
+
+    // status
+    output logic                 trained,
+    output logic                 busy,
+    output logic                 error_flag,
+    output logic [3:0]           error_lane,
+    output logic [2:0]           error_slicer,
+    output logic [2:0]           error_phase,
+    output logic [15:0]          cycles,
+    output logic [2:0]           phase,
+    output logic [4:0]           latency,
+    output logic [15:0]          words_accepted,
+    output logic [15:0]          words_delivered
+);
+
+    // ==============================================================
+    // Constants
+    // ==============================================================
+
+    localparam logic [1:0] KIND_PRBS      = 2'd0;
+    localparam logic [1:0] KIND_DATA      = 2'd1;
+    localparam logic [1:0] KIND_MARKER    = 2'd2;
+    localparam logic [1:0] KIND_ALTERNATE = 2'd3;
+
+    localparam logic [1:0] READ_PAUSE = 2'd0;
+    localparam logic [1:0] READ_RUN   = 2'd1;
+    localparam logic [1:0] READ_DRAIN = 2'd2;
+
+    localparam logic [2:0] PHASE_OFFSET = 3'd0;
+    localparam logic [2:0] PHASE_COARSE = 3'd1;
+    localparam logic [2:0] PHASE_THRESH = 3'd2;
+    localparam logic [2:0] PHASE_FINE   = 3'd3;
+    localparam logic [2:0] PHASE_ALIGN  = 3'd4;
+    localparam logic [2:0] PHASE_CHECK  = 3'd5;
+    localparam logic [2:0] PHASE_WAKE   = 3'd6;
+    localparam logic [2:0] PHASE_NONE   = 3'd7;
+
+    localparam logic [2:0] STROBE_SLICER = 3'd7;
+
+    // dwell lengths in word clocks, entries measured in each
+    localparam logic [15:0] DWELL_STROBE = 16'd8;
+    localparam logic [15:0] DWELL_TAP    = 16'd16;
+    localparam logic [15:0] DWELL_OUTER  = 16'd8;
+    localparam logic [4:0]  ENTRIES_SAR   = 5'd16;
+    localparam logic [4:0]  ENTRIES_SWEEP = 5'd6;
+    localparam logic [4:0]  ENTRIES_TAP   = 5'd14;
+
+    localparam logic [7:0]  CHECK_TRAIN  = 8'd64;
+    localparam logic [7:0]  CHECK_WAKE   = 8'd16;
+    localparam logic [7:0]  MARK_WAIT    = 8'd40;
+
+    // phase time-outs in word clocks
+    function automatic logic [15:0] time_limit(input logic [2:0] which);
+        case (which)
+            PHASE_OFFSET: return 16'd512;
+            PHASE_COARSE: return 16'd2048;
+            PHASE_THRESH: return 16'd1024;
+            PHASE_FINE:   return 16'd2048;
+            PHASE_ALIGN:  return 16'd160;
+            PHASE_CHECK:  return 16'd160;
+            PHASE_WAKE:   return 16'd64;
+            default:      return 16'hffff;
+        endcase
+    endfunction
+
+    // joined strobe scale: position = coarse * K + fine, lowest coarse setting that reaches it
+    typedef logic signed [9:0] position_t;
+
+    function automatic logic [7:0] code_of(input position_t position, input logic [5:0] step);
+        logic [8:0] fine;
+        logic [1:0] coarse;
+        fine = position < 0 ? 9'd0 : position[8:0];
+        coarse = 2'd0;
+        for (int i = 0; i < 3; i++)
+            if (fine > 9'd63) begin
+                fine = fine - {3'd0, step};
+                coarse = coarse + 2'd1;
+            end
+        if (fine > 9'd63) fine = 9'd63;
+        return {coarse, fine[5:0]};
+    endfunction
+
+    // The bank swap makes the scale periodic in one unit interval, so a position beyond either end
+    // is reached one unit interval away.
+    function automatic position_t wrapped(input position_t position, input position_t limit, input position_t period);
+        if (position < 0)     return position + period;
+        if (position > limit) return position - period;
+        return position;
+    endfunction
+
+    function automatic logic [6:0] first_set(input logic [LANES*6-1:0] flags);
+        logic [6:0] index;
+        index = '0;
+        for (int i = LANES*6 - 1; i >= 0; i--)
+            if (flags[i]) index = 7'(i);
+        return index;
+    endfunction
+
+    // ==============================================================
+    // States
+    // ==============================================================
+
+    typedef enum logic [4:0] {
+        ST_UNTRAINED, ST_READY, ST_FAILED, ST_IDLE,
+        ST_START, ST_HOLD, ST_PRIME,
+        ST_OFFSET, ST_COARSE, ST_TAP, ST_OUTER, ST_MIDDLE, ST_FINE,
+        ST_MARK, ST_CHECK,
+        ST_DRAIN, ST_GATE, ST_WAKE
+    } state_t;
+
+    typedef enum logic [1:0] {
+        MARK_ALIGN_FIRST, MARK_ALIGN_SECOND, MARK_WAKE
+    } mark_t;
+
+    state_t      state, resume;
+    mark_t       mark;
+    logic [15:0] word_count, timer, phase_timer;
+    logic        waking, wake_pending;
+    logic [1:0]  epoch;
+    logic [2:0]  sar_step;              // 0 to 4: bits 4 to 0, 5: verify
+    logic [LANES*6-1:0] sar_mask;
+    logic        middle_pass;
+    logic [4:0]  middle_first [0:LANES*2-1];
+
+    // sweep
+    logic [1:0]  sweep_coarse;
+    logic [5:0]  sweep_fine;
+    position_t   sweep_position, sweep_end, centre, initial_end, highest;
+    logic        start_clean, initial_run;
+    logic [LANES-1:0] lane_start_clean;
+    logic [4:0]  sweep_code;
+    logic        sweep_last, sweep_closed;
+    logic [7:0]  issued, results;
+    position_t   step_value [0:3];
+
+    // measurement
+    logic        arm, measure_done;
+    logic [4:0]  entries_wanted;
+    logic [1:0]  measure_epoch, done_epoch;
+    logic        measure_active, measure_skipped, measure_reported;
+    logic [4:0]  measure_count, done_count;
+
+    // marker and lockstep
+    logic [15:0] mark_word;
+    logic [7:0]  check_count;
+    logic [3:0]  slip_pending;
+
+    // ==============================================================
+    // Derived values
+    // ==============================================================
+
+    logic [5:0] fine_start;
+    position_t  position_limit, span, half_unit, unit, crossing, step_value_now;
+    logic [7:0] coarse_times_step;
+    logic [6:0] flagged_index;
+
+    assign fine_start     = (coarse_step >= 6'd60) ? 6'd0 : 6'd60 - coarse_step;
+    assign position_limit = 10'(3 * {4'd0, coarse_step} + 10'd63);
+    assign unit           = {2'b00, unit_interval};
+    assign half_unit      = {3'b000, unit_interval[7:1]};
+    assign span           = {4'd0, unit_interval[7:2]} + {5'd0, unit_interval[7:3]} + {7'd0, unit_interval[7:5]};
+    assign crossing       = (centre + half_unit <= position_limit) ? centre + half_unit : centre - half_unit;
+
+    assign coarse_times_step = 8'(sweep_coarse) * {2'b00, coarse_step};
+
+    // slicer classes, position 1 is the middle slicer of a bank
+    function automatic logic is_middle(input int s);
+        return (s % 3) == 1;
+    endfunction
+
+    logic [7:0] count_of [0:LANES*6-1];
+    always_comb
+        for (int s = 0; s < LANES*6; s++) count_of[s] = counts[8*s +: 8];
+
+    // ones above half of the samples, eight a slicer an entry
+    logic [LANES*6-1:0] mostly_ones, any_errors;
+    always_comb
+        for (int s = 0; s < LANES*6; s++) begin
+            mostly_ones[s] = {2'b00, count_of[s]} > {3'b000, done_count, 2'b00};
+            any_errors[s]  = count_of[s] != 8'd0 || done_count == 5'd0;
+        end
+
+    // strobe sweep: a lane fails a code on any error of the slicers in use
+    logic [LANES-1:0] lane_bad;
+    always_comb
+        for (int lane = 0; lane < LANES; lane++) begin
+            lane_bad[lane] = 1'b0;
+            for (int s = 0; s < 6; s++)
+                if (any_errors[lane*6 + s] && (state == ST_FINE || is_middle(s)))
+                    lane_bad[lane] = 1'b1;
+        end
+
+    // ==============================================================
+    // Measurement of one dwell
+    // ==============================================================
+
+    // Each entry carries the epoch that the strobe domain saw when it began, so a dwell counts only
+    // entries taken wholly under its own codes, whatever the latency of the path. The first entry of
+    // an epoch is dropped to let the analog settle.
+    logic tag_same, tag_next;
+    assign tag_same    = line_valid && measure_active && line_tag == measure_epoch;
+    assign tag_next    = line_valid && measure_active && line_tag == measure_epoch + 2'd1;
+    assign stats_add   = tag_same && measure_skipped && !measure_reported && measure_count < entries_wanted;
+    assign stats_fresh = measure_count == 5'd0;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            measure_epoch    <= '0;
+            measure_active   <= 1'b0;
+            measure_skipped  <= 1'b0;
+            measure_reported <= 1'b0;
+            measure_count    <= '0;
+            measure_done     <= 1'b0;
+            done_epoch       <= '0;
+            done_count       <= '0;
+        end else begin
+            measure_done <= 1'b0;
+            if (arm) begin
+                measure_active   <= 1'b1;
+                measure_epoch    <= epoch;
+                measure_skipped  <= 1'b0;
+                measure_reported <= 1'b0;
+                measure_count    <= '0;
+            end else if (tag_same) begin
+                if (!measure_skipped) measure_skipped <= 1'b1;
+                else if (stats_add) begin
+                    measure_count <= measure_count + 5'd1;
+                    if (measure_count + 5'd1 == entries_wanted) begin
+                        measure_done     <= 1'b1;
+                        measure_reported <= 1'b1;
+                        done_epoch       <= measure_epoch;
+                        done_count       <= measure_count + 5'd1;
+                    end
+                end
+            end else if (tag_next) begin
+                if (!measure_reported) begin
+                    measure_done <= 1'b1;
+                    done_epoch   <= measure_epoch;
+                    done_count   <= measure_count;
+                end
+                measure_epoch    <= measure_epoch + 2'd1;
+                measure_skipped  <= 1'b1;
+                measure_reported <= 1'b0;
+                measure_count    <= '0;
+            end
+        end
+
+    // ==============================================================
+    // Outputs decoded from the state
+    // ==============================================================
+
+    logic marker_expected, marker_swapped, marker_good;
+    logic [3:0]  sigma_now, sigma_new;
+    assign sigma_now = {word_slip, 1'b0} - {3'd0, bank_slip};
+    assign sigma_new = sigma_now + 4'(marker_position) + 4'd1;
+
+
+    always_comb begin
+        marker_expected = 1'b0;
+        marker_swapped  = 1'b0;
+        if (!mode_half)    marker_expected = marker_position == 5'd15;
+        else if (tx_wide) begin
+            marker_expected = marker_position == 5'd31;
+            marker_swapped  = marker_position == 5'd15;
+        end else begin
+            marker_expected = marker_position == 5'd30;
+            marker_swapped  = marker_position == 5'd14;
+        end
+    end
+
+    assign marker_good = state == ST_MARK && marker_found
+                         && (mark != MARK_ALIGN_FIRST || sigma_new == sigma_now)
+                         && (marker_expected || marker_swapped);
+    assign ref_load    = marker_good;
+    assign stall       = marker_good && marker_swapped;
+    assign check       = state == ST_CHECK && line_valid;
+    assign check_repeated = mode_half && !tx_wide;
+    assign epoch_gray  = epoch ^ {1'b0, epoch[1]};
+    assign tx_accept   = state == ST_READY && tx_ready && tx_valid;
+    assign alternate_phase = middle_pass;
+    assign count_errors = state == ST_COARSE || state == ST_TAP || state == ST_OUTER || state == ST_FINE;
+
+    always_comb begin
+        tx_kind = KIND_PRBS;
+        tx_gen_load = 1'b0;
+        case (state)
+            ST_READY:  tx_kind = KIND_DATA;
+            ST_MIDDLE: tx_kind = KIND_ALTERNATE;
+            ST_MARK: begin
+                if (timer == 16'd0) tx_kind = KIND_MARKER;
+                tx_gen_load = timer == 16'd2;
+            end
+            default: ;
+        endcase
+    end
+
+    // ==============================================================
+    // Code writes
+    // ==============================================================
+
+    logic sweep_issue, sweep_done;
+    assign sweep_issue = timer == 16'd0 && !sweep_last;
+    assign sweep_done  = sweep_closed && results == issued && !measure_done;
+
+    logic [LANES*6-1:0] saturated;
+    always_comb
+        for (int s = 0; s < LANES*6; s++) begin
+            logic [4:0] code;
+            code = trims[5*s +: 5];
+            saturated[s] = sar_mask[s] && (code == 5'd31 || (code == 5'd0 && !mostly_ones[s]));
+        end
+
+    // outer slicer index within a lane: 0 qe0, 1 qe2, 2 qo0, 3 qo2
+    function automatic int outer_slicer(input int index);
+        return (index / 2) * 3 + (index % 2) * 2;
+    endfunction
+
+    logic [4:0]  outer_first [0:LANES*4-1];
+    logic [4:0]  outer_last  [0:LANES*4-1];
+    logic        outer_seen  [0:LANES*4-1];
+    logic [9:0]  tap_best_errors [0:LANES-1];
+    logic [2:0]  tap_best        [0:LANES-1];
+    logic [2:0]  tap_zero_first  [0:LANES-1];
+    logic [2:0]  tap_zero_last   [0:LANES-1];
+    logic        tap_zero_seen   [0:LANES-1];
+    logic [1:0]  window_state    [0:LANES-1];
+    logic        run_open, run_left_edge, seen_bad, have_best;
+    position_t   run_start, run_end, best_start, best_end;
+
+    logic [LANES*6-1:0] outer_failed;
+    always_comb begin
+        outer_failed = '0;
+        for (int i = 0; i < LANES*4; i++) begin
+            logic [5:0] middle_code;
+            middle_code = ({1'b0, outer_first[i]} + {1'b0, outer_last[i]}) >> 1;
+            if (!outer_seen[i] || middle_code == 6'd0 || middle_code == 6'd31)
+                outer_failed[(i / 4) * 6 + outer_slicer(i % 4)] = 1'b1;
+        end
+    end
+
+    // next trial code of every slicer
+    logic [LANES*30-1:0] sar_next;
+    logic [4:0]          sar_bit;
+    assign sar_bit = 5'd16 >> sar_step;
+    always_comb
+        for (int s = 0; s < LANES*6; s++)
+            sar_next[5*s +: 5] = (mostly_ones[s] ? trims[5*s +: 5] : trims[5*s +: 5] & ~sar_bit)
+                                 | (sar_bit >> 1);
+
+    // outer-slicer errors of a lane at one tap
+    logic [9:0] tap_errors [0:LANES-1];
+    always_comb
+        for (int lane = 0; lane < LANES; lane++)
+            tap_errors[lane] = done_count == 5'd0 ? 10'h3ff
+                             : {2'b00, count_of[lane*6]} + {2'b00, count_of[lane*6 + 2]}
+                             + {2'b00, count_of[lane*6 + 3]} + {2'b00, count_of[lane*6 + 5]};
+
+    // A coarse sweep that starts and ends inside the eye joins its two end runs, one unit interval
+    // apart, into one window whose edges both lie inside the sweep.
+    logic joined_window;
+    assign joined_window = start_clean && run_open && run_left_edge && initial_end + unit >= run_start
+                           && (!have_best || initial_end + unit - run_start > best_end - best_start);
+
+    // first lane without a window of its own
+    logic [3:0] lane_without;
+    always_comb begin
+        lane_without = '0;
+        for (int lane = LANES - 1; lane >= 0; lane--)
+            if (window_state[lane] != 2'd3
+                && !(state == ST_COARSE && lane_start_clean[lane] && window_state[lane] == 2'd2))
+                lane_without = 4'(lane);
+    end
+
+    position_t best_centre, joined_centre;
+    assign best_centre   = (best_start + best_end) >>> 1;
+    assign joined_centre = (run_start + initial_end + unit) >>> 1;
+
+    always_comb begin
+        trim_load = '0;
+        trim_value = trims;
+        tap_load = '0;
+        tap_value = '0;
+        strobe_load = 1'b0;
+        {coarse_value, fine_value} = code_of(10'sd32, coarse_step);
+        slip_load = 1'b0;
+        bank_slip_value = slip_pending[0];
+        word_slip_value = slip_pending[3:1];
+        step_value_now = sweep_position;
+
+        case (state)
+            ST_START:
+                if (timer == 16'd0) begin
+                    tap_load  = '1;
+                    tap_value = {LANES{3'd4}};
+                    strobe_load = 1'b1;
+                    {coarse_value, fine_value} = {2'd0, 6'd32};
+                end
+
+            ST_HOLD:
+                slip_load = timer >= 16'd4 && occupancy == 4'd0;
+
+            // successive approximation: trial bit set, then kept while the slicer decides mostly one
+            ST_OFFSET, ST_MIDDLE:
+                if (timer == 16'd0 && sar_step == 3'd0) begin
+                    for (int s = 0; s < LANES*6; s++)
+                        if (sar_mask[s]) begin
+                            trim_load[s] = 1'b1;
+                            trim_value[5*s +: 5] = 5'd16;
+                        end
+                    if (state == ST_MIDDLE) begin
+                        strobe_load = 1'b1;
+                        {coarse_value, fine_value} = code_of(crossing, coarse_step);
+                    end
+                end else if (measure_done && sar_step < 3'd5) begin
+                    for (int s = 0; s < LANES*6; s++)
+                        if (sar_mask[s]) begin
+                            trim_load[s] = 1'b1;
+                            trim_value[5*s +: 5] = sar_next[5*s +: 5];
+                        end
+                end else if (measure_done && state == ST_MIDDLE && middle_pass) begin
+                    // mean of the codes found on rising and on falling crossings
+                    for (int i = 0; i < LANES*2; i++) begin
+                        trim_load[3*i + 1] = 1'b1;
+                        trim_value[5*(3*i + 1) +: 5] =
+                            5'(({1'b0, middle_first[i]} + {1'b0, trims[5*(3*i + 1) +: 5]} + 6'd1) >> 1);
+                    end
+                    strobe_load = 1'b1;
+                    {coarse_value, fine_value} = code_of(centre, coarse_step);
+                end
+
+            ST_COARSE, ST_FINE:
+                if (sweep_issue) begin
+                    strobe_load = 1'b1;
+                    if (state == ST_COARSE) begin
+                        coarse_value = sweep_coarse;
+                        fine_value   = sweep_fine;
+                        step_value_now = {2'b00, coarse_times_step} + {4'd0, sweep_fine};
+                    end else
+                        {coarse_value, fine_value} = code_of(wrapped(sweep_position, position_limit, unit), coarse_step);
+                end else if (sweep_done) begin
+                    strobe_load = 1'b1;
+                    if (state == ST_FINE)
+                        {coarse_value, fine_value} = code_of(wrapped(best_centre, position_limit, unit), coarse_step);
+                    else if (joined_window)
+                        {coarse_value, fine_value} = code_of(wrapped(joined_centre, position_limit, unit), coarse_step);
+                    else
+                        {coarse_value, fine_value} = code_of(best_centre, coarse_step);
+                end
+
+            ST_TAP:
+                if (sweep_issue) begin
+                    tap_load  = '1;
+                    tap_value = {LANES{sweep_code[2:0]}};
+                    step_value_now = {5'd0, sweep_code};
+                end else if (sweep_done) begin
+                    tap_load = '1;
+                    for (int lane = 0; lane < LANES; lane++)
+                        tap_value[lane*3 +: 3] = tap_zero_seen[lane]
+                            ? 3'(({1'b0, tap_zero_first[lane]} + {1'b0, tap_zero_last[lane]}) >> 1)
+                            : tap_best[lane];
+                end
+
+            ST_OUTER:
+                if (sweep_issue) begin
+                    step_value_now = {5'd0, sweep_code};
+                    for (int lane = 0; lane < LANES; lane++)
+                        for (int i = 0; i < 4; i++) begin
+                            trim_load[lane*6 + outer_slicer(i)] = 1'b1;
+                            trim_value[5*(lane*6 + outer_slicer(i)) +: 5] = sweep_code;
+                        end
+                end else if (sweep_done)
+                    for (int lane = 0; lane < LANES; lane++)
+                        for (int i = 0; i < 4; i++) begin
+                            trim_load[lane*6 + outer_slicer(i)] = 1'b1;
+                            trim_value[5*(lane*6 + outer_slicer(i)) +: 5] =
+                                5'(({1'b0, outer_first[lane*4 + i]} + {1'b0, outer_last[lane*4 + i]}) >> 1);
+                        end
+
+            default: ;
+        endcase
+    end
+
+    // ==============================================================
+    // Lockstep errors
+    // ==============================================================
+
+    always_comb
+        for (int lane = 0; lane < LANES; lane++)
+            lane_error[lane] = state == ST_CHECK && checked && mismatch[lane*6 +: 6] != 6'd0;
+
+    assign flagged_index = first_set(mismatch);
+
+    // ==============================================================
+    // Sequence
+    // ==============================================================
+
+    logic [4:0]  marker_latency;
+    assign marker_latency = 5'(word_count - mark_word);
+
+    logic [31:0] valid_pipe;
+    assign rx_valid = latency != 5'd0 && valid_pipe[latency - 5'd1];
+
+    task automatic fail(input logic [2:0] which, input logic [3:0] lane, input logic [2:0] slicer);
+        error_flag   <= 1'b1;
+        error_phase  <= which;
+        error_lane   <= lane;
+        error_slicer <= slicer;
+        trained      <= 1'b0;
+        busy         <= 1'b0;
+        phase        <= PHASE_NONE;
+        tx_en        <= 1'b0;
+        tx_bal       <= 1'b0;
+        rx_zero      <= 1'b0;
+        clk_en       <= 1'b0;
+        divider_run  <= 1'b0;
+        read_mode    <= READ_PAUSE;
+        state        <= ST_FAILED;
+    endtask
+
+    task automatic enter_phase(input logic [2:0] which);
+        phase       <= which;
+        phase_timer <= '0;
+    endtask
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            state           <= ST_UNTRAINED;
+            resume          <= ST_UNTRAINED;
+            mark            <= MARK_ALIGN_FIRST;
+            word_count      <= '0;
+            timer           <= '0;
+            phase_timer     <= '0;
+            waking          <= 1'b0;
+            wake_pending    <= 1'b0;
+            epoch           <= '0;
+            arm             <= 1'b0;
+            entries_wanted  <= ENTRIES_SAR;
+            sar_step        <= '0;
+            sar_mask        <= '0;
+            middle_pass     <= 1'b0;
+            for (int i = 0; i < LANES*2; i++) middle_first[i] <= '0;
+            sweep_coarse    <= '0;
+            sweep_fine      <= '0;
+            sweep_position  <= '0;
+            sweep_end       <= '0;
+            sweep_code      <= '0;
+            sweep_last      <= 1'b0;
+            sweep_closed    <= 1'b0;
+            issued          <= '0;
+            results         <= '0;
+            centre          <= '0;
+            initial_end     <= '0;
+            highest         <= '0;
+            start_clean     <= 1'b0;
+            initial_run     <= 1'b0;
+            lane_start_clean <= '0;
+            for (int i = 0; i < 4; i++) step_value[i] <= '0;
+            mark_word       <= '0;
+            check_count     <= '0;
+            slip_pending    <= '0;
+            run_open        <= 1'b0;
+            run_left_edge   <= 1'b0;
+            seen_bad        <= 1'b0;
+            have_best       <= 1'b0;
+            run_start       <= '0;
+            run_end         <= '0;
+            best_start      <= '0;
+            best_end        <= '0;
+            for (int i = 0; i < LANES*4; i++) begin
+                outer_first[i] <= '0;
+                outer_last[i]  <= '0;
+                outer_seen[i]  <= 1'b0;
+            end
+            for (int lane = 0; lane < LANES; lane++) begin
+                tap_best_errors[lane] <= '0;
+                tap_best[lane]        <= '0;
+                tap_zero_first[lane]  <= '0;
+                tap_zero_last[lane]   <= '0;
+                tap_zero_seen[lane]   <= 1'b0;
+                window_state[lane]    <= '0;
+            end
+            valid_pipe      <= '0;
+            tx_en           <= 1'b0;
+            tx_bal          <= 1'b0;
+            tx_ready        <= 1'b0;
+            tx_wide         <= 1'b0;
+            mode_half       <= 1'b0;
+            rx_zero         <= 1'b0;
+            clk_en          <= 1'b0;
+            divider_run     <= 1'b0;
+            read_mode       <= READ_PAUSE;
+            trained         <= 1'b0;
+            busy            <= 1'b0;
+            error_flag      <= 1'b0;
+            error_lane      <= '0;
+            error_slicer    <= '0;
+            error_phase     <= '0;
+            cycles          <= '0;
+            phase           <= PHASE_NONE;
+            latency         <= '0;
+            words_accepted  <= '0;
+            words_delivered <= '0;
+            train_cycles_load <= 1'b0;
+            wake_cycles_load  <= 1'b0;
+        end else begin
+            word_count  <= word_count + 16'd1;
+            timer       <= timer + 16'd1;
+            phase_timer <= phase_timer + 16'd1;
+            arm         <= 1'b0;
+            train_cycles_load <= 1'b0;
+            wake_cycles_load  <= 1'b0;
+            if (busy && state != ST_DRAIN && state != ST_GATE && cycles != 16'hffff)
+                cycles <= cycles + 16'd1;
+
+            // words accepted against words delivered
+            valid_pipe <= {valid_pipe[30:0], tx_accept};
+            if (tx_accept) words_accepted  <= words_accepted + 16'd1;
+            if (rx_valid)  words_delivered <= words_delivered + 16'd1;
+            if (wake_req && (state == ST_DRAIN || state == ST_GATE)) wake_pending <= 1'b1;
+
+            if (busy && phase != PHASE_NONE && phase_timer >= time_limit(phase))
+                fail(phase, 4'd0, STROBE_SLICER);
+            else if (train_req && (state == ST_UNTRAINED || state == ST_READY || state == ST_FAILED
+                                   || state == ST_IDLE || state == ST_DRAIN || state == ST_GATE)) begin
+                // cold training at the line rate, with the mode asked for
+                state        <= ST_START;
+                timer        <= '0;
+                enter_phase(PHASE_OFFSET);
+                cycles       <= '0;
+                busy         <= 1'b1;
+                trained      <= 1'b0;
+                error_flag   <= 1'b0;
+                error_lane   <= '0;
+                error_slicer <= '0;
+                error_phase  <= '0;
+                waking       <= 1'b0;
+                wake_pending <= 1'b0;
+                tx_ready     <= 1'b0;
+                mode_half    <= mode_request;
+                tx_wide      <= mode_request;
+                tx_en        <= 1'b1;
+                tx_bal       <= 1'b1;
+                rx_zero      <= 1'b1;
+                clk_en       <= 1'b1;
+                divider_run  <= 1'b0;
+                read_mode    <= READ_DRAIN;
+                slip_pending <= {word_slip, bank_slip};
+            end else
+                case (state)
+                    ST_UNTRAINED, ST_FAILED: ;
+
+                    // ----------------------------------------------
+                    // restart of the receive path
+                    // ----------------------------------------------
+                    ST_START:
+                        if (timer >= 16'd2) begin
+                            state <= ST_HOLD;
+                            timer <= '0;
+                            resume <= ST_OFFSET;
+                        end
+
+                    // Writer held and FIFO read empty, then slips applied while the divider stands.
+                    ST_HOLD: begin
+                        divider_run <= 1'b0;
+                        read_mode   <= READ_DRAIN;
+                        if (timer >= 16'd4 && occupancy == 4'd0) begin
+                            state       <= ST_PRIME;
+                            timer       <= '0;
+                            read_mode   <= READ_PAUSE;
+                        end
+                    end
+
+                    ST_PRIME: begin
+                        divider_run <= 1'b1;
+                        read_mode   <= READ_RUN;
+                        if (read_started) begin
+                            state <= resume;
+                            timer <= '0;
+                            sar_step <= '0;
+                            if (resume == ST_OFFSET) sar_mask <= '1;
+                            if (resume == ST_MARK) begin
+                                mark <= MARK_ALIGN_SECOND;
+                                mark_word <= word_count + 16'd1;
+                            end
+                        end
+                    end
+
+                    // ----------------------------------------------
+                    // OFFSET and the middle trims on data
+                    // ----------------------------------------------
+                    ST_OFFSET, ST_MIDDLE: begin
+                        if (timer == 16'd0 && sar_step == 3'd0) begin
+                            epoch <= epoch + 2'd1;
+                            arm   <= 1'b1;
+                            entries_wanted <= ENTRIES_SAR;
+                        end else if (measure_done) begin
+                            if (sar_step < 3'd5) begin
+                                sar_step <= sar_step + 3'd1;
+                                epoch <= epoch + 2'd1;
+                                arm   <= 1'b1;
+                            end else if (saturated != '0) begin
+                                // A trim at either rail without a crossing is never taken as converged.
+                                flagged_fail(state == ST_OFFSET ? PHASE_OFFSET : PHASE_THRESH, first_set(saturated));
+                            end else if (state == ST_MIDDLE && !middle_pass) begin
+                                // second pass with the pattern one symbol on, so each bank sees the other crossing
+                                middle_pass <= 1'b1;
+                                sar_step    <= '0;
+                                timer       <= '0;
+                                for (int i = 0; i < LANES*2; i++)
+                                    middle_first[i] <= trims[5*(3*i + 1) +: 5];
+                            end else if (state == ST_OFFSET) begin
+                                state    <= ST_COARSE;
+                                enter_phase(PHASE_COARSE);
+                                tx_bal   <= 1'b0;
+                                rx_zero  <= 1'b0;
+                                start_sweep(6'd0);
+                            end else begin
+                                state <= ST_FINE;
+                                enter_phase(PHASE_FINE);
+                                start_sweep(6'd0);
+                                sweep_position <= centre - span;
+                                sweep_end      <= centre + span;
+                            end
+                        end
+                    end
+
+                    // ----------------------------------------------
+                    // Sweeps
+                    // ----------------------------------------------
+                    ST_COARSE, ST_FINE, ST_TAP, ST_OUTER: begin
+                        // issue
+                        if (sweep_issue) begin
+                            step_value[epoch + 2'd1] <= step_value_now;
+                            epoch  <= epoch + 2'd1;
+                            issued <= issued + 8'd1;
+                            if (issued == 8'd0) arm <= 1'b1;
+                            case (state)
+                                ST_COARSE: begin
+                                    sweep_last <= sweep_coarse == 2'd3 && sweep_fine == 6'd63;
+                                    if (sweep_fine == 6'd63) begin
+                                        sweep_coarse <= sweep_coarse + 2'd1;
+                                        sweep_fine   <= fine_start;
+                                    end else
+                                        sweep_fine <= sweep_fine + 6'd1;
+                                end
+                                ST_FINE: begin
+                                    sweep_last <= sweep_position >= sweep_end;
+                                    sweep_position <= sweep_position + 10'sd1;
+                                end
+                                default: begin
+                                    sweep_last <= sweep_code == (state == ST_TAP ? 5'd7 : 5'd31);
+                                    sweep_code <= sweep_code + 5'd1;
+                                end
+                            endcase
+                        end
+                        if (timer == (state == ST_TAP ? DWELL_TAP : state == ST_OUTER ? DWELL_OUTER : DWELL_STROBE) - 16'd1) begin
+                            timer <= '0;
+                            if (sweep_last && !sweep_closed) begin
+                                epoch <= epoch + 2'd1;
+                                sweep_closed <= 1'b1;
+                            end
+                        end
+
+                        // results
+                        if (measure_done) begin
+                            results <= results + 8'd1;
+                            case (state)
+                                // The overlap codes of a coarse setting come back to positions already
+                                // seen, and only the first visit of a position enters the record.
+                                ST_COARSE, ST_FINE: if (results == 8'd0 || step_value[done_epoch] > highest) begin
+                                    highest <= step_value[done_epoch];
+                                    if (results == 8'd0) begin
+                                        start_clean      <= lane_bad == '0;
+                                        initial_run      <= lane_bad == '0;
+                                        initial_end      <= step_value[done_epoch];
+                                        lane_start_clean <= ~lane_bad;
+                                    end else if (initial_run && lane_bad == '0 && step_value[done_epoch] > initial_end)
+                                        initial_end <= step_value[done_epoch];
+                                    if (lane_bad != '0) initial_run <= 1'b0;
+                                    if (lane_bad != '0) begin
+                                        if (run_open && run_left_edge
+                                            && (!have_best || run_end - run_start > best_end - best_start)) begin
+                                            have_best  <= 1'b1;
+                                            best_start <= run_start;
+                                            best_end   <= run_end;
+                                        end
+                                        run_open <= 1'b0;
+                                        seen_bad <= 1'b1;
+                                    end else if (!run_open) begin
+                                        run_open      <= 1'b1;
+                                        run_left_edge <= seen_bad;
+                                        run_start     <= step_value[done_epoch];
+                                        run_end       <= step_value[done_epoch];
+                                    end else if (step_value[done_epoch] > run_end)
+                                        run_end <= step_value[done_epoch];
+                                    for (int lane = 0; lane < LANES; lane++)
+                                        case (window_state[lane])
+                                            2'd0: if (lane_bad[lane])  window_state[lane] <= 2'd1;
+                                            2'd1: if (!lane_bad[lane]) window_state[lane] <= 2'd2;
+                                            2'd2: if (lane_bad[lane])  window_state[lane] <= 2'd3;
+                                            default: ;
+                                        endcase
+                                end
+                                ST_TAP:
+                                    for (int lane = 0; lane < LANES; lane++) begin
+                                        if (results == 8'd0 || tap_errors[lane] < tap_best_errors[lane]) begin
+                                            tap_best_errors[lane] <= tap_errors[lane];
+                                            tap_best[lane] <= step_value[done_epoch][2:0];
+                                        end
+                                        if (tap_errors[lane] == 10'd0) begin
+                                            if (!tap_zero_seen[lane]) tap_zero_first[lane] <= step_value[done_epoch][2:0];
+                                            tap_zero_last[lane] <= step_value[done_epoch][2:0];
+                                            tap_zero_seen[lane] <= 1'b1;
+                                        end
+                                    end
+                                default:
+                                    for (int i = 0; i < LANES*4; i++)
+                                        if (!any_errors[(i / 4) * 6 + outer_slicer(i % 4)]) begin
+                                            if (!outer_seen[i]) outer_first[i] <= step_value[done_epoch][4:0];
+                                            outer_last[i] <= step_value[done_epoch][4:0];
+                                            outer_seen[i] <= 1'b1;
+                                        end
+                            endcase
+                        end
+
+                        // end of a sweep
+                        if (sweep_done)
+                            case (state)
+                                ST_COARSE, ST_FINE:
+                                    if (!have_best && !(state == ST_COARSE && joined_window)) begin
+                                        fail(state == ST_COARSE ? PHASE_COARSE : PHASE_FINE, lane_without, STROBE_SLICER);
+                                    end else if (state == ST_COARSE) begin
+                                        centre <= joined_window ? wrapped(joined_centre, position_limit, unit) : best_centre;
+                                        state  <= ST_TAP;
+                                        enter_phase(PHASE_THRESH);
+                                        start_sweep(6'd0);
+                                        entries_wanted <= ENTRIES_TAP;
+                                    end else begin
+                                        centre <= wrapped(best_centre, position_limit, unit);
+                                        state  <= ST_MARK;
+                                        enter_phase(PHASE_ALIGN);
+                                        mark   <= MARK_ALIGN_FIRST;
+                                        mark_word <= word_count + 16'd1;
+                                        timer  <= '0;
+                                    end
+                                ST_TAP: begin
+                                    state <= ST_OUTER;
+                                    start_sweep(6'd0);
+                                end
+                                default:
+                                    if (outer_failed != '0)
+                                        flagged_fail(PHASE_THRESH, first_set(outer_failed));
+                                    else begin
+                                        state <= ST_MIDDLE;
+                                        timer <= '0;
+                                        sar_step <= '0;
+                                        middle_pass <= 1'b0;
+                                        for (int s = 0; s < LANES*6; s++) sar_mask[s] <= is_middle(s % 6);
+                                    end
+                            endcase
+                    end
+
+                    // ----------------------------------------------
+                    // ALIGN, CHECK and the wake marker
+                    // ----------------------------------------------
+                    ST_MARK:
+                        if (marker_found && mark == MARK_ALIGN_FIRST && sigma_new != sigma_now) begin
+                            slip_pending <= {sigma_new[3:1] + {2'b00, sigma_new[0]}, sigma_new[0]};
+                            state  <= ST_HOLD;
+                            timer  <= '0;
+                            resume <= ST_MARK;
+                        end else if (marker_good) begin
+                            latency     <= marker_latency;
+                            state       <= ST_CHECK;
+                            check_count <= '0;
+                            if (!waking) enter_phase(PHASE_CHECK);
+                        end else if (marker_found || timer >= 16'(MARK_WAIT))
+                            fail(waking ? PHASE_WAKE : PHASE_ALIGN, 4'd0, STROBE_SLICER);
+
+                    ST_CHECK: begin
+                        if (checked) begin
+                            check_count <= check_count + 8'd1;
+                            if (mismatch != '0)
+                                fail(waking ? PHASE_WAKE : PHASE_CHECK,
+                                     4'(flagged_index / 7'd6), 3'(flagged_index % 7'd6));
+                            else if (check_count + 8'd1 == (waking ? CHECK_WAKE : CHECK_TRAIN)) begin
+                                state     <= ST_READY;
+                                trained   <= 1'b1;
+                                busy      <= 1'b0;
+                                phase     <= PHASE_NONE;
+                                tx_ready  <= 1'b1;
+                                tx_wide   <= 1'b0;
+                                if (waking) wake_cycles_load <= 1'b1;
+                                else        train_cycles_load <= 1'b1;
+                            end
+                        end
+                    end
+
+                    // ----------------------------------------------
+                    // Data, idle and wake
+                    // ----------------------------------------------
+                    ST_READY:
+                        if (idle_req) begin
+                            state    <= ST_DRAIN;
+                            tx_ready <= 1'b0;
+                            busy     <= 1'b1;
+                        end
+
+                    // every accepted word delivered at the DRAM side, then the writer stops
+                    ST_DRAIN:
+                        if (words_accepted == words_delivered && !tx_accept) begin
+                            state       <= ST_GATE;
+                            timer       <= '0;
+                            divider_run <= 1'b0;
+                            read_mode   <= READ_DRAIN;
+                        end
+
+                    ST_GATE:
+                        if (timer >= 16'd4 && occupancy == 4'd0) begin
+                            state        <= ST_IDLE;
+                            tx_en        <= 1'b0;
+                            clk_en       <= 1'b0;
+                            read_mode    <= READ_PAUSE;
+                            busy         <= 1'b0;
+                        end
+
+                    ST_IDLE:
+                        if (wake_req || wake_pending) begin
+                            state        <= ST_WAKE;
+                            timer        <= '0;
+                            enter_phase(PHASE_WAKE);
+                            cycles       <= '0;
+                            busy         <= 1'b1;
+                            waking       <= 1'b1;
+                            wake_pending <= 1'b0;
+                            mode_half    <= mode_request;
+                            tx_wide      <= 1'b0;
+                            tx_en        <= 1'b1;
+                        end
+
+                    // two words of strobe preamble, then the slicer clocks, then the divider
+                    ST_WAKE: begin
+                        if (timer == 16'd1) clk_en <= 1'b1;
+                        if (timer == 16'd2) begin
+                            divider_run <= 1'b1;
+                            read_mode   <= READ_RUN;
+                            state       <= ST_MARK;
+                            mark        <= MARK_WAKE;
+                            mark_word   <= word_count + 16'd1;
+                            timer       <= '0;
+                        end
+                    end
+
+                    default: ;
+                endcase
+        end
+
+    task automatic flagged_fail(input logic [2:0] which, input logic [6:0] index);
+        fail(which, 4'(index / 7'd6), 3'(index % 7'd6));
+    endtask
+
+    task automatic start_sweep(input logic [5:0] first_fine);
+        timer          <= '0;
+        issued         <= '0;
+        results        <= '0;
+        sweep_last     <= 1'b0;
+        sweep_closed   <= 1'b0;
+        sweep_coarse   <= '0;
+        sweep_fine     <= first_fine;
+        sweep_code     <= '0;
+        entries_wanted <= ENTRIES_SWEEP;
+        run_open       <= 1'b0;
+        run_left_edge  <= 1'b0;
+        seen_bad       <= 1'b0;
+        have_best      <= 1'b0;
+        start_clean    <= 1'b0;
+        initial_run    <= 1'b0;
+        for (int i = 0; i < LANES*4; i++) outer_seen[i] <= 1'b0;
+        for (int lane = 0; lane < LANES; lane++) begin
+            tap_zero_seen[lane] <= 1'b0;
+            window_state[lane]  <= '0;
+        end
+    endtask
+
+endmodule

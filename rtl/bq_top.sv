@@ -1,0 +1,173 @@
+// ------------------------------------------------------------------
+// bq_top.sv : Bunquat write-data slice, 16 lanes and the strobe
+// ------------------------------------------------------------------
+module bq_top #(
+    parameter int LANES = 16
+) (
+    input  logic                 rst_n,
+    input  logic                 wclk,
+    input  logic                 clk200,
+    input  logic                 sclk,
+
+    input  logic [LANES*32-1:0]  tx_word,
+    input  logic                 tx_valid,
+    output logic                 tx_ready,
+    input  logic                 train_req,
+    input  logic                 idle_req,
+    input  logic                 wake_req,
+
+    input  logic                 reg_we,
+    input  logic [7:0]           reg_addr,
+    input  logic [15:0]          reg_wdata,
+    output logic [15:0]          reg_rdata,
+
+    output logic [LANES*8-1:0]   tx_msb,
+    output logic [LANES*8-1:0]   tx_lsb,
+    output logic                 tx_en,
+    output logic                 tx_bal,
+
+    output logic                 rx_zero,
+    output logic [3:0]           rx_zcode,
+    output logic [LANES*3-1:0]   rx_tap,
+    output logic [LANES*30-1:0]  rx_trim,
+    output logic [1:0]           strobe_coarse,
+    output logic [5:0]           strobe_fine,
+    output logic                 clk_en,
+    input  logic [LANES*6-1:0]   rx_q,
+
+    output logic [LANES*32-1:0]  rx_word,
+    output logic                 rx_valid,
+    output logic                 mode_half,
+    output logic                 trained,
+    output logic                 busy,
+    output logic                 error_flag,
+    output logic [3:0]           error_lane,
+    output logic [2:0]           error_slicer,
+    output logic [2:0]           error_phase,
+    output logic [15:0]          cycles,
+    output logic [2:0]           phase
+);
+
+    // ==============================================================
+    // Resets
+    // ==============================================================
+
+    logic wclk_rst_n, clk200_rst_n, sclk_rst_n;
+
+    bq_reset_sync wclk_reset   (.clk(wclk),   .rst_n(rst_n), .rst_sync_n(wclk_rst_n));
+    bq_reset_sync clk200_reset (.clk(clk200), .rst_n(rst_n), .rst_sync_n(clk200_rst_n));
+    bq_reset_sync sclk_reset   (.clk(sclk),   .rst_n(rst_n), .rst_sync_n(sclk_rst_n));
+
+    // ==============================================================
+    // Sequencer and registers
+    // ==============================================================
+
+    logic [LANES*6-1:0]  trim_load, mismatch;
+    logic [LANES*30-1:0] trim_value;
+    logic [LANES-1:0]    tap_load, lane_error;
+    logic [LANES*3-1:0]  tap_value;
+    logic                strobe_load, slip_load, bank_slip_value, train_cycles_load, wake_cycles_load;
+    logic [1:0]          coarse_value;
+    logic [5:0]          fine_value, coarse_step;
+    logic [7:0]          unit_interval;
+    logic [2:0]          word_slip_value, word_slip;
+    logic                mode_request, bank_slip;
+    logic                tx_accept, tx_wide, tx_gen_load, alternate_phase;
+    logic [1:0]          tx_kind;
+    logic                divider_run, stall, count_errors, stats_add, stats_fresh;
+    logic                ref_load, check, check_repeated, checked;
+    logic [1:0]          read_mode, epoch_gray, line_tag;
+    logic                line_valid, read_started, underflow, marker_found;
+    logic [3:0]          occupancy;
+    logic [4:0]          marker_position, latency;
+    logic [LANES*96-1:0] line;
+    logic [LANES*48-1:0] counts;
+    logic [LANES-1:0]    lane_checked;
+    logic [15:0]         words_accepted, words_delivered;
+
+    bq_seq #(.LANES(LANES)) sequencer (
+        .clk(wclk), .rst_n(wclk_rst_n),
+        .train_req, .idle_req, .wake_req, .tx_valid,
+        .trims(rx_trim), .coarse_step, .unit_interval, .mode_request, .bank_slip, .word_slip,
+        .trim_load, .trim_value, .tap_load, .tap_value, .strobe_load, .coarse_value, .fine_value,
+        .slip_load, .bank_slip_value, .word_slip_value, .train_cycles_load, .wake_cycles_load,
+        .lane_error,
+        .tx_en, .tx_bal, .tx_ready, .tx_accept, .tx_kind, .tx_wide, .tx_gen_load, .alternate_phase,
+        .mode_half,
+        .rx_zero, .clk_en, .divider_run, .read_mode, .stall, .epoch_gray, .count_errors,
+        .stats_add, .stats_fresh, .ref_load, .check, .check_repeated,
+        .line_valid, .line_tag, .read_started, .occupancy, .marker_found, .marker_position,
+        .counts, .checked, .mismatch, .rx_valid,
+        .trained, .busy, .error_flag, .error_lane, .error_slicer, .error_phase, .cycles, .phase,
+        .latency, .words_accepted, .words_delivered);
+
+    bq_regs #(.LANES(LANES)) registers (
+        .clk(wclk), .rst_n(wclk_rst_n),
+        .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
+        .busy, .trim_load, .trim_value, .tap_load, .tap_value, .strobe_load, .coarse_value,
+        .fine_value, .slip_load, .bank_slip_value, .word_slip_value, .train_cycles_load,
+        .wake_cycles_load, .cycles, .lane_error,
+        .trained, .error_flag, .mode_half, .tx_ready, .phase, .error_lane, .error_slicer,
+        .error_phase, .latency, .words_accepted, .words_delivered, .occupancy, .underflow,
+        .trims(rx_trim), .taps(rx_tap), .zcode(rx_zcode), .strobe_coarse, .strobe_fine,
+        .coarse_step, .unit_interval, .mode_request, .bank_slip, .word_slip);
+
+    // ==============================================================
+    // Transmit word
+    // ==============================================================
+
+    localparam logic [1:0] KIND_DATA      = 2'd1;
+    localparam logic [1:0] KIND_MARKER    = 2'd2;
+    localparam logic [1:0] KIND_ALTERNATE = 2'd3;
+
+    logic [LANES*64-1:0] generated, line_word;
+    logic                word_toggle;
+
+    for (genvar lane = 0; lane < LANES; lane++) begin : lanes
+        logic [63:0] next_word;
+
+        bq_prbs7 #(.SEED(7'h7f ^ 7'(lane))) prbs (
+            .clk(wclk), .rst_n(wclk_rst_n),
+            .wide(tx_wide), .tx_load(tx_gen_load), .tx_symbols(generated[lane*64 +: 64]),
+            .ref_load, .check, .repeated(check_repeated), .first_bank(bank_slip),
+            .line(line[lane*96 +: 96]), .checked(lane_checked[lane]), .mismatch(mismatch[lane*6 +: 6]));
+
+        // marker: level 0 to the last symbol, which is level 3; alternate: levels 1 and 2
+        assign next_word = (tx_kind == KIND_DATA && tx_accept) ? {32'd0, tx_word[lane*32 +: 32]}
+                         : (tx_kind == KIND_MARKER)    ? (tx_wide ? 64'h8000_0000_0000_0000 : 64'h0000_0000_8000_0000)
+                         : (tx_kind == KIND_ALTERNATE) ? (alternate_phase ? {16{4'b0111}} : {16{4'b1101}})
+                         : generated[lane*64 +: 64];
+
+        always_ff @(posedge wclk or negedge wclk_rst_n)
+            if (!wclk_rst_n) line_word[lane*64 +: 64] <= '0;
+            else             line_word[lane*64 +: 64] <= next_word;
+
+        bq_stats stats (
+            .clk(wclk), .rst_n(wclk_rst_n),
+            .line_valid, .line(line[lane*96 +: 96]), .half(mode_half), .first_bank(bank_slip),
+            .count_errors, .add(stats_add), .fresh(stats_fresh), .counts(counts[lane*48 +: 48]));
+    end
+
+    assign checked = &lane_checked;
+
+    always_ff @(posedge wclk or negedge wclk_rst_n)
+        if (!wclk_rst_n) word_toggle <= 1'b0;
+        else             word_toggle <= ~word_toggle;
+
+    bq_ser16to8 #(.LANES(LANES)) serialiser (
+        .clk200, .rst_n(clk200_rst_n),
+        .word(line_word), .word_toggle, .repeat_symbols(mode_half && !tx_wide),
+        .tx_msb, .tx_lsb);
+
+    // ==============================================================
+    // Receive path
+    // ==============================================================
+
+    bq_rx_deser #(.LANES(LANES)) deserialiser (
+        .sclk, .sclk_rst_n, .rx_q,
+        .wclk, .wclk_rst_n,
+        .divider_run, .bank_slip, .word_slip, .epoch(epoch_gray), .read_mode, .half(mode_half), .stall,
+        .line_valid, .line, .line_tag, .read_started, .occupancy, .underflow,
+        .marker_found, .marker_position, .data_word(rx_word));
+
+endmodule
