@@ -20,10 +20,10 @@ MODEL_LIB      := $(BUILD)/lib/libbqmodel.a
 MODEL_FLAGS    := -Imodel -Itools -Ibench -isystem $(VERILATED) -isystem $(VERILATOR_ROOT)/include \
                   -isystem $(VERILATOR_ROOT)/include/vltstd
 
-.PHONY: all setup test check lane signoff pending plots channel-plot clean
+.PHONY: all setup test check lane signoff pending plots channel-plot model-levels-check clean
 
 all: $(BUILD)/bin/lane_bench $(BUILD)/bin/channel_check $(BUILD)/test/test_tools \
-     $(BUILD)/bin/model_bench $(BUILD)/bin/logic_bench $(BUILD)/test/test_model
+     $(BUILD)/bin/model_bench $(BUILD)/bin/logic_bench $(BUILD)/test/test_model $(BUILD)/test/test_characterise
 
 # ==================================================================
 # Programs
@@ -77,6 +77,11 @@ $(BUILD)/bin/logic_bench: bench/logic_bench.cpp $(MODEL_LIB) $(TOOLS) $(wildcard
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) $(MODEL_FLAGS) bench/logic_bench.cpp $(TOOLS) $(MODEL_LIB) $(VERILATED_LIBS) -pthread -o $@
 
+$(BUILD)/test/test_characterise: tests/characterise/test_characterise.cpp bench/characterise.cpp bench/characterise.hpp \
+                                 $(TOOLS) $(wildcard tools/*.hpp) model/link_params.hpp
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) -Itools -Imodel -Ibench tests/characterise/test_characterise.cpp bench/characterise.cpp $(TOOLS) -o $@
+
 # The model's eye and error-rate code, without the Verilated logic
 $(BUILD)/test/test_model: tests/model/test_model.cpp tests/model/synthetic_link.hpp $(LINK_SOURCES) $(TOOLS) \
                           $(wildcard tools/*.hpp) $(wildcard model/*.hpp)
@@ -98,6 +103,7 @@ setup:
 test: all
 	$(BUILD)/test/test_tools tests/cases
 	$(BUILD)/test/test_model tests/cases
+	$(BUILD)/test/test_characterise tests/cases
 	bash tests/cases/channel_check_test.sh $(BUILD)/bin/channel_check
 
 pending:
@@ -120,6 +126,17 @@ plots:
 channel-plot: all
 	signoff sim signoff/bunquat.toml channel --corner tt --out $(BUILD)/signoff/channel
 	gnuplot -e "run='$(BUILD)/signoff/channel/spec/channel/tt'" bench/channel_plot.gp
+
+# The lane on codes trained by a model whose levels read 10 % high, outside CI: the threshold distance
+# must exceed its limit while the model's eye error can stay within 20 %
+model-levels-check:
+	rm -rf $(BUILD)/model_levels && mkdir -p $(BUILD)/model_levels/copy
+	git ls-files -z | xargs -0 tar -c | tar -x -C $(BUILD)/model_levels/copy
+	cd $(BUILD)/model_levels/copy && patch -p1 < tests/model_checks/model_levels_high.patch && \
+	    $(MAKE) build/bin/lane_bench && \
+	    signoff sim signoff/bunquat.toml lane --corner tt --out ../run
+	grep -E "^(threshold_distance_ratio|model_eye_error_pct|error_free_symbols) =" \
+	    $(BUILD)/model_levels/run/spec/lane/tt/command.log
 
 clean:
 	rm -rf $(BUILD)

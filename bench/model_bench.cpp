@@ -13,6 +13,7 @@
 #include "link_cases.hpp"
 #include "link_eye.hpp"
 #include "link_params.hpp"
+#include "spice.hpp"
 
 namespace {
 
@@ -99,6 +100,21 @@ void print_error_rate(const bq::LinkParameters& parameters, const bq::ModelCase&
     print("metastable_window_mv", parameters.metastable * 1e3);
 }
 
+// Lane 0's codes at every word clock of the nominal full-rate training, for the datasheet's plot
+void write_trace(const std::string& folder, const bq::TrainingOutcome& training) {
+    std::string path = folder + "/training_trace.dat";
+    FILE* out = std::fopen(path.c_str(), "w");
+    if (!out) throw std::runtime_error("cannot write " + path);
+    std::fprintf(out, "# clock phase coarse fine tap trim_qe0 trim_qe1 trim_qe2 trim_qo0 trim_qo1 trim_qo2\n");
+    for (const auto& row : training.trace) {
+        std::fprintf(out, "%lld %d %d %d %d", static_cast<long long>(row.clock), row.phase, row.codes.coarse,
+                     row.codes.fine, row.codes.tap);
+        for (int trim : row.codes.trim) std::fprintf(out, " %d", trim);
+        std::fprintf(out, "\n");
+    }
+    std::fclose(out);
+}
+
 int run_model(const bq::LinkParameters& parameters) {
     bq::check_link_parameters(parameters);
     ModeFigure cold[2], woken[2];
@@ -152,6 +168,7 @@ int run_model(const bq::LinkParameters& parameters) {
     }
     print_lane0(parameters, nominal[0]->training);
     print_error_rate(parameters, nominal_case, nominal[0]->training);
+    write_trace(bq::environment_or("SIGNOFF_DIR", "."), nominal[0]->training);
     return 0;
 }
 

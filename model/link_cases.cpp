@@ -50,6 +50,17 @@ TrainingOutcome run_training(LinkHarness& harness) {
     bool started = false;
     int64_t clocks = 1;
     for (; clocks < training_limit; ++clocks) {
+        TraceRow row;
+        row.clock = clocks;
+        row.phase = t.phase;
+        row.codes.coarse = harness.strobe_coarse();
+        row.codes.fine = harness.strobe_fine();
+        row.codes.impedance = t.rx_zcode;
+        SlicerCodes lane0 = harness.slicer_codes(0);
+        row.codes.tap = lane0.tap;
+        row.codes.trim = lane0.trim;
+        outcome.trace.push_back(row);
+
         if (t.busy) {
             started = true;
             if (t.phase < phase_count) ++outcome.phase_clocks[t.phase];

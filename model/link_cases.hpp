@@ -25,6 +25,13 @@ constexpr int64_t idle_hold      = 50;      // 500 ns at full rate, twice that a
 // Training
 // ==================================================================
 
+// Lane 0's codes at one word clock of training, for the datasheet's training trace
+struct TraceRow {
+    int64_t clock = 0;
+    int phase = 0;
+    Codes codes;
+};
+
 struct TrainingOutcome {
     bool trained = false;
     bool flagged = false;
@@ -36,6 +43,7 @@ struct TrainingOutcome {
     Codes codes;                                         // lane 0
     std::array<SlicerCodes, lane_count> lanes{};
     double instant_e = 0, instant_o = 0;                 // s after the launch of the sampled symbol
+    std::vector<TraceRow> trace;                         // every word clock from the request on
     std::string failure;                                 // empty when trained without a flag
 };
 
