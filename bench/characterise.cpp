@@ -1273,7 +1273,7 @@ struct LaunchTiming {
 LaunchTiming run_strobe_launch(Context& context) {
     const CornerRun& corner = context.corner;
     double vdd = corner.vdd;
-    const int first_cycle = 5;   // the rx_s2c coupling settles over the first five cycles
+    const int first_cycle = 12;   // rx_s2c's coupling and rx_dly's bias settle from the operating point
     double stop = phase_edge(7, first_cycle) + 8.5e-9;
 
     std::ostringstream deck;
@@ -1489,6 +1489,9 @@ void run_strobe(Context& context) {
     auto& p = context.parameters;
     for (int bank = 0; bank < 2; ++bank) {
         const char* name = bank == 0 ? "e" : "o";
+        // The table joins at rx_dly's input. The launch run's own line delay at the anchor code came out
+        // 182 ps longer than the stepped run's at tt, while the whole lane at that code agreed with the
+        // stepped run within 4 ps, so the launch run's line delay is printed as a check only.
         double anchor = steps[anchor_coarse][bank][anchor_fine];
         figure(std::string("char_join_error_") + name + "_ps",
                (launch_timing.to_clock[bank] - launch_timing.to_input[bank] - anchor) * 1e12, "%.2f");
@@ -1496,7 +1499,7 @@ void run_strobe(Context& context) {
             auto& table = bank == 0 ? p.strobe_e[coarse] : p.strobe_o[coarse];
             double worst_step = 0;
             for (int fine = 0; fine < 64; ++fine) {
-                table[fine] = launch_timing.to_clock[bank] + steps[coarse][bank][fine] - anchor;
+                table[fine] = launch_timing.to_input[bank] + steps[coarse][bank][fine];
                 if (fine > 0) worst_step = std::max(worst_step, std::fabs(table[fine] - table[fine - 1]));
                 if (fine > 0 && !(table[fine] > table[fine - 1]))
                     std::printf("note: strobe_%s coarse %d falls from fine %d to %d\n", name, coarse, fine - 1, fine);

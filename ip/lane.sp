@@ -6,7 +6,7 @@
 + iref_rx z0 z1 z2 z3 zero k0 k1 k2
 + te0_0 te0_1 te0_2 te0_3 te0_4 te1_0 te1_1 te1_2 te1_3 te1_4 te2_0 te2_1 te2_2 te2_3 te2_4
 + to0_0 to0_1 to0_2 to0_3 to0_4 to1_0 to1_1 to1_2 to1_3 to1_4 to2_0 to2_1 to2_2 to2_3 to2_4
-+ c d0 d1 d2 d3 d4 d5 clken
++ c0 c1 d0 d1 d2 d3 d4 d5 clken
 + qe0 qe1 qe2 qo0 qo1 qo2 sp sn cke cko
 + vddclk vddtx vddtxs vddrx vddrxs vss
 
@@ -23,6 +23,6 @@ xchs txsp txsn rxsp rxsn vddrxs vss channel
 xrx rxp rxn rxsp rxsn iref_rx z0 z1 z2 z3 zero k0 k1 k2
 + te0_0 te0_1 te0_2 te0_3 te0_4 te1_0 te1_1 te1_2 te1_3 te1_4 te2_0 te2_1 te2_2 te2_3 te2_4
 + to0_0 to0_1 to0_2 to0_3 to0_4 to1_0 to1_1 to1_2 to1_3 to1_4 to2_0 to2_1 to2_2 to2_3 to2_4
-+ c d0 d1 d2 d3 d4 d5 clken
++ c0 c1 d0 d1 d2 d3 d4 d5 clken
 + qe0 qe1 qe2 qo0 qo1 qo2 sp sn cke cko vddrx vddrxs vss rx_lane
 .ends lane
