@@ -356,6 +356,7 @@ int run() {
 
     // block runs, then training on the link model
     bq::LinkParameters parameters = bq::characterise(corner);
+    bq::write_link_parameters(parameters, corner.folder + "/link.params");   // a record of the run, read by nothing
     bq::TrainingOutcome training = bq::train_cold(parameters, bq::ModelCase{});
     if (!training.trained || training.flagged)
         throw std::runtime_error("training on the link model failed: " + training.failure);

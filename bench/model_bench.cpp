@@ -188,7 +188,8 @@ int main(int argc, char** argv) {
     try {
         bq::CornerRun corner = bq::corner_from_environment();
         bq::LinkParameters parameters = bq::characterise(corner);
-        if (!write_path.empty()) bq::write_link_parameters(parameters, write_path);
+        if (write_path.empty()) write_path = corner.folder + "/link.params";   // a record of the run, read by nothing
+        bq::write_link_parameters(parameters, write_path);
         return run_model(parameters);
     } catch (const std::exception& error) {
         std::fprintf(stderr, "model_bench: %s\n", error.what());

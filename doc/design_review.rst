@@ -216,3 +216,140 @@ The table gives the findings and their fixes.
        at the far tap, and add its delay to the model's skew.
      - lane bench, model
      - lane bench carries the spine as a distributed RC with the lane at the far end
+
+5. Findings on the first lane
+=============================
+
+The first transistor lane was reviewed from its netlists, benches, runs and failure notes. Findings L1 to
+L10 changed the plan, one more reading of the changed plan gave N1 to N5, and W1 came from the wake row
+against the link budget. The table gives each finding with its test and latest result. Figures come from
+the schematic unless the table says otherwise, and each names its run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 4 27 20 12
+
+   * - id
+     - failing case
+     - sev.
+     - fix
+     - test or run
+     - status
+   * - L1
+     - At tt bank O's outer slicers erred 3 times in 127 with an 80 mV eye, because the ladder tap came
+       from a probe of the levels, the trims stayed at 16 and the reference pair compresses.
+     - A
+     - Tap and outer trims trained on decisions (THRESHOLD on the model), and the model's thresholds
+       measured on transistors against tap and trim code, compression included.
+     - lane at three corners on trained codes, with each slicer's margin; the model's threshold table
+     - @L1@
+   * - L2
+     - A whole-UI strobe sweep needed +-190 ps of fine range, which the fine line could not give within
+       8 ps steps at slow.
+     - A
+     - Four coarse settings a quarter UI apart (30 fine-code units each) ahead of the fine line, on
+       eight starved stages, so that coarse and fine cover 1 UI plus four fine steps at every corner.
+     - delay bench at three corners (span, coarse steps, delay_step and both ranges)
+     - @L2@
+   * - L3
+     - The strobe's duty error moves bank O against bank E, so one code centres one bank only.
+     - A
+     - Each bank's clock measured apart in the model's table (strobe_e, strobe_o), training centres the
+       joint window, and the lane prints each bank's eye and the spacing.
+     - lane at three corners (eye_e, eye_o, bank_spacing_ps); strobe bench
+     - @L3@
+   * - L4
+     - Trims trained on a lane with a drawn offset add that offset on the transistor lane, which has
+       none.
+     - A
+     - Lane 0 of the model is nominal. Its codes drive the transistor lane, and lanes 1 to 15 carry the
+       drawn offsets and skews.
+     - lane bench prints lane 0's codes; model_agreement on lane 0
+     - built; lane 0's codes printed by the model and lane benches at three corners
+   * - L5
+     - The lane cost about 5 CPU seconds a bit, and CI near 40 minutes.
+     - B
+     - No probe run, a start from the operating point with 10 ns of settling, and KLU in the lane's
+       deck.
+     - lane bench prints cpu_seconds_per_bit; CI time in the README
+     - @L5@
+   * - L6
+     - The model's error rate ignored the slicer's metastable window.
+     - B
+     - The smallest input resolved within half a strobe period is measured for each bank, and the model
+       counts inputs inside it as errors.
+     - model bench prints char_metastable_mv at three corners; ber_log10 includes it
+     - @L6@
+   * - L7
+     - The trim step was measured at zero reference only.
+     - B
+     - The characterisation measures the trim step of each slicer position at its own reference.
+     - model bench prints char_trim_step_low/middle/high_mv at three corners
+     - @L7@
+   * - L8
+     - The README's test time and the run limits grew with the lane's cost.
+     - B
+     - Follows L5. CI's time is recorded in the README.
+     - README
+     - @L8@
+   * - L9
+     - Thirteen design decks ran from no target, the lane program's run() was 161 lines, and the
+       channel repeated 296 instances with no generator named.
+     - B
+     - The design decks are gone (their findings are in the design failures), the lane program is
+       split into its stages, and the channel nests its sections.
+     - reading; channel bench before and after
+     - @L9@
+   * - L10
+     - The lane read its eye at the slicer clock's edge, but the StrongARM decides over an aperture
+       after it.
+     - A
+     - The characterisation finds each bank's effective sampling instant with a step at the slicer
+       input moved in time. The model samples there and the lane reads its eyes there.
+     - model bench prints char_aperture_e_ps and char_aperture_o_ps at three corners
+     - @L10@
+   * - N1
+     - Sweeping every coarse setting over 64 fine codes would take 8192 word clocks for the two strobe
+       phases alone.
+     - A
+     - Each coarse setting sweeps only the fine codes it adds (64 - 30 - 4 to 63), at 8 word clocks a
+       code.
+     - model bench prints cold training phase by phase at three corners
+     - @N1@
+   * - N2
+     - The strobe delay is not coarse plus fine, and agreement on eye height cannot see a threshold or
+       an instant off centre.
+     - A
+     - The model's strobe phase comes from a table of every coarse setting against every fine code.
+       The lane prints the trained instant's and each threshold's distance from the transistor eye's
+       centre, each held to a quarter of the model's eye by rows of the project's own.
+     - lane at three corners (instant_distance, threshold_distance); make model-levels-check
+     - @N2@
+   * - N3
+     - A 4-deep FIFO overflows in half speed.
+     - A
+     - 8 entries with Gray pointers, and the occupancy at wake set for each mode.
+     - logic bench half_speed_traffic, model cases full_to_half_odd and full_to_half_even
+     - @N3@
+   * - N4
+     - CI could not fit 30 minutes with the model runs, a 65-transient delay sweep and the faults.
+     - B
+     - The delay bench and the model's strobe table run one transient a coarse setting with the fine
+       code stepped.
+     - CPU time of each bench from a whole run
+     - @N4@
+   * - N5
+     - The drawn input stage's wires carry 5.5 to 6.3 mA, and a capacitance-only extraction hides
+       their resistance.
+     - B
+     - Owed by the drawn input stage.
+     - rxfe of the drawn block at slow with the wire resistances in place
+     - owed by the layout of rx_cgfe
+   * - W1
+     - Read against a long run's level, the wake row measures intersymbol interference and fails with a
+       perfect wake.
+     - B
+     - The first symbol after 500 ns of idle is compared with the same symbol after 500 ns of the
+       driver balanced.
+     - wake bench at three corners, both amplitudes and the ratio
+     - met: 96.7 % tt, 98.9 % slow, 95.6 % fast (wake bench, signoff sim at each corner)

@@ -208,8 +208,88 @@ These failures were met when the blocks were first put together in the lane.
      - The strobe delay run stopped after 25 ns, before rx_dly's own bias had started, so two of its
        three chains never toggled.
      - The run lasts 70 ns, and the lane waits 55 ns before data for the same start-up.
+   * - lane bench
+     - With codes trained on the model, the lane at tt closed bank E and left bank O's eye centre
+       103 ps from its instant, because the model's strobe table was 170 ps late for E and 100 ps for
+       O. The table joined the strobe's launch run to the stepped runs of rx_dly at one code, and the
+       launch run's own line delay read 182 ps longer than the stepped run's. The whole lane at that
+       code (coarse 0, fine 32) put cke 2147 ps after rx_dly's input edge, within 4 ps of the stepped
+       run.
+     - The table joins at rx_dly's input edge of the launch run, which settles over twelve strobe
+       periods instead of five. The launch run's own line delay is printed as a check.
+   * - lane bench
+     - Bank O sampled 95 to 107 ps more than half a strobe period after bank E. The strobe is
+       balanced at rx_gain's output (624 of 1250 ps high), but rx_s2c turns it into 680 ps high at tt
+       and 737 ps at slow, and rx_dly and rx_clkbuf add up to 50 ps more. The joint window of the
+       two banks shrinks by the same amount.
+     - The model measures both banks' clocks, so training centres the joint window. rx_s2c's duty
+       error is still open (section 6).
+   * - lane bench
+     - Starting from a supply ramp cost 55 ns of settling before data, about a third of the run.
+     - The lane starts from its operating point with KLU and 10 ns of settling. The constant-gm
+       current is printed from the run (28.2 uA at tt), and the ramp start-up is shown by the rxfe
+       and wake benches.
+   * - wake bench
+     - The first symbols read 7 % low, because the time step grew long while they crossed the
+       channel.
+     - Breakpoints every 20 ps over each measured symbol.
+   * - wake bench
+     - Settled levels at slow read 4 % apart, because rx_cgfe's bias was still settling 100 ns after
+       the supply ramp (a time constant of about 36 ns).
+     - Data starts at 300 ns.
 
-5. Open misses
+5. Logic and model
+==================
+
+These failures were met while the logic and the link model were built and closed around each other.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 43 43
+
+   * - part
+     - failure and cause
+     - fix
+   * - bq_seq
+     - STROBE coarse flagged healthy lanes when the eye straddled both ends of the joined scale,
+       because no window had both edges inside the sweep.
+     - The two end runs are joined one UI apart through the bank swap (register UNIT_INTERVAL).
+   * - bq_seq
+     - Middle trims searched on an alternating pattern off its crossing saw a flat 50 % and settled
+       on the lower edge, 6 mV low for 13 ps of skew.
+     - Two passes with a steady 1, 2 pattern one symbol apart, and the mean of their codes.
+   * - bq_seq
+     - Revisits of the four overlap codes between coarse settings closed runs and made false windows
+       of one to four codes.
+     - Each position enters the record once, and the widest window is chosen.
+   * - bq_ser16to8, bq_rx_deser
+     - Part selects indexed by signals across whole buses took synthesis to 14.5 minutes.
+     - Constant selects (95 s).
+   * - link harness
+     - Training never started after a reset, because train_req arrived while the synchronised
+       resets were still asserted.
+     - The harness clocks three word clocks after releasing rst_n.
+   * - link model
+     - With a main cursor of 0.8 the synthetic set's eye was 0.19 UI, so STROBE fine found no joint
+       window and 9 of 13 cases flagged.
+     - Main cursor 0.85 in the synthetic set (0.34 UI, 13 of 13 cases pass). The committed set is
+       the one characterised at tt.
+   * - characterisation
+     - Edge-to-edge numerical jitter of +-4 ps at a 50 ps time step in the strobe runs.
+     - 20 ps step.
+   * - characterisation
+     - The first edge after a code change read up to 5 ps late, because a switch that turns off
+       leaves its capacitor's lower node floating.
+     - Each code is read from its second rising and falling edges.
+   * - characterisation
+     - Thresholds taken from the slicer's internal differential missed the trim sinks, up to 80 mV.
+     - Thresholds from decisions only.
+   * - characterisation
+     - The launch check assumed clock buffer and mux delays under half a UI, which fails at slow
+       (264 and 387 ps).
+     - Each launch is checked against the ck400 edge at tx_clkbuf's input, each stage within a UI.
+
+6. Open misses
 ==============
 
 The misses below are still open after the runs named.
