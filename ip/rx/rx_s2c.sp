@@ -3,57 +3,61 @@
 * ------------------------------------------------------------------
 .subckt rx_s2c ip in y vdd vss
 
-* input coupling
-* The inputs are AC coupled and biased at the inverter trip point, so the CML common mode
-* and its spread over corners do not move the duty cycle.
-XCA    ip     ga     cap_cmim w=12u l=12u
-XCB    in     gb     cap_cmim w=12u l=12u
-* 12.5 kohm bias legs: 2.7 ns against the coupling, long beside the 625 ps half period.
-* The coupling capacitors are large against the inverter gates, so that the +-0.12 V a side
-* left of the strobe after the channel reaches the inverters nearly whole.
-XRA    vm     ga     vss  rppd w=0.5u l=24u b=0
-XRB    vm     gb     vss  rppd w=0.5u l=24u b=0
+* bias, 20 uA
+XRB    vdd    nr     vss  rppd w=0.5u l=60u b=0
+XNB    nr     nr     vss    vss  sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1
 
-* trip-point reference, a shorted half-size copy of the input inverters
-XNR    vm     vm     vss    vss  sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
-XPR    vm     vm     vdd    vdd  sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1
-XCV    vm     vss    cap_cmim w=10u l=10u
+* comparators, xa follows ip and xb follows in
+* Each compares ip with in directly, so its edges sit at zero differential. A mirror load
+* slews unevenly, but the two comparators are mirror images and the keeper below averages
+* their edges.
+XTA    ta     nr     vss    vss  sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=2
+XMA1   da     ip     ta     vss  sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u m=1
+XMA2   xa     in     ta     vss  sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u m=1
+XLA1   da     da     vdd    vdd  sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1
+XLA2   xa     da     vdd    vdd  sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1
+XTB    tb     nr     vss    vss  sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=2
+XMB1   db     in     tb     vss  sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u m=1
+XMB2   xb     ip     tb     vss  sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u m=1
+XLB1   db     db     vdd    vdd  sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1
+XLB2   xb     db     vdd    vdd  sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1
 
-* input inverters with a weak cross-coupled pair
-* The pair is long and narrow: a stronger one held its state against a small strobe at slow.
-XNA1   oa     ga     vss    vss  sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1
-XPA1   oa     ga     vdd    vdd  sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u m=1
-XNB1   ob     gb     vss    vss  sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1
-XPB1   ob     gb     vdd    vdd  sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u m=1
-XNXA   ob     oa     vss    vss  sg13_lv_nmos w=0.3u l=0.5u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u m=1
-XPXA   ob     oa     vdd    vdd  sg13_lv_pmos w=0.3u l=0.5u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u m=1
-XNXB   oa     ob     vss    vss  sg13_lv_nmos w=0.3u l=0.5u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u m=1
-XPXB   oa     ob     vdd    vdd  sg13_lv_pmos w=0.3u l=0.5u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u m=1
+* first inverters
+XNA1   na     xa     vss    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=1
+XPA1   na     xa     vdd    vdd  sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
+XNB1   nb     xb     vss    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=1
+XPB1   nb     xb     vdd    vdd  sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
 
-* gain stages, the unused side loaded as the output
-XNA2   pa     oa     vss    vss  sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1
-XPA2   pa     oa     vdd    vdd  sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u m=1
-XNB2   pb     ob     vss    vss  sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1
-XPB2   pb     ob     vdd    vdd  sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u m=1
-XNA3   qa     pa     vss    vss  sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1
-XPA3   qa     pa     vdd    vdd  sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u m=1
-XNB3   qb     pb     vss    vss  sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1
-XPB3   qb     pb     vdd    vdd  sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u m=1
-XNA4   y      qa     vss    vss  sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u m=1
-XPA4   y      qa     vdd    vdd  sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u m=1
-XNB4   yb     qb     vss    vss  sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u m=1
-XPB4   yb     qb     vdd    vdd  sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u m=1
+* second inverters and keeper
+* The keeper is as strong as the inverters that drive it, so pa and pb switch at the mean of
+* the two sides' edges. It sits a stage after the comparators because on na and nb it lost
+* edges with a strobe of +-0.06 V a side at slow. The driving pmos is only 1.25 um because
+* the keeper's 3 um pmos already helps the rising node. At 2 um, y's high time fell by about
+* 12 ps.
+XNA2   pa     na     vss    vss  sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
+XPA2   pa     na     vdd    vdd  sg13_lv_pmos w=1.25u l=0.13u ng=1 ad=0.425p as=0.425p pd=3.18u ps=3.18u m=1
+XNB2   pb     nb     vss    vss  sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
+XPB2   pb     nb     vdd    vdd  sg13_lv_pmos w=1.25u l=0.13u ng=1 ad=0.425p as=0.425p pd=3.18u ps=3.18u m=1
+XNKA   pb     pa     vss    vss  sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
+XPKA   pb     pa     vdd    vdd  sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u m=1
+XNKB   pa     pb     vss    vss  sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
+XPKB   pa     pb     vdd    vdd  sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u m=1
+
+* output, in phase with ip
+XNY    y      pb     vss    vss  sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u m=1
+XPY    y      pb     vdd    vdd  sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u m=1
 
 * wire loads
-Ccw_ga    ga    vss 5f
-Ccw_gb    gb    vss 5f
-Ccw_vm    vm    vss 5f
-Ccw_oa    oa    vss 5f
-Ccw_ob    ob    vss 5f
+Ccw_nr    nr    vss 5f
+Ccw_ta    ta    vss 5f
+Ccw_tb    tb    vss 5f
+Ccw_da    da    vss 5f
+Ccw_db    db    vss 5f
+Ccw_xa    xa    vss 5f
+Ccw_xb    xb    vss 5f
+Ccw_na    na    vss 5f
+Ccw_nb    nb    vss 5f
 Ccw_pa    pa    vss 5f
 Ccw_pb    pb    vss 5f
-Ccw_qa    qa    vss 5f
-Ccw_qb    qb    vss 5f
-Ccw_yb    yb    vss 20f
 Ccw_y     y     vss 20f
 .ends rx_s2c
