@@ -20,7 +20,7 @@ MODEL_LIB      := $(BUILD)/lib/libbqmodel.a
 MODEL_FLAGS    := -Imodel -Itools -Ibench -isystem $(VERILATED) -isystem $(VERILATOR_ROOT)/include \
                   -isystem $(VERILATOR_ROOT)/include/vltstd
 
-.PHONY: all setup test check lane signoff pending plots channel-plot model-levels-check clean
+.PHONY: all setup test check lane signoff pending plots channel-plot crossed-corners model-levels-check clean
 
 all: $(BUILD)/bin/lane_bench $(BUILD)/bin/channel_check $(BUILD)/test/test_tools \
      $(BUILD)/bin/model_bench $(BUILD)/bin/logic_bench $(BUILD)/test/test_model $(BUILD)/test/test_characterise
@@ -126,6 +126,10 @@ plots:
 channel-plot: all
 	signoff sim signoff/bunquat.toml channel --corner tt --out $(BUILD)/signoff/channel
 	gnuplot -e "run='$(BUILD)/signoff/channel/spec/channel/tt'" bench/channel_plot.gp
+
+# Block benches at the crossed corners of process, supply, temperature and passives, outside CI
+crossed-corners: all
+	signoff sim bench/crossed/crossed.toml driver rxfe slicer wake delay_hold delay -j 1 --out $(BUILD)/crossed
 
 # The lane on codes trained by a model whose levels read 10 % high, outside CI: the threshold distance
 # must exceed its limit while the model's eye error can stay within 20 %

@@ -12,16 +12,17 @@ namespace bq {
 std::vector<Decision> read_decisions(const Waveform& wave, const std::vector<Bank>& banks, double vdd,
                                      double from) {
     std::vector<Decision> decisions;
+    if (banks.empty()) return decisions;
+    auto capture = wave.crossings(wave.column(banks.front().clock), vdd / 2, +1);
     for (size_t index = 0; index < banks.size(); ++index) {
         const auto& bank = banks[index];
         int clock = wave.column(bank.clock);
         int q[3] = {wave.column(bank.low), wave.column(bank.middle), wave.column(bank.high)};
         auto rising = wave.crossings(clock, vdd / 2, +1);
-        auto falling = wave.crossings(clock, vdd / 2, -1);
         for (double edge : rising) {
             if (edge < from) continue;
-            auto next = std::upper_bound(falling.begin(), falling.end(), edge);
-            if (next == falling.end()) break;
+            auto next = std::upper_bound(capture.begin(), capture.end(), edge);
+            if (next == capture.end()) break;
             int bits[3];
             for (int s = 0; s < 3; ++s) bits[s] = wave.at(q[s], *next) > vdd / 2;
             decisions.push_back({edge, level_from_thermometer(bits[0], bits[1], bits[2]), static_cast<int>(index)});

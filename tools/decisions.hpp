@@ -20,8 +20,10 @@ struct Bank {
     std::string clock, low, middle, high;
 };
 
-// Decisions of every bank after time from, in time order. Each is taken at a rising clock edge
-// and read from the latches at the next falling edge, half a period later.
+// Decisions of every bank after time from, in time order. Each is taken at a rising edge of its
+// bank's clock and read from the latches at the next rising edge of the capture clock, as the
+// deserialiser captures them: the first bank's clock, so bank E has a whole strobe period to resolve
+// and bank O half of one.
 std::vector<Decision> read_decisions(const Waveform& wave, const std::vector<Bank>& banks, double vdd,
                                      double from);
 

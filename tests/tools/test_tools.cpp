@@ -182,8 +182,8 @@ void test_eye() {
 
 // Two half-rate banks at 800 MHz; each latch settles 200 ps after its rising clock edge to the
 // thermometer code of the symbol that edge samples, and symbol n is sampled by edge n - lag
-bq::Waveform synthetic_banks(const std::vector<int>& levels, int lag, double vdd) {
-    const double half = 625e-12, step = 5e-12, resolve = 200e-12;
+bq::Waveform synthetic_banks(const std::vector<int>& levels, int lag, double vdd, double resolve = 200e-12) {
+    const double half = 625e-12, step = 5e-12;
     int edges = static_cast<int>(levels.size()) - lag;
     std::vector<double> time;
     std::vector<std::vector<double>> columns(8);
@@ -244,6 +244,26 @@ void test_decisions() {
     broken[30 - lag].level = (broken[30 - lag].level + 1) % 4;
     check(bq::error_free_symbols(broken, levels, lag, 16, 54, errors) == 14 && errors == 1,
           "first error ends the count");
+
+    // A latch that resolves 800 ps after its edge is read in time for bank E (a whole period) and
+    // too early for bank O (half a period), whichever bank is listed first
+    auto slow = synthetic_banks(levels, lag, 1.2, 800e-12);
+    for (int order = 0; order < 2; ++order) {
+        std::vector<bq::Bank> listed = banks;
+        if (order) std::swap(listed[0], listed[1]);
+        auto late = bq::read_decisions(slow, listed, 1.2, 0);
+        int right[2] = {0, 0}, total[2] = {0, 0};
+        for (size_t j = 0; j < late.size(); ++j) {
+            int n = static_cast<int>(j) + found;
+            if (n < 16 || n >= 70) continue;
+            ++total[late[j].bank];
+            right[late[j].bank] += late[j].level == levels[n];
+        }
+        int first = 0, second = 1;
+        check(total[first] > 20 && right[first] == total[first] && right[second] < total[second] / 2,
+              order ? "a slow latch is read in time in the first-listed bank only (O first)"
+                    : "a slow latch is read in time in the first-listed bank only (E first)");
+    }
 
     const std::vector<bq::Bank> swapped = {{"v(cke)", "v(qe2)", "v(qe1)", "v(qe0)"},
                                            {"v(cko)", "v(qo2)", "v(qo1)", "v(qo0)"}};
