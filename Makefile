@@ -53,6 +53,7 @@ $(BUILD)/test/test_tools: tests/tools/test_tools.cpp $(TOOLS) $(wildcard tools/*
 $(VERILATED)/libVbq_top.a: $(RTL)
 	@test -n "$(RTL)" || { echo "no SystemVerilog in rtl/"; exit 1; }
 	rm -rf $(VERILATED)
+	@mkdir -p $(VERILATED)
 	$(VERILATOR) --cc --build -j 4 -O2 --x-assign 0 --x-initial 0 --top-module bq_top -Mdir $(VERILATED) \
 	    -CFLAGS -O2 $(RTL)
 
