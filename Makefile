@@ -41,9 +41,9 @@ $(BUILD)/bin/channel_check: tools/channel_check.cpp
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) tools/channel_check.cpp -o $@ -lfftw3 -lm
 
-$(BUILD)/test/test_tools: tests/tools/test_tools.cpp $(TOOLS) $(wildcard tools/*.hpp)
+$(BUILD)/test/test_tools: tests/tools/test_tools.cpp tests/check.hpp $(TOOLS) $(wildcard tools/*.hpp)
 	@mkdir -p $(dir $@)
-	$(CXX) $(CXXFLAGS) -Itools tests/tools/test_tools.cpp $(TOOLS) -o $@
+	$(CXX) $(CXXFLAGS) -Itools -Itests tests/tools/test_tools.cpp $(TOOLS) -o $@
 
 # ==================================================================
 # Verilated logic and the link model
@@ -78,16 +78,16 @@ $(BUILD)/bin/logic_bench: bench/logic_bench.cpp $(MODEL_LIB) $(TOOLS) $(wildcard
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) $(MODEL_FLAGS) bench/logic_bench.cpp $(TOOLS) $(MODEL_LIB) $(VERILATED_LIBS) -pthread -o $@
 
-$(BUILD)/test/test_characterise: tests/characterise/test_characterise.cpp bench/characterise.cpp bench/characterise.hpp \
+$(BUILD)/test/test_characterise: tests/characterise/test_characterise.cpp tests/check.hpp bench/characterise.cpp bench/characterise.hpp \
                                  $(TOOLS) $(wildcard tools/*.hpp) model/link_params.hpp
 	@mkdir -p $(dir $@)
-	$(CXX) $(CXXFLAGS) -Itools -Imodel -Ibench tests/characterise/test_characterise.cpp bench/characterise.cpp $(TOOLS) -o $@
+	$(CXX) $(CXXFLAGS) -Itools -Imodel -Ibench -Itests tests/characterise/test_characterise.cpp bench/characterise.cpp $(TOOLS) -o $@
 
 # The model's eye and error-rate code, without the Verilated logic
-$(BUILD)/test/test_model: tests/model/test_model.cpp tests/model/synthetic_link.hpp $(LINK_SOURCES) $(TOOLS) \
+$(BUILD)/test/test_model: tests/model/test_model.cpp tests/model/synthetic_link.hpp tests/check.hpp $(LINK_SOURCES) $(TOOLS) \
                           $(wildcard tools/*.hpp) $(wildcard model/*.hpp)
 	@mkdir -p $(dir $@)
-	$(CXX) $(CXXFLAGS) -Imodel -Itools -Itests/model tests/model/test_model.cpp $(LINK_SOURCES) $(TOOLS) -o $@
+	$(CXX) $(CXXFLAGS) -Imodel -Itools -Itests -Itests/model tests/model/test_model.cpp $(LINK_SOURCES) $(TOOLS) -o $@
 
 -include $(wildcard $(BUILD)/obj/model/*.d)
 
@@ -122,7 +122,7 @@ lane: setup
 	signoff sim signoff/bunquat.toml lane --corner tt
 
 plots:
-	gnuplot -e "run='$(BUILD)/signoff/bunquat/spec/lane/tt'" bench/plots.gp
+	gnuplot -e "runs='$(BUILD)/signoff/bunquat/spec'" bench/plots.gp
 
 channel-plot: all
 	signoff sim signoff/bunquat.toml channel --corner tt --out $(BUILD)/signoff/channel

@@ -12,32 +12,17 @@
 #include "prbs.hpp"
 #include "waveform.hpp"
 
+#include "check.hpp"
+
 namespace {
 
 using namespace bq::measure;
 
-int passed = 0, failed = 0;
-
-void check(bool condition, const std::string& what) {
-    if (condition) {
-        ++passed;
-    } else {
-        ++failed;
-        std::printf("FAIL %s\n", what.c_str());
-    }
-}
-
-bool near(double a, double b, double tolerance) { return std::fabs(a - b) <= tolerance; }
-
-template <typename F>
-bool throws(F f) {
-    try {
-        f();
-    } catch (const std::exception&) {
-        return true;
-    }
-    return false;
-}
+using test::check;
+using test::near;
+using test::passed;
+using test::failed;
+using test::throws;
 
 // ==================================================================
 // Synthetic data path
