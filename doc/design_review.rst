@@ -34,20 +34,22 @@ The table below gives R1 to R11 and where each stands.
      - rx_ladder has a zero input that ties the outer references to mid. OFFSET runs with the driver
        balanced (bal) and the strobe running.
      - model and logic bench, nominal cold training at three corners
-     - ports built (tx_predrv bal, rx_ladder zero); training owed by the logic and model
+     - logic bench on the typical parameter set: nominal training flags nothing, trims inside 2 to 29
+       (passed); model bench at three corners: nominal cold training flags nothing at slow (model bench) and at tt and fast (lane runs)
    * - R2
      - Threshold training ran before the strobe was centred, so at slow with E at its budget edge no
        outer trim was error-free.
      - A
      - Phase order OFFSET, STROBE coarse, THRESHOLD, STROBE fine, ALIGN, CHECK.
      - model, cold training at slow with E at both ends and +-20 ps skew
-     - owed by the logic and model
+     - model cases cold_full_early and cold_full_late (strobe moved by -65 and +65 ps) with skews of up
+       to +-20 ps on lanes 1 to 15: passed at slow (model bench)
    * - R3
      - Half-speed training found codes on a repeated-symbol eye that are wrong at full rate.
      - A
      - Training always runs at the line rate with repetition off.
      - model, half-speed training then switch and wake at full rate
-     - owed by the logic and model
+     - model case half_train_wake_full: passed at slow (model bench)
    * - R4
      - Series code switches in the input legs pushed Zin past 115 ohm at slow.
      - A
@@ -68,20 +70,23 @@ The table below gives R1 to R11 and where each stands.
      - rx_ladder gains a 3-bit tap code for the main cursor. Trims re-budgeted to 8 mV steps and
        +-75 mV range.
      - ladder at three corners, slicer bench step and range
-     - circuit built; tap chosen by the lane bench until the model trains it
+     - tap and outer trims trained on the model from the ladder and trim tables that the
+       characterisation measures at each corner (model bench, char_threshold_* and char_trim_*)
    * - R7
      - The fine delay line alone could not reach E over its corner spread.
      - A
      - A coarse step of 0.5 UI ahead of the 6-bit fine line.
      - delay bench, coarse step at three corners
-     - circuit built; coarse step printed by the lane bench's strobe run
+     - superseded by L2: four coarse settings a quarter UI apart (delay bench, coarse_step1_ps to
+       coarse_step3_ps); the model's cases at both ends of E's spread: passed at slow (model bench)
    * - R8
      - Idle stopped the strobe, and the strobe-domain divider lost alignment. An asynchronous clock gate
        could pass a runt pulse.
      - A
      - Glitch-free gate clocked by the strobe, divider held and released after a preamble, ALIGN phase.
      - model wake with either sign of rx_s2c offset, logic bench idle and wake
-     - rx_clkbuf gate built; the rest owed by the logic and model
+     - model cases wake_full_s2c_high, wake_full_s2c_low, wake_half_s2c_high and wake_half_s2c_low:
+       passed at slow (model bench); logic bench lockstep_wake_full and lockstep_wake_half passed
    * - R9
      - The driver bench loaded the pins with an ideal termination of its own and hid a starved driver.
      - B
@@ -99,7 +104,8 @@ The table below gives R1 to R11 and where each stands.
      - B
      - The wake bench holds only the analog path, fed by sources through real impedances.
      - wake bench time
-     - owed by the wake bench
+     - wake bench holds only the analog path: 161 to 171 CPU seconds a corner (signoff sim at each
+       corner)
 
 3. Cases of the second reading
 ==============================
@@ -124,21 +130,23 @@ yet carry the rule in their pending row.
      - Stop accepting words at the request and drain serialiser, line, deserialiser and FIFO for a fixed
        count before gating.
      - logic bench, last word before idle is read at the DRAM side
-     - not built yet (logic)
+     - logic bench idle_drain, with a write in the same clock as the idle request: passed
    * - S2
      - Full-rate alignment fixes the word position modulo 16 symbols, so after an odd number of words a
        switch to half speed joins halves of two words.
      - A
      - In half speed the half-word position is taken from a marker word after the wake preamble.
      - model, full rate to half speed after odd and even word counts
-     - not built yet (logic and model)
+     - marker word after every wake preamble; model cases full_to_half_odd and full_to_half_even:
+       passed at slow (model bench)
    * - S3
      - With bal on, the driver pairs amplify their own offset (about 12.5 mV at the slicer), which the
        middle trims absorb and which vanishes once data flows.
      - A
      - THRESHOLD retrains the middle trims on PRBS7Q. The model adds a balanced-driver offset.
      - model, middle trims after THRESHOLD; slicer offset row
-     - not built yet (logic and model)
+     - built; the model carries the balanced driver's offset as measured (char_balanced_offset_mv,
+       0.56 mV at tt), and the middle trims are retrained on data (see V2)
    * - S4
      - One strobe clocks 96 slicers, but rx_clkbuf was sized and tested for six.
      - A
@@ -153,7 +161,8 @@ yet carry the rule in their pending row.
      - Both strobe phases sweep both coarse settings joined with the bank swap into one sweep of a whole
        UI. Training grows to about 4300 word clocks.
      - model, cold training at three corners flags nothing
-     - not built yet (logic and model)
+     - built with four coarse settings (L2) and the two end runs joined one UI apart; model bench at
+       three corners: nominal cold training flags nothing at slow (model bench) and at tt and fast (lane runs)
 
 4. Findings on the changed plan
 ===============================
@@ -182,7 +191,7 @@ The table gives the findings and their fixes.
        reads until the FIFO is back at its trained occupancy. Bench case with a write and the idle
        request in the same clock.
      - logic bench
-     - not built yet (logic)
+     - logic bench idle_drain: passed
    * - V2
      - Trimming the middle slicers on data (S3) cannot see both vertical edges of a healthy middle eye,
        because the eye's half height (60 mV or more) is close to the trim range (+-75 mV).
@@ -191,7 +200,11 @@ The table gives the findings and their fixes.
        the trained centre, where the driver pairs switch fully, averaging rising and falling
        crossings. The slicer bench reads its offset at the code this search chooses.
      - model, middle trims after THRESHOLD; slicer bench
-     - not built yet (logic and model)
+     - changed: the alternating pattern off its crossing read a flat 50 % and settled on the lower
+       edge, so two passes with a steady pattern one symbol apart are averaged. With the strobe's
+       duty error of 112 ps at slow each bank sat 56 ps off its crossing, and a pass ran out of trim
+       range (lane 12, qo1), which the new rx_s2c removes. The slicer bench still reads its offset at
+       the code of its own search.
    * - V3
      - Two coarse settings 312.5 ps apart and a fine range of +-150 ps leave two 12.5 ps gaps in the
        joined sweep, and up to 75 ps with a 20 % coarse spread. An eye edge can fall in a gap.
@@ -199,7 +212,8 @@ The table gives the findings and their fixes.
      - Fine range of +-190 ps or more at every corner (beyond the specification's +-150 ps), the coarse
        step measured from the overlap of the two settings, and edges taken from both banks' records.
      - delay bench, model cold training at three corners
-     - open: the delay line is built to the specification's range; the wider range is owed
+     - closed by L2: quarter-UI coarse settings overlap the fine range by more than four codes
+       (span 1.57 UI at tt, delay bench), and the join through the bank swap is in the logic
    * - V4
      - STROBE fine at +-40 codes spans only +-188 ps with a 4.7 ps step, narrower than a wide middle eye
        at fast, so the flag fires on a good lane.
@@ -207,7 +221,7 @@ The table gives the findings and their fixes.
      - Set the STROBE fine span in picoseconds (about +-0.4 UI, up to +-54 codes). Training grows to
        about 4700 word clocks.
      - model, cold training at fast
-     - not built yet (logic and model)
+     - the fine span is 0.4 UI, set from the UNIT_INTERVAL register; model bench at fast: tt and fast trained without a flag (lane runs)
    * - V5
      - The spine is a lumped 200 fF in the benches. Spread over 1.3 mm of thin metal it is about 170 ohm,
        so the far lane's clock lags the near lane's by about 44 ps, which one strobe code cannot serve.
@@ -242,7 +256,7 @@ the schematic unless the table says otherwise, and each names its run.
      - Tap and outer trims trained on decisions (THRESHOLD on the model), and the model's thresholds
        measured on transistors against tap and trim code, compression included.
      - lane at three corners on trained codes, with each slicer's margin; the model's threshold table
-     - @L1@
+     - met: 127 error-free symbols on trained codes at tt, slow and fast, with slicer margins of 30 to 54 mV at the effective instants (lane runs at each corner); the threshold table is printed by the model bench
    * - L2
      - A whole-UI strobe sweep needed +-190 ps of fine range, which the fine line could not give within
        8 ps steps at slow.
@@ -250,14 +264,14 @@ the schematic unless the table says otherwise, and each names its run.
      - Four coarse settings a quarter UI apart (30 fine-code units each) ahead of the fine line, on
        eight starved stages, so that coarse and fine cover 1 UI plus four fine steps at every corner.
      - delay bench at three corners (span, coarse steps, delay_step and both ranges)
-     - @L2@
+     - met at tt and slow: worst fine step 7.46 and 7.56 ps, ranges 219/211 and 226/213 ps, coarse steps of 30.1 codes, span 1.57 and 1.60 UI (delay bench); fast in the whole sign-off run; missed at crossed corners (Bunquat crossed corners, section 3)
    * - L3
      - The strobe's duty error moves bank O against bank E, so one code centres one bank only.
      - A
      - Each bank's clock measured apart in the model's table (strobe_e, strobe_o), training centres the
        joint window, and the lane prints each bank's eye and the spacing.
      - lane at three corners (eye_e, eye_o, bank_spacing_ps); strobe bench
-     - @L3@
+     - met: bank spacing 620.6 ps at tt, 630.5 at slow and 630.2 at fast after the rx_s2c redesign (lane runs), each bank's eye printed
    * - L4
      - Trims trained on a lane with a drawn offset add that offset on the transistor lane, which has
        none.
@@ -272,26 +286,26 @@ the schematic unless the table says otherwise, and each names its run.
      - No probe run, a start from the operating point with 10 ns of settling, and KLU in the lane's
        deck.
      - lane bench prints cpu_seconds_per_bit; CI time in the README
-     - @L5@
+     - missed: 4.6 to 5.2 CPU seconds a bit, of which the block runs take 800 to 920 CPU seconds a corner; in pending (lane_cpu_per_bit)
    * - L6
      - The model's error rate ignored the slicer's metastable window.
      - B
      - The smallest input resolved within half a strobe period is measured for each bank, and the model
        counts inputs inside it as errors.
      - model bench prints char_metastable_mv at three corners; ber_log10 includes it
-     - @L6@
+     - met: 4.06 mV at slow, measured; below 0.05 mV at tt and fast, extrapolated from a 2 mV input (model bench)
    * - L7
      - The trim step was measured at zero reference only.
      - B
      - The characterisation measures the trim step of each slicer position at its own reference.
      - model bench prints char_trim_step_low/middle/high_mv at three corners
-     - @L7@
+     - met: trim steps of 5.8, 6.0 and 6.0 mV at tt for the low, middle and high positions, each at its own reference (model bench)
    * - L8
      - The README's test time and the run limits grew with the lane's cost.
      - B
      - Follows L5. CI's time is recorded in the README.
      - README
-     - @L8@
+     - the README records the last clean-clone run's time
    * - L9
      - Thirteen design decks ran from no target, the lane program's run() was 161 lines, and the
        channel repeated 296 instances with no generator named.
@@ -299,7 +313,7 @@ the schematic unless the table says otherwise, and each names its run.
      - The design decks are gone (their findings are in the design failures), the lane program is
        split into its stages, and the channel nests its sections.
      - reading; channel bench before and after
-     - @L9@
+     - met: bench/blocks removed, the lane program split into stages, and the channel's loss (4.00031 dB) and pulse agree to the printed digit before and after nesting (channel bench at tt)
    * - L10
      - The lane read its eye at the slicer clock's edge, but the StrongARM decides over an aperture
        after it.
@@ -307,7 +321,7 @@ the schematic unless the table says otherwise, and each names its run.
      - The characterisation finds each bank's effective sampling instant with a step at the slicer
        input moved in time. The model samples there and the lane reads its eyes there.
      - model bench prints char_aperture_e_ps and char_aperture_o_ps at three corners
-     - @L10@
+     - met: aperture 74.8 and 75.1 ps at tt, 101 ps at slow and 57 ps at fast (model bench); the lane reads its eyes there
    * - N1
      - Sweeping every coarse setting over 64 fine codes would take 8192 word clocks for the two strobe
        phases alone.
@@ -315,7 +329,7 @@ the schematic unless the table says otherwise, and each names its run.
      - Each coarse setting sweeps only the fine codes it adds (64 - 30 - 4 to 63), at 8 word clocks a
        code.
      - model bench prints cold training phase by phase at three corners
-     - @N1@
+     - met: 3021 word clocks at slow (OFFSET 153, STROBE coarse 1335, THRESHOLD 676, STROBE fine 783, ALIGN 9, CHECK 65); tt and fast in the whole sign-off run
    * - N2
      - The strobe delay is not coarse plus fine, and agreement on eye height cannot see a threshold or
        an instant off centre.
@@ -324,20 +338,20 @@ the schematic unless the table says otherwise, and each names its run.
        The lane prints the trained instant's and each threshold's distance from the transistor eye's
        centre, each held to a quarter of the model's eye by rows of the project's own.
      - lane at three corners (instant_distance, threshold_distance); make model-levels-check
-     - @N2@
+     - met: instant distance 0.045, 0.052 and 0.039 and threshold distance 0.091, 0.097 and 0.151 of the model's eye at tt, slow and fast (lane runs); make model-levels-check was not run yet
    * - N3
      - A 4-deep FIFO overflows in half speed.
      - A
      - 8 entries with Gray pointers, and the occupancy at wake set for each mode.
      - logic bench half_speed_traffic, model cases full_to_half_odd and full_to_half_even
-     - @N3@
+     - met: logic bench half_speed_traffic passed on the typical set; model cases full_to_half_odd and full_to_half_even passed at slow
    * - N4
      - CI could not fit 30 minutes with the model runs, a 65-transient delay sweep and the faults.
      - B
      - The delay bench and the model's strobe table run one transient a coarse setting with the fine
        code stepped.
      - CPU time of each bench from a whole run
-     - @N4@
+     - partly: the delay bench runs one transient a coarse setting, but costs about 15 CPU minutes a corner, and the model's strobe table about 450 CPU seconds
    * - N5
      - The drawn input stage's wires carry 5.5 to 6.3 mA, and a capacitance-only extraction hides
        their resistance.

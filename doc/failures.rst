@@ -151,6 +151,20 @@ The receiver's failures are listed below.
      - Unequal detector loads gave unequal steps (4 ps at the 47 to 48 carry), and bits on nodes of one
        polarity made steps alternate between 7.6 and 6.1 ps.
      - The same detector on every heavy node, each bit split between rising and falling nodes.
+   * - rx_s2c
+     - y was high for 680.5 of 1250 ps at tt and 713.5 ps at slow with the lane's strobe, because each
+       input inverter sliced its own side against a replica bias through a slow slope, and only the ip
+       side set y.
+     - Two mirrored comparators of ip against in, with a keeper that averages their edges (621.5,
+       624.0 and 620.5 ps at tt, slow and fast, strobe bench).
+   * - rx_s2c
+     - With plain inverters after the comparators, both sides' high times came out 16 to 21 ps short,
+       because a mirror load's swing is not centred on the inverter threshold.
+     - A cross-coupled keeper as strong as its drivers.
+   * - rx_s2c
+     - A keeper on the first inverters lost edges at +-0.06 V a side at slow.
+     - The keeper sits one stage later, where its drivers swing rail to rail (it toggles down to
+       +-0.04 V a side at slow).
    * - rx_clkbuf
      - A strong cross-coupled pair in the phase split latched, and a weak one left cko at 53.8 % duty.
      - A weak pair with the split inverter's nmos upsized.
@@ -222,8 +236,24 @@ These failures were met when the blocks were first put together in the lane.
        balanced at rx_gain's output (624 of 1250 ps high), but rx_s2c turns it into 680 ps high at tt
        and 737 ps at slow, and rx_dly and rx_clkbuf add up to 50 ps more. The joint window of the
        two banks shrinks by the same amount.
-     - The model measures both banks' clocks, so training centres the joint window. rx_s2c's duty
-       error is still open (section 6).
+     - rx_s2c compares ip with in in two mirrored differential comparators, and a keeper averages
+       their edges. The spacing is now 620.6 ps at tt, 630.5 ps at slow and 630.2 ps at fast (lane
+       runs), and the model measures both banks' clocks, so training centres their joint window.
+   * - training, slow
+     - With the old rx_s2c the logic flagged lane 12's qo1 in THRESHOLD at slow. The middle trims are
+       searched at the crossing half a UI from the joint centre, and with 112 ps of duty error each bank
+       sat 56 ps off its own crossing. One pass of the search then needed more than the +-86 mV trim
+       range once lane 12's drawn offset of -33 mV was added, and the middle trims of every lane came
+       out about 38 mV apart by bank, lane 0 included (qe1 at 9, qo1 at 26).
+     - Fixed at the cause, with the new rx_s2c. Lane 0's middle trims at slow are now 17 and 16, and
+       every model case passes at slow.
+   * - lane bench
+     - At slow one decision in 127 was wrong with every slicer 30 mV or more clear of its threshold.
+       Bank E's high slicer flipped between 625 and 1250 ps after its clock after a long run of level 0,
+       and the bench read bank E's latches half a strobe period after the clock edge.
+     - The bench reads both banks' latches on the next rising edge of cke, where the deserialiser
+       captures rx_q, so bank E has a whole strobe period and bank O half of one (the same run then
+       gives 127 error-free symbols). Bank O's half period is the binding one, as in the logic.
    * - lane bench
      - Starting from a supply ramp cost 55 ns of settling before data, about a third of the run.
      - The lane starts from its operating point with KLU and 10 ns of settling. The constant-gm
@@ -301,22 +331,23 @@ The misses below are still open after the runs named.
    * - part
      - miss and what is known
      - next step
-   * - lane, tt
-     - The whole sign-off run gives 58 error-free symbols, then 3 errors in 127, while the eye at the
-       slicer input is 80 mV high and 0.40 UI wide at the strobe edge. All three errors are in bank O's
-       outer slicers: an inner level of -150 mV (or +151 mV) was taken as below (or above) a -169 mV
-       (+169 mV) reference. The probe run set tap 1 (169 mV) against a wanted 181 mV, leaving about
-       20 mV to the inner levels, and the untrained trims (code 16) and the reference pair's
-       compression at 85 mV a side take up more than that.
-     - Take the tap from the slicers' own decisions, as the THRESHOLD phase will, train the outer trims
-       on data, and check the StrongARM's reference gain at large references.
-   * - lane, slow
-     - The probe run finds a 75 mV eye, but the codes that reach it wrap a whole UI and add the coarse
-       step, and the eye at the resulting instant is closed (-19 mV, 32 error-free symbols). The
-       strobe's duty error moves banks E and O differently, so a whole-UI wrap is not free.
-     - Choose codes without a whole-UI wrap where the range allows, or search the codes on the lane's
-       own decisions; later, train them on the model.
-   * - lane, fast
-     - The first whole run stopped the fast lane at its 40-minute limit, with every bench running at once.
-       With a 90-minute limit the fast lane carries all 127 symbols (97.2 mV, 0.45 UI).
-     - None at fast.
+   * - rx_dly, crossed corners
+     - The eight-stage line misses its range at fast_hot (115.7 ps early), its step at ff_wcs
+       (10.9 ps), and passes no strobe at its heaviest settings at slow_cold (Bunquat crossed corners,
+       section 3).
+     - Bias the starved stages so that their current tracks the unit load over supply and temperature
+       as well as process, then rerun the crossed corners.
+   * - rx_dly, characterisation
+     - Driven by the real strobe in a short run from the operating point, the line read 155 to 182 ps
+       slower than in the stepped runs and in the whole lane. The table now joins at the line's
+       input, but the launch run's own line delay is still unexplained.
+     - Find the cause in the launch run (start-up of the line's bias, or the first edges paired
+       wrongly), so that its check agrees.
+   * - lane bench, cost
+     - The block runs take 800 to 920 CPU seconds a corner, of which the stepped strobe runs take
+       about 450, so the lane costs 4.6 to 5.2 CPU seconds a bit against about 2.
+     - Fewer half periods a fine code once the line is shorter, or every second fine code measured.
+   * - rx_slicer
+     - The high slicer at slow resolved a large input more than half a strobe period after its clock
+       after a long run of level 0. Bank O has only half a period before the deserialiser captures it.
+     - Stronger regeneration, or bank O's latch captured on its own clock.
