@@ -1,0 +1,396 @@
+==========================
+Bunquat crossed corners
+==========================
+
+1. Corners
+==========
+
+The sign-off corners move process, supply, temperature and passives together. The slow corner is ss
+transistors at 1.14 V and 100 C with res, cap and hbt at wcs, and the fast corner is ff transistors at
+1.26 V and 0 C with all three at bcs. The specification allows any supply from 1.14 to 1.26 V and any
+temperature from 0 to 100 C, and the kit's passives vary independently of its transistors. The four
+crossings below were therefore run on each block testbench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - transistors
+     - supply
+     - temperature
+     - res and cap
+     - hbt
+   * - slow_cold
+     - ss
+     - 1.14 V
+     - 0 C
+     - wcs
+     - wcs
+   * - fast_hot
+     - ff
+     - 1.14 V
+     - 100 C
+     - bcs
+     - bcs
+   * - ss_bcs
+     - ss
+     - 1.14 V
+     - 100 C
+     - bcs
+     - wcs
+   * - ff_wcs
+     - ff
+     - 1.26 V
+     - 0 C
+     - wcs
+     - bcs
+
+2. Run
+======
+
+Every figure in this document comes from the schematic netlists of the blocks, with the kit's models,
+junction areas and estimated wire loads. Nothing is extracted. The configuration
+bench/crossed/crossed.toml (kind models) holds the four corners, the block testbenches and rows with
+the specification's limits. It includes no locked limits file and sits outside signoff/, so CI does
+not run it and a miss gates nothing. The whole set runs with ``make crossed-corners``, which calls
+
+.. code-block:: sh
+
+   signoff sim bench/crossed/crossed.toml driver rxfe slicer wake delay_hold delay -j 1 --out build/crossed
+
+and one testbench at one corner runs with
+``signoff sim bench/crossed/crossed.toml BENCH --corner NAME``. Each testbench runs once a corner.
+The slicer row carries no mismatch samples here, so the slicer testbench runs with nominal devices and
+its offset is the systematic part alone. The whole set takes about 75 CPU minutes, of which the delay
+testbench takes about 45.
+
+3. Summary
+==========
+
+The rows are summarised below against the specification's limits. Only the strobe delay line misses
+a row, and at slow_cold it stops passing the strobe at its heaviest settings (section 9).
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - slow_cold
+     - fast_hot
+     - ss_bcs
+     - ff_wcs
+   * - level_ratio
+     - >= 0.92
+     - 0.990
+     - 0.988
+     - 0.985
+     - 0.992
+   * - input_impedance
+     - 85 to 115 ohm
+     - 103.7
+     - 93.3
+     - 92.7
+     - 104.2
+   * - slicer_offset (nominal devices)
+     - <= 10 mV
+     - 0.44
+     - 0.15
+     - 0.15
+     - 0.15
+   * - wake_first_symbol
+     - >= 90 %
+     - 95.8
+     - 101.7
+     - 99.6
+     - 94.2
+   * - delay_step
+     - <= 8 ps
+     - no figure, missed
+     - 3.9
+     - 5.4
+     - 10.9, missed
+   * - delay_range_early
+     - >= 150 ps
+     - no figure
+     - 115.7, missed
+     - 156.3
+     - 274.4
+   * - delay_range_late
+     - >= 150 ps
+     - no figure
+     - 112.5, missed
+     - 153.1
+     - 257.7
+
+4. Driver
+=========
+
+The driver testbench (tx_predrv twice, tx_drv and tx_bias into the receiver's input voltage behind
+50 ohm a side) gives the figures below. The receiver voltage follows the supply, so it is 0.40 V at
+1.14 V and 0.50 V at 1.26 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - slow_cold
+     - fast_hot
+     - ss_bcs
+     - ff_wcs
+   * - level_ratio
+     - 0.990
+     - 0.988
+     - 0.985
+     - 0.992
+   * - level 0, 1, 2, 3 (mV)
+     - -115.4, -38.6, 38.5, 115.0
+     - -128.1, -43.0, 42.9, 127.7
+     - -110.2, -37.1, 37.0, 109.8
+     - -170.0, -56.8, 56.7, 169.4
+   * - pad voltage at level 3, heavy side (V)
+     - 0.232
+     - 0.200
+     - 0.229
+     - 0.253
+   * - tail drain voltage (V)
+     - 0.155
+     - 0.122
+     - 0.142
+     - 0.179
+   * - switch drain-source voltage (V)
+     - 0.077
+     - 0.078
+     - 0.087
+     - 0.074
+   * - tail current (mA)
+     - 4.48
+     - 5.70
+     - 4.76
+     - 6.65
+   * - predriver supply (mA)
+     - 1.68
+     - 2.07
+     - 1.76
+     - 2.17
+   * - driver supply (mA)
+     - 0.92
+     - 1.18
+     - 0.98
+     - 1.25
+   * - predriver swing (mV)
+     - 688
+     - 708
+     - 604
+     - 882
+   * - predriver delay (ps)
+     - 46.6
+     - 41.8
+     - 42.9
+     - 43.0
+   * - output edge, 20 to 80 % (ps)
+     - 39.2
+     - 50.1
+     - 46.8
+     - 34.3
+   * - tail restore after enable (ns)
+     - 1.40
+     - 1.20
+     - 1.52
+     - 0.95
+
+Note that fast_hot leaves the tails the least drain voltage (122 mV, against 141 mV at the slow
+corner), because the fast devices carry the most current into the lowest receiver voltage. The level
+ratio is unaffected.
+
+5. Receiver front end
+=====================
+
+The rxfe testbench ramps the supply, applies the driver's common-mode current and reads the
+differential input impedance of rx_cgfe at 800 MHz. Its figures are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - slow_cold
+     - fast_hot
+     - ss_bcs
+     - ff_wcs
+   * - impedance, default code (ohm)
+     - 103.7
+     - 93.3
+     - 92.7
+     - 104.2
+   * - impedance, code 0 (ohm)
+     - 118.9
+     - 105.9
+     - 105.5
+     - 119.4
+   * - impedance, code 15 (ohm)
+     - 93.8
+     - 85.1
+     - 84.4
+     - 94.4
+   * - constant-gm current (uA)
+     - 19.0
+     - 37.7
+     - 34.5
+     - 22.6
+   * - pad voltage (mV)
+     - 331
+     - 510
+     - 424
+     - 457
+
+The constant-gm current spans 19.0 to 37.7 uA over the crossings, against 25.7 to 29.1 uA over the
+sign-off corners. The impedance still stays inside the sign-off corners' own span (89.9 to 107.7 ohm)
+because the bias holds the transconductance rather than the current.
+
+6. Slicer
+=========
+
+The slicer testbench runs the trim search at zero input and then bisects the offset at five trim
+codes. The search resolves 0.29 mV, so 0.15 mV is the smallest offset that it prints. The figures are
+given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - slow_cold
+     - fast_hot
+     - ss_bcs
+     - ff_wcs
+   * - offset before trim (mV)
+     - 0.44
+     - 0.15
+     - 0.15
+     - 0.15
+   * - offset after trim (mV)
+     - 0.44
+     - 0.15
+     - 0.15
+     - 0.15
+   * - trim code chosen
+     - 16
+     - 16
+     - 16
+     - 16
+   * - trim step (mV)
+     - 7.56
+     - 6.16
+     - 5.43
+     - 7.33
+   * - trim range below code 16 (mV)
+     - 115.4
+     - 97.6
+     - 83.8
+     - 115.1
+   * - trim range above code 16 (mV)
+     - 118.9
+     - 93.5
+     - 84.7
+     - 112.2
+   * - offset at code 16, signed (mV)
+     - -0.44
+     - -0.15
+     - -0.15
+     - -0.15
+
+The trim step stays below 8 mV at every crossing, so a trimmed offset is held within 4 mV wherever
+the untrimmed offset lies inside the trim range.
+
+7. Wake
+=======
+
+The wake testbench runs the data path from the predrivers to the slicer inputs twice, one copy gated
+for 500 ns and one held balanced, and compares the first symbol after idle with the same symbol in the
+balanced copy. Its figures are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - slow_cold
+     - fast_hot
+     - ss_bcs
+     - ff_wcs
+   * - first symbol against reference (%)
+     - 95.8
+     - 101.7
+     - 99.6
+     - 94.2
+   * - level 3 first symbol, reference (mV)
+     - 185.6, 193.7
+     - 210.3, 206.7
+     - 175.1, 175.8
+     - 284.8, 302.3
+   * - level 0 first symbol, reference (mV)
+     - 186.0, 194.2
+     - 211.5, 207.8
+     - 174.9, 175.5
+     - 285.2, 302.7
+   * - settled level 3, level 0 (mV)
+     - 299.3, 299.5
+     - 289.7, 290.6
+     - 270.2, 270.0
+     - 455.9, 456.1
+   * - path delay (ps)
+     - 2635
+     - 2593
+     - 2599
+     - 2626
+   * - constant-gm current (uA)
+     - 20.7
+     - 41.2
+     - 36.4
+     - 25.7
+   * - simulated time (ns)
+     - 1384
+     - 1384
+     - 1384
+     - 1384
+
+8. Strobe delay line
+====================
+
+The delay testbench runs the strobe path (rx_s2c, rx_dly and rx_clkbuf with the slicer clock loads)
+once for each coarse setting and steps the fine code every four strobe periods. Its figures are
+listed below. At slow_cold the testbench reports errors and gives no row figure, so the delays it
+printed before stopping are quoted in section 9.
+
+DELAYTABLE
+
+9. Delay line failure and fix
+=============================
+
+The fine step is the unit load's charge divided by the current of a starved stage, so the step and
+the range both scale with C/I. The stages take their current from a constant-gm reference. Its
+current falls as the mobility rises at low temperature and as the square of its rppd resistor. At the
+sign-off corners these terms cancel, because the slow corner is hot with wcs resistors and the fast
+corner is cold with bcs resistors. At the crossings they add.
+
+The delay_hold testbench holds the strobe path at coarse setting 3 and fine code 63, the heaviest
+load, and reads the stage current and the swing of every heavy node over the last two strobe periods.
+Its figures are below. The sign-off corners were run with the same testbench by ``--corner slow_cold
+--at temp=100`` (slow) and ``--corner fast_hot --at vdd=1.26 --at temp=0`` (fast).
+
+HOLDTABLE
+
+At slow_cold the heavy nodes can no longer finish their ramps within half a strobe period. The swing
+falls from 1146 mV at the first heavy node to about 1 mV at the seventh, the strobe edge dies inside
+the line and cke stays high. In the delay testbench the delay stops rising from about fine code 40 at
+coarse setting 2, and from fine code 24 at coarse setting 3 no cke edge is found. The mean fine step
+at coarse setting 0 is 10.2 ps. At ff_wcs the last heavy node swings 1.0 V of 1.26 V, so each delay
+depends on the previous swing and the steps at coarse setting 3 range from -34 to +45 ps. At fast_hot
+the line works, but its 3.4 ps mean step gives ranges of 116 and 113 ps.
+
+The limits allow a spread of C/I of about 1.7 to 1 (8 ps at the slowest corner, and 150 ps over 32
+codes, 4.7 ps, at the fastest), while the constant-gm bias gives about 2.6 to 1 over the crossings.
+The fix is a stage current that follows the unit load rather than the mobility. A switched-capacitor
+reference built from the same MIM unit and clocked by the strobe sets I = n C V f, so the step no
+longer depends on the cap corner, the mobility or the resistor. A bandgap voltage over an rppd
+resistor is the simpler alternative, but the kit's resistor and MIM ranges with the supply range
+still give about 1.6 to 1, which leaves almost no margin. The delay testbench also needs a longer
+slot for the slow crossings, because at slow_cold the path from rx_s2c to cke is about 3.9 ns and
+the next code arrives 3.45 ns after each measured edge.
