@@ -33,8 +33,8 @@ set output 'doc/training_tt.png'
 set title "Lane 0 codes in a cold training at tt (link model)"
 set xlabel "word clock"
 set ylabel "code"
-set yrange [0:*]
-set key top left
+set yrange [0:230]
+set key top left horizontal maxcols 3
 plot runs.'/model/tt/training_trace.dat' using 1:($3*30+$4) with steps title "strobe, coarse x 30 + fine", \
      ''                                   using 1:($5*8) with steps title "tap x 8", \
      ''                                   using 1:6 with steps title "trim qe0", \
