@@ -19,8 +19,14 @@ stage and a quarter-rate 4:1 multiplexer clocked by eight 400 MHz phases. The st
 the data path on the odd phases with a fixed 1010 pattern, so it leaves the controller in quadrature
 with the data. At the DRAM, rx_gain raises the common-gate output to about +-0.38 V, and six StrongARM
 slicers in two half-rate banks compare it with thresholds from a replica-current resistor ladder. The
-strobe passes through its own front end, a CML to CMOS converter, a delay line with a 0.5 UI coarse
-step and a 6-bit fine line, and the clock buffer that drives the slicer clock spine of all 16 lanes.
+strobe passes through its own front end, a CML to CMOS converter that compares its two inputs
+directly, a delay line with four quarter-UI coarse settings ahead of a 6-bit fine line, and the clock
+buffer that drives the slicer clock spine of all 16 lanes.
+
+The logic trains the slice by itself from cold. It balances the drivers and trims every slicer's
+offset, centres the strobe over a whole UI with the middle slicers, trains each lane's ladder tap and
+outer trims and then its middle trims on data, centres the strobe on all three eyes of every lane, and
+aligns bank and word before a lockstep check. Idle keeps every code, so a wake needs no retraining.
 
 2. Modes and clocks
 ===================
@@ -85,108 +91,416 @@ The analog ports of one lane and its strobe are listed below. Codes and enables 
    * - te0_0 to to2_4
      - DRAM
      - 5-bit trims of the six slicers
-   * - c, d0 to d5, clken
+   * - c0, c1, d0 to d5, clken
      - DRAM
-     - coarse step, fine strobe code, slicer clock enable
+     - coarse setting (0 to 3), fine strobe code, slicer clock enable
    * - qe0 to qe2, qo0 to qo2
      - DRAM
      - SR-latch outputs of banks E and O (low, middle, high threshold)
 
-4. Code ranges
-==============
+4. Logic
+========
 
-The trained codes and their ranges are given in the following table. Figures are schematic results of
-the block benches at tt, slow and fast.
+The logic (bq_top) serves 16 DQ lanes and the strobe on three clocks: the word clock (100 MHz, or
+50 MHz in half speed), the 200 MHz serialiser clock and the strobe-domain clock, which is the slicer
+strobe itself and stops while the slicer clocks are gated. Its ports towards the controller and the
+analog slice are listed below.
 
 .. list-table::
    :header-rows: 1
 
-   * - code
-     - bits
-     - range
-     - step
-   * - impedance z3..z0
-     - 4
-     - 112 to 89 ohm at tt (code 0 to 15), reset 1000 gives 98.2 ohm
-     - about 1.5 ohm
-   * - ladder tap k2..k0
-     - 3
-     - 148 to 254 mV of outer threshold at tt, 208 mV at code 4
-     - 15 mV
-   * - slicer trim t4..t0
-     - 5
-     - +-84 mV (slow) to +-114 mV (fast), code 16 nominal zero
-     - 5.4 mV (slow) to 7.3 mV (fast)
-   * - strobe fine d5..d0
-     - 6
-     - +-161 ps (fast) to +-223 ps (slow) about code 32
-     - 4.7 to 7.4 ps
-   * - strobe coarse c
-     - 1
-     - 289 ps (fast) to 347 ps (slow)
-     - one step
+   * - port
+     - width
+     - function
+   * - tx_word, tx_valid, tx_ready
+     - 512, 1, 1
+     - 16 Gray symbols a lane a word, symbol 0 sent first, with a handshake
+   * - train_req, idle_req, wake_req
+     - 1 each
+     - cold training (pulse), idle (level) and wake (pulse)
+   * - reg_we, reg_addr, reg_wdata, reg_rdata
+     - 1, 8, 16, 16
+     - register port on the word clock
+   * - tx_msb, tx_lsb
+     - 128 each
+     - binary driver planes, 8 symbols a 200 MHz cycle
+   * - tx_en, tx_bal
+     - 1 each
+     - driver tails on, driver balanced
+   * - rx_zero, rx_zcode, rx_tap, rx_trim
+     - 1, 4, 48, 480
+     - ladder references to mid, impedance code, tap and trims of every lane
+   * - strobe_coarse, strobe_fine, clk_en
+     - 2, 6, 1
+     - strobe codes and slicer clock enable
+   * - rx_q
+     - 96
+     - slicer latch outputs of every lane, captured on the strobe
+   * - rx_word, rx_valid
+     - 512, 1
+     - recovered words at the DRAM side
+   * - mode_half, trained, busy, error_flag, error_lane, error_slicer, error_phase, cycles, phase
+     - 1 to 16
+     - mode in effect and training status
 
-5. Results
+Training runs in six phases while the strobe runs. OFFSET balances the drivers, ties the ladder's
+outer references to mid and searches every trim. STROBE coarse sweeps the middle slicers over the
+joined scale of coarse setting times 30 plus fine code, each coarse setting over the fine codes that it
+adds, and joins the two ends of the scale one UI apart through the bank swap. THRESHOLD trains each
+lane's tap and outer trims on PRBS7Q and then its middle trims on two steady patterns one symbol apart.
+STROBE fine centres the joint window of all three eyes of every lane over 0.4 UI, ALIGN sets the bank
+and word slips from a marker word, and CHECK runs PRBS7Q in lockstep. A trim that ends at code 0 or 31
+without a crossing, a window with an edge outside its sweep and a phase's time-out each raise the error
+flag, which names lane, slicer and phase. Idle stops accepting words, lets every accepted word reach the
+DRAM side and then gates the driver tails and the slicer clocks, keeping bias and codes. Wake sends a
+2-word strobe preamble and a marker word, releases the strobe-domain divider a fixed number of strobe
+edges later and checks 16 words in lockstep.
+
+5. Registers
+============
+
+The register port runs on the word clock with an 8-bit address and 16-bit data, reads are combinational, and every address not listed reads as zero.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 14 8 10 10 48
+
+   * - address
+     - name
+     - bits
+     - access
+     - reset
+     - meaning
+   * - 0x00
+     - STATUS
+     - 12:0
+     - R
+     - 0x00e0
+     - bit 0 trained, bit 1 busy, bit 2 error flag, bit 3 half speed in effect, bit 4 tx_ready,
+       bits 7:5 phase (7 when idle or done), bits 11:8 FIFO occupancy as the word clock sees it,
+       bit 12 FIFO underflow (held until reset)
+   * - 0x01
+     - ERROR
+     - 9:0
+     - R
+     - 0x0000
+     - bits 3:0 lane, bits 6:4 slicer (0 to 5 in rx_trim order, 7 for the strobe or a time-out),
+       bits 9:7 phase (0 OFFSET, 1 STROBE coarse, 2 THRESHOLD, 3 STROBE fine, 4 ALIGN, 5 CHECK,
+       6 wake)
+   * - 0x02
+     - MODE
+     - 0
+     - RW
+     - 0x0000
+     - half speed when set, taken at the next wake or training request
+   * - 0x03
+     - COARSE_STEP
+     - 5:0
+     - RW
+     - 0x001e
+     - coarse step K of rx_dly in fine codes, used by the next training
+   * - 0x04
+     - STROBE
+     - 7:0
+     - RW, not while busy
+     - 0x0020
+     - bits 5:0 fine code, bits 7:6 coarse setting
+   * - 0x05
+     - IMPEDANCE
+     - 3:0
+     - RW, not while busy
+     - 0x0008
+     - impedance code of rx_cgfe
+   * - 0x06
+     - SLIP
+     - 8:0
+     - RW, not while busy
+     - 0x0000
+     - bit 0 bank slip (word starts on bank O), bits 3:1 word slip in strobe periods,
+       bits 8:4 latency in word clocks from the transmit word to rx_word (read only)
+   * - 0x07
+     - TRAIN_TIME
+     - 15:0
+     - R
+     - 0x0000
+     - word clocks of the last training that finished without error
+   * - 0x08
+     - WAKE_TIME
+     - 15:0
+     - R
+     - 0x0000
+     - word clocks of the last wake that finished without error
+   * - 0x09
+     - ACCEPTED
+     - 15:0
+     - R
+     - 0x0000
+     - words accepted at tx_word, modulo 65536
+   * - 0x0a
+     - DELIVERED
+     - 15:0
+     - R
+     - 0x0000
+     - words delivered at rx_word with rx_valid, modulo 65536
+   * - 0x0b
+     - UNIT_INTERVAL
+     - 7:0
+     - RW
+     - 0x0078
+     - one unit interval in fine codes, used by the next training to join the ends of the strobe
+       scale through the bank swap, to place the half-UI crossing and to set the fine span (0.4 UI)
+   * - 0x10 + L
+     - TAP
+     - 2:0
+     - RW, not while busy
+     - 0x0004
+     - ladder tap code of lane L (0 to 15)
+   * - 0x20 + 2L
+     - TRIM_E
+     - 14:0
+     - RW, not while busy
+     - 0x4210
+     - trims of lane L, bank E: bits 4:0 qe0, bits 9:5 qe1, bits 14:10 qe2
+   * - 0x21 + 2L
+     - TRIM_O
+     - 14:0
+     - RW, not while busy
+     - 0x4210
+     - trims of lane L, bank O: bits 4:0 qo0, bits 9:5 qo1, bits 14:10 qo2
+   * - 0x40 + L
+     - LANE_ERRORS
+     - 15:0
+     - R, a write clears
+     - 0x0000
+     - words of lane L with a slicer mismatch in the lockstep checks of CHECK and wake,
+       held at 0xffff
+
+6. Training and wake
+====================
+
+Training and wake times come from the link model at each corner (model bench, in the clean-clone
+sign-off run of commit 86fa864). The model takes its parameters from block runs on the schematic at the same
+corner and states its noise and jitter (1 mV rms at the slicer input, 2 ps rms of clock jitter, +-20 ps
+of lane skew and 20 mV rms of untrimmed slicer offset on lanes 1 to 15). The word clocks of each phase
+of a cold training at full rate are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - phase
+     - slow
+     - tt
+     - fast
+   * - OFFSET
+     - 153
+     - 153
+     - 153
+   * - STROBE coarse
+     - 1335
+     - 1335
+     - 1335
+   * - THRESHOLD
+     - 676
+     - 676
+     - 676
+   * - STROBE fine
+     - 783
+     - 783
+     - 783
+   * - ALIGN
+     - 9
+     - 29
+     - 9
+   * - CHECK
+     - 65
+     - 65
+     - 65
+   * - cold training, full rate (limit 8192)
+     - 3021
+     - 3041
+     - 3021
+   * - cold training, half speed (limit 8192)
+     - 3020
+     - 3042
+     - 3020
+   * - wake, full rate (limit 64)
+     - 29
+     - 29
+     - 29
+   * - wake, half speed (limit 64)
+     - 28
+     - 28
+     - 28
+   * - error-rate estimate, log10
+     - -8
+     - -95
+     - -133
+
+A training trace of lane 0 at tt (codes against word clocks, model bench of the same run) is plotted
+below.
+
+.. image:: training_tt.png
+
+7. Code ranges
+==============
+
+The codes that the logic trained for lane 0 at each corner, and the range of each code from the block
+runs, are given in the following table (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - code or figure
+     - slow
+     - tt
+     - fast
+   * - coarse setting
+     - 2
+     - 1
+     - 1
+   * - fine code
+     - 42
+     - 61
+     - 61
+   * - ladder tap
+     - 2
+     - 5
+     - 5
+   * - trims qe0 qe1 qe2
+     - 16 17 18
+     - 17 17 17
+     - 16 16 18
+   * - trims qo0 qo1 qo2
+     - 16 16 18
+     - 17 16 17
+     - 16 16 17
+   * - impedance code
+     - 8
+     - 8
+     - 8
+   * - fine step, mean (ps)
+     - 6.97
+     - 6.81
+     - 5.11
+   * - trim step, middle slicer (mV)
+     - 6.05
+     - 6.02
+     - 6.80
+   * - outer threshold at tap 0 and 7 (mV)
+     - 143 to 246
+     - 121 to 214
+     - 135 to 233
+   * - aperture after cke and cko (ps)
+     - 100.8, 101.8
+     - 74.8, 75.1
+     - 57.1, 57.0
+
+8. Results
 ==========
 
-The rows of the specification and their status are tabled in the README. The lane bench also prints
-the figures below, from the same sign-off run on the schematic, over the 127 checked symbols. At fast
-a later whole run gave 127 error-free symbols, an eye of 97.2 mV and 0.45 UI, 16.8 pJ/bit, a latency of
-9 symbols (5.86 ns), codes 0, 32 and tap 3, and a heavy-side receiver pad of 0.407 V.
+The lane bench runs the transistor lane with lane 0's trained codes through pads and channel over 152
+PRBS7Q symbols (8 ahead, 127 checked, 17 behind). Its figures at each corner, from the clean-clone
+sign-off run of commit 86fa864, are given below (schematic).
 
 .. list-table::
    :header-rows: 1
 
    * - figure
-     - tt
      - slow
-   * - latency, launch to decision
-     - 9 symbols, 6.01 ns
-     - 9 symbols, 6.12 ns
-   * - strobe codes chosen (coarse, fine), ladder tap
-     - 0, 60, 1
-     - 1, 34, 0
-   * - fine step and coarse step of the strobe path
-     - 6.58 ps, 372.8 ps
-     - 6.76 ps, 384.9 ps
-   * - best eye of the probe run (48 symbols)
-     - 93.7 mV
-     - 75.5 mV
-   * - smallest eye at the chosen instant, width
-     - 80.1 mV, 0.40 UI
-     - -19.3 mV, 0 UI
-   * - load drop of the common-gate stage, heavy side
-     - 0.241 V
-     - 0.231 V
-   * - common-gate drain to source
-     - 0.427 V
-     - 0.403 V
-   * - heavy-side pad at the receiver
-     - 0.380 V
-     - 0.337 V
-   * - heavy-side pad at the driver
-     - 0.349 V
-     - 0.314 V
-   * - constant-gm current a unit
-     - 27.9 uA
-     - 25.7 uA
+     - tt
+     - fast
+   * - error-free symbols of 127
+     - 127
+     - 127
+     - 127
+   * - bits simulated
+     - 304
+     - 304
+     - 304
+   * - latency (symbols)
+     - 9
+     - 9
+     - 9
+   * - smallest eye height (mV)
+     - 69.3
+     - 79.3
+     - 88.5
+   * - smallest eye width (UI)
+     - 0.475
+     - 0.497
+     - 0.514
+   * - bank E eye (mV, UI)
+     - 69.3, 0.478
+     - 97.9, 0.543
+     - 88.5, 0.514
+   * - bank O eye (mV, UI)
+     - 89.8, 0.523
+     - 79.3, 0.500
+     - 107.3, 0.556
+   * - bank spacing (ps)
+     - 630.5
+     - 620.6
+     - 626.9
+   * - model's eye height (mV)
+     - 68.5
+     - 86.4
+     - 99.8
+   * - model agreement (%)
+     - 1.2
+     - 8.8
+     - 12.8
+   * - instant distance (ps, over model width)
+     - 14.0, 0.052
+     - 14.0, 0.045
+     - 12.5, 0.039
+   * - threshold distance (mV, over model height)
+     - 6.6, 0.097
+     - 7.8, 0.091
+     - 15.1, 0.151
+   * - energy (pJ/bit)
+     - 12.46
+     - 14.33
+     - 17.39
+   * - load drop, heavy side (V)
+     - 0.237
+     - 0.242
+     - 0.262
+   * - common-gate drain to source (V)
+     - 0.395
+     - 0.423
+     - 0.426
+   * - heavy-side receiver pad (V)
+     - 0.369
+     - 0.387
+     - 0.412
+   * - heavy-side driver pad (V)
+     - 0.347
+     - 0.357
+     - 0.375
+   * - constant-gm current (uA)
+     - 28.8
+     - 28.2
+     - 32.4
+   * - CPU seconds a bit, whole bench
+     - 4.32
+     - 4.67
+     - 5.16
 
-The eye at the slicer input at tt and its height against the sampling offset are plotted below, from
-the same run (schematic, 127 symbols, drawn by the plots target of the Makefile).
+The eye at the slicer input at tt and at slow, and the eye height against the sampling offset at tt,
+are plotted below (schematic, drawn by the plots target of the Makefile from `signoff sim` lane runs
+of commit 46f5eed, whose circuits are those of the sign-off run).
 
 .. image:: eye_tt.png
 
+.. image:: eye_slow.png
+
 .. image:: eye_scan_tt.png
 
-The channel's loss against frequency comes from the channel bench at tt.
+The channel's loss, from the channel bench at tt, is plotted below.
 
 .. image:: channel_loss.png
 
-At slow the probe run found a 75 mV eye, but the strobe codes that reach it wrap by a whole UI and add
-the coarse step, and the lane's eye at the resulting instant is closed. The R_z drop printed by that run
-had its sign reversed, and is left out here.
-
-6. Power
+9. Power
 ========
 
 Supply power of one DQ lane with the whole strobe path at tt and full rate is given below, from the
@@ -210,36 +524,38 @@ strobe (about 6 mA each) are drawn through the receivers, so they appear in the 
      - 4.1
    * - vddrx
      - data front end, gain, ladder, slicers, data driver tails
-     - 14.7
+     - 14.8
    * - vddrxs
      - strobe front end, gain, rx_s2c, rx_dly, rx_clkbuf and spine, strobe driver tails
-     - 18.7
+     - 20.3
    * - total
-     - 13.8 pJ/bit at 3.2 Gb/s
-     - 44.1
+     - 14.33 pJ/bit at 3.2 Gb/s
+     - 45.8
 
-Half speed and idle were not simulated, so no power is given for them.
+Half speed and idle were not simulated on the whole lane, so no power is given for them yet. The analog path
+and its clocks run in half speed as at full rate, so its power is expected near the full-rate figure,
+with twice the energy a bit, but this was not simulated.
 
-7. Training, wake and area
-==========================
+10. Area
+========
 
-Training and wake are carried out by the logic on the word clock, and their times come from the link
-model. Neither the logic nor the model exists yet, so no training or wake time is given here. No block
-is drawn yet, so no area is given either. Both stand open in the project's pending list.
+No block is drawn yet, so no layout area is given. The logic synthesises to 72,161 generic cells
+(14,011 flip-flops) in Yosys, before mapping to the kit's standard cells.
 
-8. Known limitations
-====================
+11. Known limitations
+=====================
 
 The following items are below their budgets in the architecture, though no row of the specification
 reads them directly.
 
-- rx_gain has a gain of about 2.8, so the outer levels at the slicers are about +-0.38 V rather than
+- rx_gain has a gain of about 2.8, so the outer levels at the slicers are about +-0.35 V rather than
   +-0.5 V. The ladder's thresholds are scaled to match.
-- The slicers resolve a 10 mV input in 466 to 576 ps at slow, against a 300 ps budget. The SR latches
-  are read half a strobe period after the decision.
+- The slicers resolve small inputs slowly at slow (a metastable window of about 4 mV within half a
+  strobe period, characterisation at slow). The model counts inputs inside it as errors.
 - 1/gm of the common-gate stage is about 31 % of the input impedance instead of under 20 %. The
   impedance still meets 100 ohm +-15 % at every corner, at the reset code.
-- The strobe path from rx_s2c to the slicer clocks is 1.25 to 1.91 ns long (2 to 3 UI) instead of
-  1 UI. The coarse step, the fine range and the bank swap still cover a whole UI at every corner.
-- The heavy-side driver pad sits at 0.23 V at slow, below the 0.30 V of the first budget, which lowers
-  the driver current to 4.7 mA. The level ratio stays at 0.98.
+- The strobe path from rx_s2c to the slicer clocks is about 2.1 to 2.9 ns long. The coarse settings,
+  the fine range and the bank swap still cover a whole UI at every corner.
+- The strobe delay line misses its step and range at some crossed corners (Bunquat crossed corners, section 3).
+- The lane costs about 4.7 to 5.2 CPU seconds a bit of its measured run, counting its block runs,
+  against a budget of 2.

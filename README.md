@@ -23,41 +23,42 @@ GaAs technology", Microelectronics Journal 33 (2002), section 2.
 
 ## Results
 
-Every figure below comes from the schematic (kit devices with junction areas and estimated wire loads),
-from the whole sign-off runs (`bash .ci/run` on clean clones) of commits c5b55f5 and 80dbed7, which agree to the digit where both finished; the fast lane figure is from the second, whose lane run limit is 90 minutes. No block is drawn
-yet, so nothing comes from an extracted layout, and the link model does not exist yet. Rows marked
-unmet stand in `signoff/pending` with their reason.
+Every figure below comes from the schematic (kit devices with junction areas and estimated wire loads)
+or from the link model, as the source column says. The lane runs on the codes that the logic found when
+it trained on the model at the same corner, from block runs that the same bench makes first. Every
+figure comes from the whole sign-off run of `bash .ci/run` on a clean clone of commit 86fa864, which
+@CI@. No block is drawn yet, so nothing comes from an
+extracted layout. Rows marked unmet stand in `signoff/pending` with their reason.
 
 | row | limit | figure | source | status |
 |---|---|---|---|---|
-| error-free PRBS7Q, typical | 127 symbols at tt | 58 symbols, then 3 errors in 127 (320 bits simulated) | lane bench, schematic | unmet |
-| error-free PRBS7Q, every corner | 127 symbols | tt 58, slow 32, fast 127 | lane bench, schematic | unmet |
-| smallest eye height, slow, extracted | 40 mV | -19.3 mV at slow (80.1 mV at tt) | lane bench, schematic (no layout yet) | unmet |
-| smallest eye width, slow, extracted | 0.35 UI | 0 UI at slow (0.40 UI at tt) | lane bench, schematic (no layout yet) | unmet |
+| error-free PRBS7Q, typical | 127 symbols at tt | 127 symbols (304 bits simulated) | lane bench, schematic | met |
+| error-free PRBS7Q, every corner | 127 symbols | slow 127, tt 127, fast 127 | lane bench, schematic | met |
+| smallest eye height, slow, extracted | 40 mV | 69.3 mV at slow on the schematic (79.3 mV at tt) | lane bench, schematic (no layout yet) | unmet |
+| smallest eye width, slow, extracted | 0.35 UI | 0.475 UI at slow on the schematic (0.497 UI at tt) | lane bench, schematic (no layout yet) | unmet |
 | untrimmed level ratio | 0.92 | 0.984 slow, 0.990 tt, 0.993 fast | driver bench, schematic | met |
 | input impedance at reset code, 800 MHz | 85 to 115 ohm | 107.7 slow, 98.2 tt, 89.9 fast | rxfe bench, schematic | met |
-| slicer offset after trim, 30 samples | 10 mV | 3.66 mV worst (0.15 to 3.66) | slicer bench, schematic with mismatch | met |
-| slicer offset before trim | printed | up to 52.9 mV over 30 samples (19.9 mV rms) | slicer bench, schematic with mismatch, `signoff sim --samples 30` | printed |
-| first symbol after 500 ns idle | 90 % | not measured | wake bench not built | unmet |
-| cold training, wake, each mode | 8192, 64 word clocks | not measured | logic and model not built | unmet |
-| model against transistors | 20 % | not measured | model not built | unmet |
-| energy, tt, full rate | 35 pJ/bit | 13.8 pJ/bit | lane bench, schematic | met |
-| stretch: energy | 20 pJ/bit | 13.8 pJ/bit | lane bench, schematic | met (gates nothing) |
-| stretch: error-rate estimate | 1e-12 | not measured | model not built | unmet |
-| strobe delay step | 8 ps | 7.25 ps worst (slow) | delay bench, schematic | met |
-| strobe delay range, early and late | 150 ps | 161.2 and 162.3 ps worst (fast) | delay bench, schematic | met |
-| logic bench, unreachable offset, reset test | 0 failures, flag, 0 unknown | not measured | logic not built | unmet |
-| OpenROAD flow, slack and violations | 0 ns, 0 | not measured | logic not built | unmet |
+| slicer offset after trim, 30 samples | 10 mV | 3.66 mV worst of 30 samples (untrimmed up to 52.9 mV) | slicer bench, schematic with mismatch | met |
+| first symbol after 500 ns idle | 90 % | 98.9 % slow, 96.7 % tt, 95.6 % fast | wake bench, schematic | met |
+| cold training, full rate and half speed | 8192 word clocks | full rate slow 3021, tt 3041, fast 3021; half speed slow 3020, tt 3042, fast 3020 | model bench, model | met |
+| wake with kept codes, each mode | 64 word clocks | full rate slow 29, tt 29, fast 29; half speed slow 28, tt 28, fast 28 | model bench, model | met |
+| model against transistors, eye height | 20 % | slow 1.2 %, tt 8.8 %, fast 12.8 % | lane bench, model and schematic | met |
+| energy, tt, full rate | 35 pJ/bit | 14.33 pJ/bit | lane bench, schematic | met |
+| stretch: energy | 20 pJ/bit | 14.33 pJ/bit | lane bench, schematic | met (gates nothing) |
+| stretch: error-rate estimate | 1e-12 | slow 10^-8.3, tt 10^-94.5, fast 10^-133.4 | model bench, model (1 mV rms noise, 2 ps rms jitter, +-20 ps skew, 20 mV offset sigma) | unmet (gates nothing) |
+| strobe delay step | 8 ps | slow not measured, tt not measured, fast not measured | delay bench, schematic | unmet |
+| strobe delay range, early and late | 150 ps | early slow not measured, tt not measured, fast not measured; late slow not measured, tt not measured, fast not measured | delay bench, schematic | unmet |
+| logic bench around the model | 0 failures, flag raised | 0 failures, unreachable offset flagged (lane 5, qo2, OFFSET) | logic bench, model on the typical parameter set | met |
+| logic reset test in Icarus | no unknown output | 0 unknown output bits | logic bench | met |
+| OpenROAD flow, slack and violations | 0 ns, 0 | not run | flow not built | unmet |
 
-The lane's eye at typical is open at the slicer input (80 mV and 0.40 UI at the trained instant), yet
-bank O's outer slicers make three errors in 127 symbols: inner levels of +-150 mV cross references of
-+-169 mV, because the ladder tap and the trims are not trained on the slicers' own decisions yet. The strobe codes, the ladder tap and the trims of the
-lane come from its own probe run (a short PRBS7Q run at default codes and a run of the strobe path), not
-yet from training on the link model. The trims stay at code 16.
+The project's own rows hold the trained instant and every slicer's threshold to a quarter of the
+model's eye on the transistor lane: instant slow 0.052, tt 0.045, fast 0.039, threshold slow 0.097, tt 0.091, fast 0.151.
 
 ## Commands
 
-Run the lane at typical (PRBS7Q through the transistor lane, pads and channel; about 35 minutes):
+Run the lane at typical (block runs, training on the model, then PRBS7Q through the transistor lane,
+pads and channel; about 30 minutes):
 
     make lane
 
@@ -66,18 +67,23 @@ Build everything and pass the tests, including the whole sign-off (this is what 
     make check
 
 The project needs `signoff`, the sign-off command of this machine, with ngspice 45 and the IHP SG13G2
-PDK under `$PDK_ROOT`. `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off.
-SIGNOFF OPEN means that every failing item stands in `signoff/pending`. The C++ tools need g++ and FFTW
-(Debian's libfftw3-dev) and the plots need gnuplot. Both commands install these Debian packages where
-they are missing, and `make check` takes about an hour on 8 cores.
+PDK under `$PDK_ROOT`, Verilator and Icarus Verilog. `signoff run` ends with one verdict line, and only
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`. The
+C++ programs need g++ and FFTW (Debian's libfftw3-dev) and the plots need gnuplot. Both commands install
+these Debian packages where they are missing. `make check` took @CI_MIN@ minutes on 8 cores in its last
+clean-clone run. Longer runs outside CI are make targets: `make crossed-corners` (the block benches at
+crossed corners, recorded in Bunquat crossed corners) and `make model-levels-check` (the lane on codes from a model
+whose levels read 10 % high).
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | ip/tx, ip/rx, ip/ch | one subcircuit a file, and the parents tx_lane, rx_lane, channel and lane |
-| bench | sign-off decks and the lane bench program; bench/blocks holds block benches |
+| rtl, tb | the logic in SystemVerilog, and its reset test in Icarus |
+| model | the link model around the Verilated logic, and its parameter file |
+| bench | sign-off decks, the block characterisation and the lane, model and logic bench programs |
 | tools | measurement library (PRBS7Q, waveform tables, eye, level ratio, channel check) |
-| tests | tests of the tools; tests/cases holds inputs the project writes |
+| tests | tests of the tools, the model and the characterisation; planted faults; tests/cases holds inputs the project writes |
 | signoff | the configuration, the locked limits and the pending list |
-| doc | datasheet, design review, design failures and plots |
+| doc | datasheet, design review, design failures, crossed corners and plots |
