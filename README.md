@@ -26,8 +26,10 @@ GaAs technology", Microelectronics Journal 33 (2002), section 2.
 Every figure below comes from the schematic (kit devices with junction areas and estimated wire loads)
 or from the link model, as the source column says. The lane runs on the codes that the logic found when
 it trained on the model at the same corner, from block runs that the same bench makes first. Every
-figure comes from the whole sign-off run of `bash .ci/run` on a clean clone of commit 86fa864, which
-@CI@. No block is drawn yet, so nothing comes from an
+figure comes from the whole sign-off run of `bash .ci/run` on a clean clone of commit 86fa864, except
+where the table names another run. That run had finished every bench at every corner but the delay
+bench at slow and fast after 48 minutes, with the planted faults still to run, when these figures were
+taken, so its verdict line is not quoted here. No block is drawn yet, so nothing comes from an
 extracted layout. Rows marked unmet stand in `signoff/pending` with their reason.
 
 | row | limit | figure | source | status |
@@ -46,8 +48,8 @@ extracted layout. Rows marked unmet stand in `signoff/pending` with their reason
 | energy, tt, full rate | 35 pJ/bit | 14.33 pJ/bit | lane bench, schematic | met |
 | stretch: energy | 20 pJ/bit | 14.33 pJ/bit | lane bench, schematic | met (gates nothing) |
 | stretch: error-rate estimate | 1e-12 | slow 10^-8.3, tt 10^-94.5, fast 10^-133.4 | model bench, model (1 mV rms noise, 2 ps rms jitter, +-20 ps skew, 20 mV offset sigma) | unmet (gates nothing) |
-| strobe delay step | 8 ps | slow not measured, tt not measured, fast not measured | delay bench, schematic | unmet |
-| strobe delay range, early and late | 150 ps | early slow not measured, tt not measured, fast not measured; late slow not measured, tt not measured, fast not measured | delay bench, schematic | unmet |
+| strobe delay step | 8 ps | 7.56 ps at tt; 7.56 ps at slow (`signoff sim` of the same deck and line); fast not measured yet | delay bench, schematic | met at tt and slow |
+| strobe delay range, early and late | 150 ps | 220.5 and 213.4 ps at tt; 225.6 and 212.8 ps at slow (`signoff sim`); fast not measured yet | delay bench, schematic | met at tt and slow |
 | logic bench around the model | 0 failures, flag raised | 0 failures, unreachable offset flagged (lane 5, qo2, OFFSET) | logic bench, model on the typical parameter set | met |
 | logic reset test in Icarus | no unknown output | 0 unknown output bits | logic bench | met |
 | OpenROAD flow, slack and violations | 0 ns, 0 | not run | flow not built | unmet |
@@ -70,8 +72,8 @@ The project needs `signoff`, the sign-off command of this machine, with ngspice 
 PDK under `$PDK_ROOT`, Verilator and Icarus Verilog. `signoff run` ends with one verdict line, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`. The
 C++ programs need g++ and FFTW (Debian's libfftw3-dev) and the plots need gnuplot. Both commands install
-these Debian packages where they are missing. `make check` took @CI_MIN@ minutes on 8 cores in its last
-clean-clone run. Longer runs outside CI are make targets: `make crossed-corners` (the block benches at
+these Debian packages where they are missing. `make check` takes over 50 minutes on 8 cores (its last
+clean-clone run had not finished after 48 minutes, with other work on the machine). Longer runs outside CI are make targets: `make crossed-corners` (the block benches at
 crossed corners, recorded in Bunquat crossed corners) and `make model-levels-check` (the lane on codes from a model
 whose levels read 10 % high).
 
