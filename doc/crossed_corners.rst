@@ -61,8 +61,8 @@ not run it and a miss gates nothing. The whole set runs with ``make crossed-corn
 and one testbench at one corner runs with
 ``signoff sim bench/crossed/crossed.toml BENCH --corner NAME``. Each testbench runs once a corner.
 The slicer row carries no mismatch samples here, so the slicer testbench runs with nominal devices and
-its offset is the systematic part alone. The whole set takes about 75 CPU minutes, of which the delay
-testbench takes about 45.
+its offset is the systematic part alone. The whole set takes about 100 CPU minutes, of which the delay
+testbench takes about 80.
 
 3. Summary
 ==========
@@ -105,22 +105,22 @@ a row, and at slow_cold it stops passing the strobe at its heaviest settings (se
      - 94.2
    * - delay_step
      - <= 8 ps
-     - no figure, missed
-     - 3.9
-     - 5.4
-     - 10.9, missed
+     - no figure
+     - 3.99
+     - 5.38
+     - 9.38, missed
    * - delay_range_early
      - >= 150 ps
      - no figure
-     - 115.7, missed
+     - 117.1, missed
      - 156.3
-     - 274.4
+     - 270.0
    * - delay_range_late
      - >= 150 ps
      - no figure
-     - 112.5, missed
-     - 153.1
-     - 257.7
+     - 113.8, missed
+     - 151.8
+     - 252.8
 
 4. Driver
 =========
@@ -356,10 +356,73 @@ balanced copy. Its figures are listed below.
 
 The delay testbench runs the strobe path (rx_s2c, rx_dly and rx_clkbuf with the slicer clock loads)
 once for each coarse setting and steps the fine code every four strobe periods. Its figures are
-listed below. At slow_cold the testbench reports errors and gives no row figure, so the delays it
-printed before stopping are quoted in section 9.
+listed below. At slow_cold the testbench reports errors and prints no row figures. It still prints
+the delay of every code and the largest step of each coarse setting, which are used here and in
+section 9.
 
-DELAYTABLE
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - slow_cold
+     - fast_hot
+     - ss_bcs
+     - ff_wcs
+   * - largest fine step, coarse setting 0, 1, 2, 3 (ps)
+     - 11.6, 10.6, edge lost, edge lost
+     - 3.99, 4.11, 4.10, 4.06
+     - 5.38, 5.41, 5.47, 5.33
+     - 9.38, 8.97, 8.60, 24.95
+   * - smallest fine step, any setting (ps)
+     - none
+     - 3.41
+     - 4.47
+     - -9.84
+   * - range below and above code 32 (ps)
+     - none
+     - 117.1, 113.8
+     - 156.3, 151.8
+     - 270.0, 252.8
+   * - coarse steps 1, 2, 3 (ps)
+     - none
+     - 110.4, 109.2, 107.7
+     - 147.6, 144.0, 141.3
+     - 246.0, 224.9, 203.0
+   * - coarse steps 1, 2, 3 (fine codes)
+     - none
+     - 30.08, 30.10, 30.05
+     - 30.19, 30.15, 30.09
+     - 30.06, 30.04, 30.02
+   * - contiguous span (UI)
+     - none
+     - 0.89
+     - 1.17
+     - 1.80
+   * - path delay, coarse 0 and code 32 (ps)
+     - none
+     - 1749
+     - 2540
+     - 2224
+   * - rx_s2c, rx_dly, rx_clkbuf delay (ps)
+     - none
+     - 170, 1347, 232
+     - 280, 1904, 356
+     - 147, 1887, 191
+   * - cke and cko duty (%)
+     - none
+     - 52.6, 48.1
+     - 52.7, 48.3
+     - 51.6, 48.8
+   * - cke to cko skew (ps)
+     - none
+     - -1.8
+     - -1.6
+     - -0.7
+   * - rx_s2c, rx_dly, rx_clkbuf supply (mA)
+     - none
+     - 0.33, 2.91, 2.67
+     - 0.26, 2.59, 2.43
+     - 0.36, 2.21, 2.97
 
 9. Delay line failure and fix
 =============================
@@ -375,22 +438,68 @@ load, and reads the stage current and the swing of every heavy node over the las
 Its figures are below. The sign-off corners were run with the same testbench by ``--corner slow_cold
 --at temp=100`` (slow) and ``--corner fast_hot --at vdd=1.26 --at temp=0`` (fast).
 
-HOLDTABLE
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - slow
+     - fast
+     - slow_cold
+     - fast_hot
+     - ss_bcs
+     - ff_wcs
+   * - stage current (uA)
+     - 277
+     - 291
+     - 194
+     - 387
+     - 335
+     - 224
+   * - swing of the first heavy node (mV)
+     - 1228
+     - 1403
+     - 1146
+     - 1261
+     - 1265
+     - 1306
+   * - swing of the last heavy node (mV)
+     - 1258
+     - 1403
+     - 3
+     - 1269
+     - 1283
+     - 1342
+   * - least heavy-node swing (mV)
+     - 1220
+     - 1384
+     - 0.4
+     - 1255
+     - 1264
+     - 1283
+   * - cke swing (mV)
+     - 1201
+     - 1319
+     - 0
+     - 1187
+     - 1201
+     - 1319
 
 At slow_cold the heavy nodes can no longer finish their ramps within half a strobe period. The swing
-falls from 1146 mV at the first heavy node to about 1 mV at the seventh, the strobe edge dies inside
-the line and cke stays high. In the delay testbench the delay stops rising from about fine code 40 at
-coarse setting 2, and from fine code 24 at coarse setting 3 no cke edge is found. The mean fine step
-at coarse setting 0 is 10.2 ps. At ff_wcs the last heavy node swings 1.0 V of 1.26 V, so each delay
-depends on the previous swing and the steps at coarse setting 3 range from -34 to +45 ps. At fast_hot
-the line works, but its 3.4 ps mean step gives ranges of 116 and 113 ps.
+falls from 1146 mV at the first heavy node to under 3 mV at the last, the strobe edge dies inside the
+line and cke stops toggling. In the delay testbench the delay stops rising near fine code 45 of coarse
+setting 2 and near code 17 of coarse setting 3, and no cke edge is found from code 56 and code 25
+onwards. Below that, the mean fine step at coarse setting 0 (code 63 less code 0, over 63) is 10.2 ps.
+At ff_wcs the line passes every code, but the mean step is 8.3 ps, and at coarse setting 3 the steps
+reach -9.8 and +24.9 ps where d5, d4 and d3 switch their loads (codes 32, 48 and 56). At fast_hot the
+mean step is 3.7 ps, which gives ranges of 117 and 114 ps.
 
-The limits allow a spread of C/I of about 1.7 to 1 (8 ps at the slowest corner, and 150 ps over 32
-codes, 4.7 ps, at the fastest), while the constant-gm bias gives about 2.6 to 1 over the crossings.
-The fix is a stage current that follows the unit load rather than the mobility. A switched-capacitor
-reference built from the same MIM unit and clocked by the strobe sets I = n C V f, so the step no
-longer depends on the cap corner, the mobility or the resistor. A bandgap voltage over an rppd
-resistor is the simpler alternative, but the kit's resistor and MIM ranges with the supply range
-still give about 1.6 to 1, which leaves almost no margin. The delay testbench also needs a longer
-slot for the slow crossings, because at slow_cold the path from rx_s2c to cke is about 3.9 ns and
-the next code arrives 3.45 ns after each measured edge.
+The limits allow a spread of the fine step of about 1.7 to 1, from 8 ps at the slowest corner down to
+4.7 ps (150 ps over 32 codes) at the fastest. The measured mean step spans 3.7 to 10.2 ps over the
+crossings, 2.8 to 1. The fix is a stage current that follows the unit load rather than the mobility.
+A switched-capacitor reference built from the same MIM unit and clocked by the strobe sets
+I = n C V f, so the step no longer depends on the cap corner, the mobility or the resistor. A bandgap
+voltage over an rppd resistor is the simpler alternative, but the kit's resistor and MIM ranges with
+the supply range still give about 1.6 to 1, which leaves almost no margin. The delay testbench also
+needs a longer code slot for the slow crossings. At slow_cold the path delay reaches 3.9 ns, while
+the next code arrives 3.45 ns after each measured edge, so from code 46 of coarse setting 1 the
+testbench reports the edge still in the line and gives no figures.

@@ -332,8 +332,8 @@ The misses below are still open after the runs named.
      - miss and what is known
      - next step
    * - rx_dly, crossed corners
-     - The eight-stage line misses its range at fast_hot (115.7 ps early), its step at ff_wcs
-       (10.9 ps), and passes no strobe at its heaviest settings at slow_cold (Bunquat crossed corners,
+     - The eight-stage line misses its ranges at fast_hot (117.1 and 113.8 ps), its step at ff_wcs
+       (9.38 ps), and passes no strobe at its heaviest settings at slow_cold (Bunquat crossed corners,
        section 3).
      - Bias the starved stages so that their current tracks the unit load over supply and temperature
        as well as process, then rerun the crossed corners.

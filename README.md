@@ -48,7 +48,7 @@ extracted layout. Rows marked unmet stand in `signoff/pending` with their reason
 | energy, tt, full rate | 35 pJ/bit | 14.33 pJ/bit | lane bench, schematic | met |
 | stretch: energy | 20 pJ/bit | 14.33 pJ/bit | lane bench, schematic | met (gates nothing) |
 | stretch: error-rate estimate | 1e-12 | slow 10^-8.3, tt 10^-94.5, fast 10^-133.4 | model bench, model (1 mV rms noise, 2 ps rms jitter, +-20 ps skew, 20 mV offset sigma) | unmet (gates nothing) |
-| strobe delay step | 8 ps | 7.56 ps at tt; 7.56 ps at slow (`signoff sim` of the same deck and line); fast not measured yet | delay bench, schematic | met at tt and slow |
+| strobe delay step | 8 ps | 7.56 ps at tt; 7.56 ps at slow (`signoff sim` of the same line); fast not measured yet | delay bench, schematic | met at tt and slow |
 | strobe delay range, early and late | 150 ps | 220.5 and 213.4 ps at tt; 225.6 and 212.8 ps at slow (`signoff sim`); fast not measured yet | delay bench, schematic | met at tt and slow |
 | logic bench around the model | 0 failures, flag raised | 0 failures, unreachable offset flagged (lane 5, qo2, OFFSET) | logic bench, model on the typical parameter set | met |
 | logic reset test in Icarus | no unknown output | 0 unknown output bits | logic bench | met |
