@@ -26,14 +26,15 @@ rn sn in 50
 * Codes from the register, CMOS levels through 1 kohm
 * ==================================================================
 * The coarse setting is held for a whole run. The fine code counts up by one every
-* 5 ns (four strobe periods), and code k is measured on the strobe edge at first + k x slot.
-* The first 18.75 ns let the coupling of rx_s2c settle, because the earliest edges come
-* out about 10 ps early. Each code is applied 1.55 ns before its edge, so every heavy
-* node swings both ways on the new code first, because a switch that has just opened
-* pumps its floating plate on the next falling swing.
-.param slot  = 5n
+* 7.5 ns (six strobe periods), and code k is measured on the strobe edge at
+* first + k x slot. The first 18.75 ns let the coupling of rx_s2c settle, because the
+* earliest edges come out about 10 ps early. Each code is applied 2.8 ns before its edge,
+* so every heavy node swings twice each way on the new code first. A switch that has
+* just opened needs more than one falling swing to pump its floating plate to rest.
+* With 1.55 ns, code 32 on coarse setting 3 read 1.4 ps short at slow.
+.param slot  = 7.5n
 .param first = 18.75n
-.param start = {first - 1.55n}
+.param start = {first - 2.8n}
 vc0 c0s 0 0
 vc1 c1s 0 0
 vd0 d0s 0 pulse(0 {vdd} {start+1*slot}  50p 50p {1*slot-50p}  {2*slot})

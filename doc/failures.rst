@@ -165,6 +165,14 @@ The receiver's failures are listed below.
      - A keeper on the first inverters lost edges at +-0.06 V a side at slow.
      - The keeper sits one stage later, where its drivers swing rail to rail (it toggles down to
        +-0.04 V a side at slow).
+   * - bench
+     - In the clean-clone sign-off run the stepped delay bench gave no figure at slow: at coarse 2 an
+       edge of code 58 was still in the eight-stage line when code 59 arrived, 5 ns (four strobe
+       periods) a code. A code applied 1.55 ns ahead also read code 32 of coarse 3 1.4 ps short at
+       slow, because a switch that has just opened needs more than one falling swing to pump its
+       floating plate to rest.
+     - 7.5 ns (six strobe periods) a code, applied 2.8 ns ahead (slow: 7.58 ps worst step, ranges
+       227.8 and 214.4 ps, span 1.65 UI, 1774 CPU seconds).
    * - rx_clkbuf
      - A strong cross-coupled pair in the phase split latched, and a weak one left cko at 53.8 % duty.
      - A weak pair with the split inverter's nmos upsized.

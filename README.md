@@ -27,9 +27,10 @@ Every figure below comes from the schematic (kit devices with junction areas and
 or from the link model, as the source column says. The lane runs on the codes that the logic found when
 it trained on the model at the same corner, from block runs that the same bench makes first. Every
 figure comes from the whole sign-off run of `bash .ci/run` on a clean clone of commit 86fa864, except
-where the table names another run. That run had finished every bench at every corner but the delay
-bench at slow and fast after 48 minutes, with the planted faults still to run, when these figures were
-taken, so its verdict line is not quoted here. No block is drawn yet, so nothing comes from an
+where the table names another run. In that run the delay bench at slow gave no figure, because its stepped deck
+changed codes every four strobe periods while an edge was still in the line. The deck now changes them
+every six, and its slow figures come from a `signoff sim` run of that deck. The run's planted faults
+had not finished when these figures were taken, so its verdict line is not quoted here. No block is drawn yet, so nothing comes from an
 extracted layout. Rows marked unmet stand in `signoff/pending` with their reason.
 
 | row | limit | figure | source | status |
@@ -48,8 +49,8 @@ extracted layout. Rows marked unmet stand in `signoff/pending` with their reason
 | energy, tt, full rate | 35 pJ/bit | 14.33 pJ/bit | lane bench, schematic | met |
 | stretch: energy | 20 pJ/bit | 14.33 pJ/bit | lane bench, schematic | met (gates nothing) |
 | stretch: error-rate estimate | 1e-12 | slow 10^-8.3, tt 10^-94.5, fast 10^-133.4 | model bench, model (1 mV rms noise, 2 ps rms jitter, +-20 ps skew, 20 mV offset sigma) | unmet (gates nothing) |
-| strobe delay step | 8 ps | 7.56 ps at tt; 7.56 ps at slow (`signoff sim` of the same line); fast not measured yet | delay bench, schematic | met at tt and slow |
-| strobe delay range, early and late | 150 ps | 220.5 and 213.4 ps at tt; 225.6 and 212.8 ps at slow (`signoff sim`); fast not measured yet | delay bench, schematic | met at tt and slow |
+| strobe delay step | 8 ps | 7.56 ps tt, 5.91 ps fast; 7.58 ps slow (`signoff sim` of the stepped deck at six strobe periods a code) | delay bench, schematic | met |
+| strobe delay range, early and late | 150 ps | 220.5 and 213.4 ps tt, 167.3 and 158.8 ps fast; 227.8 and 214.4 ps slow (`signoff sim`, as above) | delay bench, schematic | met |
 | logic bench around the model | 0 failures, flag raised | 0 failures, unreachable offset flagged (lane 5, qo2, OFFSET) | logic bench, model on the typical parameter set | met |
 | logic reset test in Icarus | no unknown output | 0 unknown output bits | logic bench | met |
 | OpenROAD flow, slack and violations | 0 ns, 0 | not run | flow not built | unmet |
