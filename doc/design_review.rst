@@ -264,7 +264,7 @@ the schematic unless the table says otherwise, and each names its run.
      - Four coarse settings a quarter UI apart (30 fine-code units each) ahead of the fine line, on
        eight starved stages, so that coarse and fine cover 1 UI plus four fine steps at every corner.
      - delay bench at three corners (span, coarse steps, delay_step and both ranges)
-     - met at tt and slow: worst fine step 7.46 and 7.56 ps, ranges 219/211 and 226/213 ps, coarse steps of 30.1 codes, span 1.57 and 1.60 UI (delay bench); fast in the whole sign-off run; missed at crossed corners (Bunquat crossed corners, section 3)
+     - met at three corners: worst fine step 7.56 ps at tt and 7.58 ps at slow, ranges 220.5/213.4 and 227.8/214.4 ps, coarse steps of 30.1 codes, span 1.57 and 1.65 UI (delay bench, slow at six strobe periods a code); fast 5.91 ps and 167.3/158.8 ps in the clean-clone sign-off run; missed at crossed corners (Bunquat crossed corners, section 3)
    * - L3
      - The strobe's duty error moves bank O against bank E, so one code centres one bank only.
      - A
