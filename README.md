@@ -24,14 +24,15 @@ GaAs technology", Microelectronics Journal 33 (2002), section 2.
 ## Results
 
 Every figure below comes from the schematic (kit devices with junction areas and estimated wire loads)
-or from the link model, as the source column says. The lane runs on the codes that the logic found when
-it trained on the model at the same corner, from block runs that the same bench makes first. Every
-figure comes from the whole sign-off run of `bash .ci/run` on a clean clone of commit 86fa864, except
-where the table names another run. In that run the delay bench at slow gave no figure, because its stepped deck
+or from the link model, as the source column says, and from the whole sign-off run of `bash .ci/run`
+on a clean clone of commit 86fa864 unless the table names another run. The lane runs on the codes that
+the logic found when it trained on the model at the same corner, from block runs that the same bench
+makes first. In that sign-off run the delay bench gave no figure at slow, because its stepped deck
 changed codes every four strobe periods while an edge was still in the line. The deck now changes them
 every six, and its slow figures come from a `signoff sim` run of that deck. The run's planted faults
-had not finished when these figures were taken, so its verdict line is not quoted here. No block is drawn yet, so nothing comes from an
-extracted layout. Rows marked unmet stand in `signoff/pending` with their reason.
+had not finished when these figures were taken, so its verdict line is not quoted here. No block is
+drawn yet, so nothing comes from an extracted layout. Rows marked unmet stand in `signoff/pending` with
+their reason.
 
 | row | limit | figure | source | status |
 |---|---|---|---|---|
