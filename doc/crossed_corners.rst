@@ -456,33 +456,33 @@ Its figures are below. The sign-off corners were run with the same testbench by 
      - 335
      - 224
    * - swing of the first heavy node (mV)
-     - 1228
-     - 1403
-     - 1146
-     - 1261
-     - 1265
-     - 1306
+     - 1224
+     - 1392
+     - 1143
+     - 1248
+     - 1257
+     - 1296
    * - swing of the last heavy node (mV)
-     - 1258
-     - 1403
-     - 3
+     - 1253
+     - 1400
+     - 2
      - 1269
-     - 1283
-     - 1342
+     - 1282
+     - 8
    * - least heavy-node swing (mV)
-     - 1220
-     - 1384
-     - 0.4
-     - 1255
-     - 1264
-     - 1283
+     - 1224
+     - 1380
+     - 2
+     - 1248
+     - 1257
+     - 8
    * - cke swing (mV)
      - 1201
      - 1319
      - 0
      - 1187
      - 1201
-     - 1319
+     - 0
 
 At slow_cold the heavy nodes can no longer finish their ramps within half a strobe period. The swing
 falls from 1146 mV at the first heavy node to under 3 mV at the last, the strobe edge dies inside the
