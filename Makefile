@@ -20,10 +20,11 @@ MODEL_LIB      := $(BUILD)/lib/libbqmodel.a
 MODEL_FLAGS    := -Imodel -Itools -Ibench -isystem $(VERILATED) -isystem $(VERILATOR_ROOT)/include \
                   -isystem $(VERILATOR_ROOT)/include/vltstd
 
-.PHONY: all setup test check lane signoff pending plots channel-plot crossed-corners model-levels-check clean
+.PHONY: all setup layout test check lane signoff pending plots channel-plot crossed-corners model-levels-check clean
 
-all: $(BUILD)/bin/lane_bench $(BUILD)/bin/channel_check $(BUILD)/test/test_tools \
-     $(BUILD)/bin/model_bench $(BUILD)/bin/logic_bench $(BUILD)/test/test_model $(BUILD)/test/test_characterise
+all: $(BUILD)/bin/lane_bench $(BUILD)/bin/channel_check $(BUILD)/bin/netlist_merge $(BUILD)/test/test_tools \
+     $(BUILD)/test/test_netlist_merge $(BUILD)/bin/model_bench $(BUILD)/bin/logic_bench $(BUILD)/test/test_model \
+     $(BUILD)/test/test_characterise
 
 # ==================================================================
 # Programs
@@ -41,9 +42,18 @@ $(BUILD)/bin/channel_check: tools/channel_check.cpp
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) tools/channel_check.cpp -o $@ -lfftw3 -lm
 
+$(BUILD)/bin/netlist_merge: tools/netlist_merge.cpp
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) tools/netlist_merge.cpp -o $@
+
 $(BUILD)/test/test_tools: tests/tools/test_tools.cpp tests/check.hpp $(TOOLS) $(wildcard tools/*.hpp)
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) -Itools -Itests tests/tools/test_tools.cpp $(TOOLS) -o $@
+
+# The test compiles the merge code itself, without its main
+$(BUILD)/test/test_netlist_merge: tests/tools/test_netlist_merge.cpp tests/check.hpp tools/netlist_merge.cpp
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) -Itools -Itests tests/tools/test_netlist_merge.cpp -o $@
 
 # ==================================================================
 # Verilated logic and the link model
@@ -91,6 +101,28 @@ $(BUILD)/test/test_model: tests/model/test_model.cpp tests/model/synthetic_link.
 
 -include $(wildcard $(BUILD)/obj/model/*.d)
 
+# ==================================================================
+# Drawn input stage
+# ==================================================================
+
+# The extracted netlist has a device a finger; the benches simulate it with parallel fingers merged
+PYTHON_EXE ?= python3
+
+layout: $(BUILD)/extracted/rx_cgfe.merged.spice
+
+$(BUILD)/layout/rx_cgfe.gds: layout/rx_cgfe.py
+	@mkdir -p $(dir $@)
+	PYTHONPYCACHEPREFIX=$(abspath $(BUILD))/pycache $(PYTHON_EXE) layout/rx_cgfe.py $(dir $@) \
+	    > $(BUILD)/layout/rx_cgfe.wires.txt
+	cat $(BUILD)/layout/rx_cgfe.wires.txt
+	python3 tests/layout/check_wires.py $(BUILD)/layout/rx_cgfe.wires.txt
+
+$(BUILD)/extracted/rx_cgfe.spice: $(BUILD)/layout/rx_cgfe.gds ip/rx/rx_cgfe.sp
+	signoff extract signoff/bunquat_cgfe.toml rx_cgfe -D merged= --out $(BUILD)/signoff/extract
+
+$(BUILD)/extracted/rx_cgfe.merged.spice: $(BUILD)/extracted/rx_cgfe.spice $(BUILD)/bin/netlist_merge
+	$(BUILD)/bin/netlist_merge $< $@
+
 # Debian packages the build and plots need, installed where missing
 setup:
 	@if ! command -v g++ >/dev/null || [ ! -f /usr/include/fftw3.h ] || ! command -v gnuplot >/dev/null; then \
@@ -103,6 +135,7 @@ setup:
 
 test: all
 	$(BUILD)/test/test_tools tests/cases
+	$(BUILD)/test/test_netlist_merge tests/cases
 	$(BUILD)/test/test_model tests/cases
 	$(BUILD)/test/test_characterise tests/cases
 	bash tests/cases/channel_check_test.sh $(BUILD)/bin/channel_check
@@ -111,14 +144,14 @@ pending:
 	@echo "signoff/pending: open rows"
 	@cat signoff/pending
 
-signoff: all
+signoff: all layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 check: setup
 	$(MAKE) test pending signoff
 
 lane: setup
-	$(MAKE) all
+	$(MAKE) all layout
 	signoff sim signoff/bunquat.toml lane --corner tt
 
 plots:

@@ -439,6 +439,15 @@ void reference_current(std::ostream& deck, const std::string& supply, const std:
          << "c_" << node << " " << node << " 0 1p\n";
 }
 
+// Line-current wires of the drawn rx_cgfe as layout/rx_cgfe.py prints them, because the extraction
+// carries capacitance only; the instance then connects to the nets named with a _w suffix
+void cgfe_wires(std::ostream& deck, const std::string& tag, const std::string& inp, const std::string& inn,
+                const std::string& vdd) {
+    deck << "rwire_" << tag << "inp " << inp << " " << inp << "_w 0.286\n"
+         << "rwire_" << tag << "inn " << inn << " " << inn << "_w 0.357\n"
+         << "rwire_" << tag << "vdd " << vdd << " " << vdd << "_w 0.225\n";
+}
+
 // Constant-gm current of rx_cgfe, read by a unit device on its ibias
 void cgm_probe(std::ostream& deck, const std::string& ibias) {
     deck << "v_icgm icgm 0 0.6\n"
@@ -545,7 +554,8 @@ void run_data_path(Context& context) {
 
     // receiver at the default impedance code 1000
     for (int bit = 0; bit < 4; ++bit) source(deck, "z" + std::to_string(bit), bit == 3 ? number(vdd) : "0", code_ohms);
-    deck << "xfe rxp rxn z0 z1 z2 z3 fp fn ibias vddrx 0 rx_cgfe\n"
+    cgfe_wires(deck, "", "rxp", "rxn", "vddrx");
+    deck << "xfe rxp_w rxn_w z0 z1 z2 z3 fp fn ibias vddrx_w 0 rx_cgfe\n"
          << "xgain fp fn ibias sp sn vddrx 0 rx_gain\n";
     cgm_probe(deck, "ibias");
 
@@ -1290,7 +1300,8 @@ LaunchTiming run_strobe_launch(Context& context) {
          << "xdrs smp smn slp sln nb en txsp txsn vddtxs 0 tx_drv\n"
          << "xchs txsp txsn rxsp rxsn vddrxs 0 channel\n";
     for (int bit = 0; bit < 4; ++bit) source(deck, "z" + std::to_string(bit), bit == 3 ? number(vdd) : "0", code_ohms);
-    deck << "xfes rxsp rxsn z0 z1 z2 z3 sfp sfn sbias vddrxs 0 rx_cgfe\n"
+    cgfe_wires(deck, "s", "rxsp", "rxsn", "vddrxs");
+    deck << "xfes rxsp_w rxsn_w z0 z1 z2 z3 sfp sfn sbias vddrxs_w 0 rx_cgfe\n"
          << "xgains sfp sfn sbias ssp ssn vddrxs 0 rx_gain\n"
          << "xs2c ssp ssn sck vddrxs 0 rx_s2c\n";
     cgm_probe(deck, "sbias");

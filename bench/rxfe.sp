@@ -4,7 +4,7 @@ rxfe: rx_cgfe differential input impedance after a supply ramp
 * ------------------------------------------------------------------
 
 * supply ramp, then the line current
-vsup   vdd    0      dc {vdd} pwl(0 0 1u {vdd})
+vsup   vsup   0      dc {vdd} pwl(0 0 1u {vdd})
 vgnd   vss    0      0
 ilinep padp   vss    dc 3m pwl(0 0 1.2u 0 1.4u 3m)
 ilinen padn   vss    dc 3m pwl(0 0 1.2u 0 1.4u 3m)
@@ -18,9 +18,14 @@ vz3    z3     vss    dc {vdd} pwl(0 0 1u {vdd})
 * pad and ESD a side, outside the measured impedance
 cpadp  padp   vss    200f
 cpadn  padn   vss    200f
-vmp    padp   inp    0
-vmn    padn   inn    0
+vmp    padp   wp     0
+vmn    padn   wn     0
 iac    padn   padp   dc 0 ac 1
+
+* line-current wires of the drawn block (layout/rx_cgfe.py), inside the measured impedance
+rwire_inp wp   inp    0.286
+rwire_inn wn   inn    0.357
+rwire_vdd vsup vdd    0.225
 
 xdut   inp inn z0 z1 z2 z3 op on ibias vdd vss rx_cgfe
 
@@ -46,7 +51,7 @@ end
 op
 let icgm_ua = i(vunit)*1e6
 let vpad_mv = v(inp)*1000
-let vsupply = v(vdd)
+let vsupply = v(vsup)
 set vhigh = "$&vsupply"
 if abs(icgm_ua/$icgm_ramp - 1) gt 0.02
   echo "error: operating point differs from the ramped state"
@@ -58,7 +63,7 @@ end
 
 * default code
 ac lin 1 800meg 800meg
-let zin_ohm = mag(v(inp)-v(inn))/mag(i(vmp))
+let zin_ohm = mag(v(wp)-v(wn))/mag(i(vmp))
 if (zin_ohm gt 20) & (zin_ohm lt 500) & ($failed eq 0)
   print zin_ohm
 else
@@ -69,7 +74,7 @@ end
 alter vz3 dc = 0
 op
 ac lin 1 800meg 800meg
-let zin_code0_ohm = mag(v(inp)-v(inn))/mag(i(vmp))
+let zin_code0_ohm = mag(v(wp)-v(wn))/mag(i(vmp))
 if (zin_code0_ohm gt 20) & (zin_code0_ohm lt 500) & ($failed eq 0)
   print zin_code0_ohm
 else
@@ -83,7 +88,7 @@ alter vz2 dc = $vhigh
 alter vz3 dc = $vhigh
 op
 ac lin 1 800meg 800meg
-let zin_code15_ohm = mag(v(inp)-v(inn))/mag(i(vmp))
+let zin_code15_ohm = mag(v(wp)-v(wn))/mag(i(vmp))
 if (zin_code15_ohm gt 20) & (zin_code15_ohm lt 500) & ($failed eq 0)
   print zin_code15_ohm
 else

@@ -52,7 +52,10 @@ xchs   txsp txsn rxsp rxsn vddrxs 0 channel
 * ==================================================================
 * Strobe receiver at impedance code 8, coarse 0 and fine code 32
 * ==================================================================
-xfes   rxsp rxsn 0 0 0 vddrxs sfp sfn sbias vddrxs 0 rx_cgfe
+rwire_inp rxsp rxsp_w 0.286
+rwire_inn rxsn rxsn_w 0.357
+rwire_vdd vddrxs vddrxs_w 0.225
+xfes   rxsp_w rxsn_w 0 0 0 vddrxs sfp sfn sbias vddrxs_w 0 rx_cgfe
 xgains sfp sfn sbias ssp ssn vddrxs 0 rx_gain
 xs2c   ssp ssn sck vdds2c 0 rx_s2c
 xdly   sck 0 0 0 0 0 0 0 vddrxs sdl vddrxs 0 rx_dly

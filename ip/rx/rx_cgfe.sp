@@ -51,22 +51,36 @@ XLN    vdd    op     vss    rppd w=20u l=3.19u b=0
 * ==================================================================
 * leg k: 2^k rppd units (about 1.58 kohm each) in series with 2^k CG finger units
 * Default code 1000. Each finger shares the drain load and is selected at its gate only.
+* Legs 1 to 3 are drawn as two halves on either side of the axis, each half with its own
+* source node, so no long wire joins them and loads the input.
 XL0P   inp    lp0    vss    rppd w=2u l=11.9u b=0 m=1
 XL0N   inn    ln0    vss    rppd w=2u l=11.9u b=0 m=1
 XF0P   on     g0     lp0    vss  sg13_lv_nmos w=16u l=0.13u ng=4 ad=2.32p as=3.88p pd=17.16u ps=25.94u m=1
 XF0N   op     g0     ln0    vss  sg13_lv_nmos w=16u l=0.13u ng=4 ad=2.32p as=3.88p pd=17.16u ps=25.94u m=1
-XL1P   inp    lp1    vss    rppd w=2u l=11.9u b=0 m=2
-XL1N   inn    ln1    vss    rppd w=2u l=11.9u b=0 m=2
-XF1P   on     g1     lp1    vss  sg13_lv_nmos w=16u l=0.13u ng=4 ad=2.32p as=3.88p pd=17.16u ps=25.94u m=2
-XF1N   op     g1     ln1    vss  sg13_lv_nmos w=16u l=0.13u ng=4 ad=2.32p as=3.88p pd=17.16u ps=25.94u m=2
-XL2P   inp    lp2    vss    rppd w=2u l=11.9u b=0 m=4
-XL2N   inn    ln2    vss    rppd w=2u l=11.9u b=0 m=4
-XF2P   on     g2     lp2    vss  sg13_lv_nmos w=16u l=0.13u ng=4 ad=2.32p as=3.88p pd=17.16u ps=25.94u m=4
-XF2N   op     g2     ln2    vss  sg13_lv_nmos w=16u l=0.13u ng=4 ad=2.32p as=3.88p pd=17.16u ps=25.94u m=4
-XL3P   inp    lp3    vss    rppd w=2u l=11.9u b=0 m=8
-XL3N   inn    ln3    vss    rppd w=2u l=11.9u b=0 m=8
-XF3P   on     g3     lp3    vss  sg13_lv_nmos w=16u l=0.13u ng=4 ad=2.32p as=3.88p pd=17.16u ps=25.94u m=8
-XF3N   op     g3     ln3    vss  sg13_lv_nmos w=16u l=0.13u ng=4 ad=2.32p as=3.88p pd=17.16u ps=25.94u m=8
+XL1Pa  inp    lp1a   vss    rppd w=2u l=11.9u b=0 m=1
+XL1Na  inn    ln1a   vss    rppd w=2u l=11.9u b=0 m=1
+XF1Pa  on     g1     lp1a   vss  sg13_lv_nmos w=16u l=0.13u ng=4 ad=2.32p as=3.88p pd=17.16u ps=25.94u m=1
+XF1Na  op     g1     ln1a   vss  sg13_lv_nmos w=16u l=0.13u ng=4 ad=2.32p as=3.88p pd=17.16u ps=25.94u m=1
+XL1Pb  inp    lp1b   vss    rppd w=2u l=11.9u b=0 m=1
+XL1Nb  inn    ln1b   vss    rppd w=2u l=11.9u b=0 m=1
+XF1Pb  on     g1     lp1b   vss  sg13_lv_nmos w=16u l=0.13u ng=4 ad=2.32p as=3.88p pd=17.16u ps=25.94u m=1
+XF1Nb  op     g1     ln1b   vss  sg13_lv_nmos w=16u l=0.13u ng=4 ad=2.32p as=3.88p pd=17.16u ps=25.94u m=1
+XL2Pa  inp    lp2a   vss    rppd w=2u l=11.9u b=0 m=2
+XL2Na  inn    ln2a   vss    rppd w=2u l=11.9u b=0 m=2
+XF2Pa  on     g2     lp2a   vss  sg13_lv_nmos w=16u l=0.13u ng=4 ad=2.32p as=3.88p pd=17.16u ps=25.94u m=2
+XF2Na  op     g2     ln2a   vss  sg13_lv_nmos w=16u l=0.13u ng=4 ad=2.32p as=3.88p pd=17.16u ps=25.94u m=2
+XL2Pb  inp    lp2b   vss    rppd w=2u l=11.9u b=0 m=2
+XL2Nb  inn    ln2b   vss    rppd w=2u l=11.9u b=0 m=2
+XF2Pb  on     g2     lp2b   vss  sg13_lv_nmos w=16u l=0.13u ng=4 ad=2.32p as=3.88p pd=17.16u ps=25.94u m=2
+XF2Nb  op     g2     ln2b   vss  sg13_lv_nmos w=16u l=0.13u ng=4 ad=2.32p as=3.88p pd=17.16u ps=25.94u m=2
+XL3Pa  inp    lp3a   vss    rppd w=2u l=11.9u b=0 m=4
+XL3Na  inn    ln3a   vss    rppd w=2u l=11.9u b=0 m=4
+XF3Pa  on     g3     lp3a   vss  sg13_lv_nmos w=16u l=0.13u ng=4 ad=2.32p as=3.88p pd=17.16u ps=25.94u m=4
+XF3Na  op     g3     ln3a   vss  sg13_lv_nmos w=16u l=0.13u ng=4 ad=2.32p as=3.88p pd=17.16u ps=25.94u m=4
+XL3Pb  inp    lp3b   vss    rppd w=2u l=11.9u b=0 m=4
+XL3Nb  inn    ln3b   vss    rppd w=2u l=11.9u b=0 m=4
+XF3Pb  on     g3     lp3b   vss  sg13_lv_nmos w=16u l=0.13u ng=4 ad=2.32p as=3.88p pd=17.16u ps=25.94u m=4
+XF3Nb  op     g3     ln3b   vss  sg13_lv_nmos w=16u l=0.13u ng=4 ad=2.32p as=3.88p pd=17.16u ps=25.94u m=4
 
 * ==================================================================
 * Finger gate switches
@@ -88,20 +102,5 @@ XI3P   z3b    z3     vdd    vdd  sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34
 XI3N   z3b    z3     vss    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=1
 XW3P   g3     z3b    vg     vdd  sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
 XW3N   g3     z3b    vss    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=1
-
-* ==================================================================
-* Wire loads
-* ==================================================================
-Ccw_op    op     vss  10f
-Ccw_on    on     vss  10f
-Ccw_sp    sp     vss  10f
-Ccw_sn    sn     vss  10f
-Ccw_vg    vg     vss  5f
-Ccw_ibias ibias  vss  5f
-Ccw_pb    pb     vss  5f
-Ccw_g0    g0     vss  5f
-Ccw_g1    g1     vss  5f
-Ccw_g2    g2     vss  5f
-Ccw_g3    g3     vss  5f
 
 .ends
