@@ -20,7 +20,7 @@ MODEL_LIB      := $(BUILD)/lib/libbqmodel.a
 MODEL_FLAGS    := -Imodel -Itools -Ibench -isystem $(VERILATED) -isystem $(VERILATOR_ROOT)/include \
                   -isystem $(VERILATOR_ROOT)/include/vltstd
 
-.PHONY: all setup layout test check lane signoff pending plots channel-plot crossed-corners model-levels-check clean
+.PHONY: all setup layout layout-plot test check lane signoff pending plots channel-plot crossed-corners model-levels-check clean
 
 all: $(BUILD)/bin/lane_bench $(BUILD)/bin/channel_check $(BUILD)/bin/netlist_merge $(BUILD)/test/test_tools \
      $(BUILD)/test/test_netlist_merge $(BUILD)/bin/model_bench $(BUILD)/bin/logic_bench $(BUILD)/test/test_model \
@@ -123,6 +123,9 @@ $(BUILD)/extracted/rx_cgfe.spice: $(BUILD)/layout/rx_cgfe.gds ip/rx/rx_cgfe.sp
 $(BUILD)/extracted/rx_cgfe.merged.spice: $(BUILD)/extracted/rx_cgfe.spice $(BUILD)/bin/netlist_merge
 	$(BUILD)/bin/netlist_merge $< $@
 
+layout-plot: $(BUILD)/layout/rx_cgfe.gds
+	$(PYTHON_EXE) layout/plot_layout.py $< doc/layout_rx_cgfe.png
+
 # Debian packages the build and plots need, installed where missing
 setup:
 	@if ! command -v g++ >/dev/null || [ ! -f /usr/include/fftw3.h ] || ! command -v gnuplot >/dev/null; then \
@@ -171,10 +174,14 @@ model-levels-check:
 	rm -rf $(BUILD)/model_levels && mkdir -p $(BUILD)/model_levels/copy
 	git ls-files -z | xargs -0 tar -c | tar -x -C $(BUILD)/model_levels/copy
 	cd $(BUILD)/model_levels/copy && patch -p1 < tests/model_checks/model_levels_high.patch && \
-	    $(MAKE) build/bin/lane_bench && \
-	    signoff sim signoff/bunquat.toml lane --corner tt --out ../run
+	    $(MAKE) build/bin/lane_bench layout
+	-cd $(BUILD)/model_levels/copy && signoff sim signoff/bunquat.toml lane --corner tt --out ../run
 	grep -E "^(threshold_distance_ratio|model_eye_error_pct|error_free_symbols) =" \
 	    $(BUILD)/model_levels/run/spec/lane/tt/command.log
+	awk '/^threshold_distance_ratio =/ { read = 1; caught = $$3 > 0.25 } \
+	    END { if (!read) { print "no threshold distance"; exit 1 } \
+	          if (!caught) { print "not caught: threshold distance within 0.25"; exit 1 } \
+	          print "caught: threshold distance over 0.25" }' $(BUILD)/model_levels/run/spec/lane/tt/command.log
 
 clean:
 	rm -rf $(BUILD)

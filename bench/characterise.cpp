@@ -443,8 +443,8 @@ void reference_current(std::ostream& deck, const std::string& supply, const std:
 // carries capacitance only; the instance then connects to the nets named with a _w suffix
 void cgfe_wires(std::ostream& deck, const std::string& tag, const std::string& inp, const std::string& inn,
                 const std::string& vdd) {
-    deck << "rwire_" << tag << "inp " << inp << " " << inp << "_w 0.286\n"
-         << "rwire_" << tag << "inn " << inn << " " << inn << "_w 0.357\n"
+    deck << "rwire_" << tag << "inp " << inp << " " << inp << "_w 0.307\n"
+         << "rwire_" << tag << "inn " << inn << " " << inn << "_w 0.377\n"
          << "rwire_" << tag << "vdd " << vdd << " " << vdd << "_w 0.225\n";
 }
 

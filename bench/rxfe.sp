@@ -23,8 +23,8 @@ vmn    padn   wn     0
 iac    padn   padp   dc 0 ac 1
 
 * line-current wires of the drawn block (layout/rx_cgfe.py), inside the measured impedance
-rwire_inp wp   inp    0.286
-rwire_inn wn   inn    0.357
+rwire_inp wp   inp    0.307
+rwire_inn wn   inn    0.377
 rwire_vdd vsup vdd    0.225
 
 xdut   inp inn z0 z1 z2 z3 op on ibias vdd vss rx_cgfe

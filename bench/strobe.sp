@@ -52,8 +52,8 @@ xchs   txsp txsn rxsp rxsn vddrxs 0 channel
 * ==================================================================
 * Strobe receiver at impedance code 8, coarse 0 and fine code 32
 * ==================================================================
-rwire_inp rxsp rxsp_w 0.286
-rwire_inn rxsn rxsn_w 0.357
+rwire_inp rxsp rxsp_w 0.307
+rwire_inn rxsn rxsn_w 0.377
 rwire_vdd vddrxs vddrxs_w 0.225
 xfes   rxsp_w rxsn_w 0 0 0 vddrxs sfp sfn sbias vddrxs_w 0 rx_cgfe
 xgains sfp sfn sbias ssp ssn vddrxs 0 rx_gain

@@ -21,8 +21,8 @@ xdrv  mp mn lp ln nb en txp txn vtx vss tx_drv
 xch   txp txn rxp rxn vrx vss channel
 
 * default impedance code 1000
-rwire_inp rxp rxp_w 0.286
-rwire_inn rxn rxn_w 0.357
+rwire_inp rxp rxp_w 0.307
+rwire_inn rxn rxn_w 0.377
 rwire_vdd vrx vrx_w 0.225
 xfe   rxp_w rxn_w vss vss vss vrx fp fn ibias vrx_w vss rx_cgfe
 xgain fp fn ibias sp sn vrx vss rx_gain

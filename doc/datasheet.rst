@@ -539,8 +539,51 @@ with twice the energy a bit, but this was not simulated.
 10. Area
 ========
 
-No block is drawn yet, so no layout area is given. The logic synthesises to 72,161 generic cells
-(14,011 flip-flops) in Yosys, before mapping to the kit's standard cells.
+rx_cgfe is drawn (layout/rx_cgfe.py, built by ``make layout``). It occupies 476.3 x 132.3 um
+(62,995 um2, rx_cgfe.area_um2 of the sign-off run of the drawn block), of which the bias sits above the
+middle of the row. The other analog blocks are not drawn yet. The logic synthesises to 72,161 generic
+cells (14,011 flip-flops) in Yosys, before mapping to the kit's standard cells.
+
+The input stage is one row of slices about its axis. Each common-gate unit of 64 fingers has its own
+series resistor (rppd, 5 um wide) below and load (5 um wide) above, so the line current passes one via
+level between a resistor and the fingers. The four units of each side alternate with those of the other
+side (P N N P about the axis, both halves alike), and the sinks and the halves of impedance legs 1 to 3
+follow the same order outwards. Leg 0 is one unit a side, on either side of the axis. The plot below shows
+the layout (``make layout-plot``, from the GDS of the same commit).
+
+.. image:: layout_rx_cgfe.png
+
+The extraction carries capacitance only, so the layout script prints the resistance of the wires that
+carry the line current, and every deck that instantiates rx_cgfe carries them as series elements
+(rwire_inp, rwire_inn and rwire_vdd). The resistances use the kit's worst sheet and via values and are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - wire
+     - narrowest part
+     - resistance (ohm)
+     - worst current (mA)
+   * - pin inp to common-gate source
+     - 4 um lane, unit-wide sheets
+     - 0.286
+     - 5.1
+   * - pin inn to common-gate source
+     - 4 um lane, unit-wide sheets
+     - 0.357
+     - 5.1
+   * - common-gate drain to load, each side
+     - 0.22 um stubs, unit-wide sheets
+     - 0.086
+     - 6.3
+   * - loads to pin vdd, both sides
+     - 6 um lane
+     - 0.225
+     - 12.6
+
+The drain wires are not carried by the decks, because the drain and load share one net at the cell's
+port. At 0.086 ohm they add 0.2 % to the 45 ohm load.
 
 11. Known limitations
 =====================

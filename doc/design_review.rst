@@ -338,7 +338,7 @@ the schematic unless the table says otherwise, and each names its run.
        The lane prints the trained instant's and each threshold's distance from the transistor eye's
        centre, each held to a quarter of the model's eye by rows of the project's own.
      - lane at three corners (instant_distance, threshold_distance); make model-levels-check
-     - met: instant distance 0.045, 0.052 and 0.039 and threshold distance 0.091, 0.097 and 0.151 of the model's eye at tt, slow and fast (lane runs); make model-levels-check was not run yet
+     - met: instant distance 0.045, 0.052 and 0.039 and threshold distance 0.091, 0.097 and 0.151 of the model's eye at tt, slow and fast (lane runs). make model-levels-check (a `signoff sim` lane run at tt on a copy whose model reads its levels 10 % high, with the drawn rx_cgfe) gave a threshold distance of 0.443, so the row catches it. The same run also missed model agreement (22.8 %) and error-free symbols (1 of 127)
    * - N3
      - A 4-deep FIFO overflows in half speed.
      - A

@@ -105,6 +105,20 @@ The receiver's failures are listed below.
    * - rx_cgfe
      - The heavy-side pad at slow was 0.279 V because the CG source sat too low.
      - Larger replica resistor and wider pmos mirror, keeping the replica pmos saturated.
+   * - rx_cgfe layout
+     - The first drawn version had 0.77 ohm from pin to CG source a side against the 0.5 ohm budget.
+       Each 5 um resistor head reached its plate through 30 vias, at 20 ohm each in the worst case.
+     - Every resistor head of a common-gate unit is widened into a Metal1 and Metal2 sheet as wide as
+       the unit, full of vias. The layout script then gave 0.14 to 0.15 ohm.
+   * - rx_cgfe layout
+     - Its extraction gave 78.7 ohm at fast (84.4 ohm at code 0, against 103 on the schematic). The
+       source lanes that joined the two halves of each leg were 476 um long, and each put 70 to 100 fF
+       behind its leg resistor. The 8 um input lanes added 230 to 280 fF. Removing the extracted
+       capacitors of one group of nets at a time gave +9.4 ohm for the leg lanes and +2.5 ohm for the
+       input lanes.
+     - Legs 1 to 3 are two halves, each with its own source node under its unit, so no lane joins them.
+       The input lanes are 4 um wide, 2 um apart and without TopMetal1, at 0.29 and 0.36 ohm from pin to
+       CG source. The drawn block then gave 89.4 ohm at fast, 97.4 at tt and 106.4 at slow.
    * - rx_gain
      - Gain 4 at VDD - 0.35 V of output common mode needed a 480 um pair, which cut the level ratio to
        0.88 and the front-end bandwidth to 0.8 GHz.

@@ -69,8 +69,8 @@ def via_fill(via, x0, y0, x1, y1, narrow=False):
     rows = int((y1 - y0 - size) / (size + space) + 1e-9) + 1
     if x1 - x0 < size - 1e-9 or y1 - y0 < size - 1e-9:
         raise RuntimeError(f"no room for {via} in ({x0:.3f},{y0:.3f};{x1:.3f},{y1:.3f})")
-    xs = x0 + (x1 - x0 - (columns * size + (columns - 1) * space)) / 2
-    ys = y0 + (y1 - y0 - (rows * size + (rows - 1) * space)) / 2
+    xs = grid(x0 + (x1 - x0 - (columns * size + (columns - 1) * space)) / 2 + 0.0025)
+    ys = grid(y0 + (y1 - y0 - (rows * size + (rows - 1) * space)) / 2 + 0.0025)
     for i in range(columns):
         for j in range(rows):
             xv, yv = xs + i * (size + space), ys + j * (size + space)
@@ -134,15 +134,17 @@ def metal_ohm(metal, length, width):
 # ==================================================================
 
 class Band:
-    def __init__(self, y0, nets, widths, x0, x1):
+    def __init__(self, y0, nets, widths, x0, x1, spans=None, space=None):
         self.lanes = {}
+        space = LANE_SPACE if space is None else space
         y = y0
         for net in nets:
             width = widths.get(net, 0.6)
             self.lanes[net] = (y, y + width)
-            box("metal3", x0, y, x1, y + width)
-            y += width + LANE_SPACE
-        self.y0, self.y1 = y0, y - LANE_SPACE
+            lane_x0, lane_x1 = (spans or {}).get(net, (x0, x1))
+            box("metal3", lane_x0, y, lane_x1, y + width)
+            y += width + space
+        self.y0, self.y1 = y0, y - space
 
     def connect(self, net, x0, x1):
         """Via2 from an M2 plate or stub spanning x0..x1 onto the lane of net; returns the count."""
@@ -179,34 +181,46 @@ def draw_unit(unit, y0, band_up, band_down):
     stripes = unit.stripes()
     right = unit.x + unit.width
 
-    # stripes: wider Metal1, via1 along the stripe, a Metal2 stub to the band
-    vias = int((wf - 0.29) / 0.48 + 1e-9) + 1
-    ys = y0 + (wf - (vias * 0.19 + (vias - 1) * 0.29)) / 2
+    # stripes: wider Metal1 and via1 on the own half of a stripe, a Metal2 stub from there, so
+    # drain and source stubs never run side by side (they coupled 290 fF from CG drain to source)
+    split = wf >= 2.0
+    half = wf / 2 if split else wf
+    vias = int((half - 0.29) / 0.48 + 1e-9) + 1
     unit.lane_vias = {"up": 0, "down": 0}
     for k, xc in enumerate(stripes):
-        box("metal1", xc - 0.105, y0, xc + 0.105, top_y)
+        up = k % 2 == 1
+        lo = y0 + (half if split and up else 0.0)
+        ys = lo + (half - (vias * 0.19 + (vias - 1) * 0.29)) / 2
+        box("metal1", xc - 0.105, lo, xc + 0.105, lo + half)
         for i in range(vias):
             box("via1", xc - 0.095, ys + i * 0.48, xc + 0.095, ys + i * 0.48 + 0.19)
-        if k % 2:
-            box("metal2", xc - 0.11, y0, xc + 0.11, band_up.y1)
+        if up:
+            box("metal2", xc - 0.11, lo, xc + 0.11, top_y + 0.6 if unit.plates else band_up.y1)
             if not unit.plates:
                 unit.lane_vias["up"] += band_up.connect(unit.drain, xc - 0.11, xc + 0.11)
         else:
-            box("metal2", xc - 0.11, band_down.y0, xc + 0.11, top_y)
+            box("metal2", xc - 0.11, y0 - 0.9 if unit.plates else band_down.y0, xc + 0.11, lo + half)
             if not unit.plates:
                 unit.lane_vias["down"] += band_down.connect(unit.source, xc - 0.11, xc + 0.11)
     unit.stripe_vias = vias
+    unit.stub_length = half / 2 + 0.9
     unit.up_stripes = len(stripes) // 2
     unit.down_stripes = len(stripes) - unit.up_stripes
 
-    # plates: one Metal2 sheet a side joining the stubs, via2 onto the own lane
+    # collector bars beside the active, and a few risers across each band instead of a plate
     if unit.plates:
         x_left, x_right = stripes[0] - 0.11, stripes[-1] + 0.11
-        box("metal2", x_left, band_up.y0, x_right, band_up.y1)
-        box("metal2", x_left, band_down.y0, x_right, band_down.y1)
+        box("metal2", x_left, top_y + 0.1, x_right, top_y + 0.6)
+        box("metal2", x_left, y0 - 0.9, x_right, y0 - 0.4)
+        unit.risers = risers(x_left, x_right)
         for side, band, net in (("up", band_up, unit.drain), ("down", band_down, unit.source)):
-            if net in band.lanes:
-                unit.lane_vias[side] = band.connect(net, x_left, x_right)
+            for x0, x1 in unit.risers:
+                if side == "up":
+                    box("metal2", x0, top_y + 0.1, x1, band.y1 + 0.9)
+                else:
+                    box("metal2", x0, band.y0 - 0.9, x1, y0 - 0.4)
+                if net in band.lanes:
+                    unit.lane_vias[side] += band.connect(net, x0, x1)
 
     # gate bar above the active with a contact on every finger, Metal1 strap, stub in the gap
     gates = unit.gates()
@@ -239,6 +253,14 @@ def draw_unit(unit, y0, band_up, band_down):
     box("metal2", xt - 0.11, yv - 0.05, xt + 0.11, band_up.y1)
     band_up.connect(tie, xt - 0.11, xt + 0.11)
     return top_y
+
+
+def risers(x_left, x_right, width=1.0, pitch=4.0):
+    """Metal2 risers spread over a unit, at least one."""
+    count = max(1, int((x_right - x_left) / pitch))
+    width = min(width, x_right - x_left)
+    step = (x_right - x_left - width) / max(count - 1, 1)
+    return [(grid(x_left + i * step), grid(x_left + i * step) + width) for i in range(count)]
 
 
 def place(units, x0, spacing=GAP):
@@ -287,8 +309,8 @@ LEG_UNITS = {3: 4, 2: 2, 1: 1, 0: 1}
 
 
 def slice_list():
-    left = [("leg3", "P"), ("leg3", "N"), ("leg2", "P"), ("leg2", "N"), ("leg1", "P"), ("leg1", "N"),
-            ("sink", "P"), ("sink", "N"), ("sink", "N"), ("sink", "P"),
+    left = [("sink", "P"), ("sink", "N"), ("sink", "N"), ("sink", "P"),
+            ("leg3", "P"), ("leg3", "N"), ("leg2", "P"), ("leg2", "N"), ("leg1", "P"), ("leg1", "N"),
             ("cg", "P"), ("cg", "N"), ("cg", "N"), ("cg", "P")]
     # leg 0 is one unit a side, so it sits on either side of the axis
     return left + [("leg0", "P"), ("leg0", "N")] + left[::-1]
@@ -326,26 +348,32 @@ for s in slices:
     x += s["width"] + GAP
 ROW_X0, ROW_X1 = -total / 2 - 2.0, total / 2 + 3.5
 
+# the input and output lanes end at the outermost leg, short of the sinks
+SIGNAL_X1 = max(s["x"] + s["width"] for s in slices if s["kind"] != "sink") + 3.5
+SIGNAL_SPAN = (-SIGNAL_X1, SIGNAL_X1)
+
 # input lanes, far (inp) below near (inn), each Metal3 to Metal5 because the pin is at the axis.
 # They are kept narrow and 2 um apart: their capacitance lowers Zin at 800 MHz.
 LANE_SPACE = 2.0
-input_band = Band(0.0, ["inp", "inn"], {"inp": 4.0, "inn": 4.0}, ROW_X0, ROW_X1)
+input_band = Band(0.0, ["inp", "inn"], {"inp": 4.0, "inn": 4.0}, *SIGNAL_SPAN)
 LANE_SPACE = 0.30
 for net in ("inp", "inn"):
     lo, hi = input_band.lanes[net]
-    stack(ROW_X0, lo, ROW_X1, hi, "metal3", "metal5")
+    stack(SIGNAL_SPAN[0], lo, SIGNAL_SPAN[1], hi, "metal3", "metal5")
 STACK_Y0 = input_band.y1 + 0.7
 LEG_Y = STACK_Y0 + 0.3 + 1.63
 RES_TOP = LEG_Y + LEG_LENGTH + 1.63
 
-# source band under the fingers
+# source band under the fingers, crossed by risers only
 # a leg's source node stays under its own unit, so only the CG sources and sinks have lanes
-down_band = Band(RES_TOP - 0.5, ["sp", "sn"], {"sp": 1.0, "sn": 1.0}, ROW_X0, ROW_X1)
-ROW_Y = down_band.y1 + 0.8
-up_band = Band(ROW_Y + 4.0 + 0.7, ["on", "op", "vg", "g0", "g1", "g2", "g3", "ibias", "vss"],
-               {"on": 1.0, "op": 1.0, "vss": 2.0}, ROW_X0, ROW_X1)
+SHEET_TOP = RES_TOP + 1.2
+down_band = Band(SHEET_TOP + 0.6, ["sp", "sn"], {"sp": 0.5, "sn": 0.5}, ROW_X0, ROW_X1)
+ROW_Y = down_band.y1 + 1.5
 
-LOAD_Y = up_band.y1 + 3.0 + 0.43
+# drain band above, the two outputs apart with a quiet lane between them
+up_band = Band(ROW_Y + 4.0 + 1.2, ["vg", "on", "vss", "op", "ibias", "g0", "g1", "g2", "g3"],
+               {"vss": 2.0}, ROW_X0, ROW_X1, {"on": SIGNAL_SPAN, "op": SIGNAL_SPAN}, space=1.0)
+LOAD_Y = up_band.y1 + 0.6 + 1.5 + 0.43
 
 
 def sheet(x0, y0, x1, y1):
@@ -368,7 +396,7 @@ for s in slices:
         rx = grid(s["x"] + (s["width"] - w) / 2)
         y_body = RES_TOP - 1.63 - length
         bottom, upper, _ = resistor(rx, y_body, w, length, ext_bottom=0.3, ext_top=0.3, vias=False)
-        s["top_vias"] = sheet(x_left, upper[1], x_right, down_band.y1)
+        s["top_vias"] = sheet(x_left, upper[1], x_right, SHEET_TOP)
         s["bottom_vias"] = sheet(x_left, STACK_Y0, x_right, bottom[3])
         box("metal2", x_left, lane_lo, x_right, STACK_Y0)
         s["lane_vias"] = via_fill("via2", x_left, lane_lo, x_right, lane_hi)
@@ -377,7 +405,7 @@ for s in slices:
         w, length = s["load"]
         lx = grid(s["x"] + (s["width"] - w) / 2)
         bottom, upper, _ = resistor(lx, LOAD_Y, w, length, ext_bottom=0.3, ext_top=0.3, vias=False)
-        s["load_bottom_vias"] = sheet(x_left, up_band.y0 + 0.4, x_right, bottom[3])
+        s["load_bottom_vias"] = sheet(x_left, up_band.y1 + 0.6, x_right, bottom[3])
         s["load_head"] = upper
         continue
 
@@ -387,14 +415,14 @@ for s in slices:
     for w, length in res:
         y_body = RES_TOP - 1.63 - length
         bottom, upper, counts = resistor(rx, y_body, w, length)
-        box("metal2", upper[0], upper[1], upper[2], down_band.y0 + 0.5)
+        box("metal2", upper[0], upper[1], upper[2], SHEET_TOP)
         box("metal2", bottom[0], lane_lo, bottom[2], bottom[3])
         via_fill("via2", bottom[0], lane_lo, bottom[2], lane_hi)
         rx += w + RES_PITCH - 2.0
     if res:
         x0 = min(x_left, s["x"])
         x1 = max(x_right, s["x"] + s["width"])
-        box("metal2", x0, RES_TOP - 1.5, x1, down_band.y1)
+        box("metal2", x0, RES_TOP - 1.5, x1, SHEET_TOP)
 
 SUPPLY_Y = max(s["load_head"][3] for s in slices if "load_head" in s) + 3.0
 supply_band = Band(SUPPLY_Y, ["vdd"], {"vdd": 6.0}, ROW_X0, ROW_X1)
@@ -502,6 +530,10 @@ for index, net in enumerate(TRUNK_NETS):
 TRUNK_X1 = TRUNK_X0 + len(TRUNK_NETS) * 1.5
 trunk("vss", BIAS_X1 - 1.2)
 
+# the ground lane gains Metal4 beside the bias, where it carries the sinks' current
+for x0, x1 in ((ROW_X0, BIAS_X0), (BIAS_X1 + 0.5, ROW_X1)):
+    stack(x0, *up_band.lanes["vss"][:1], x1, up_band.lanes["vss"][1], "metal3", "metal4")
+
 # the supply lane gains Metal4 and Metal5 wherever no trunk crosses it
 for x0, x1 in ((ROW_X0, TRUNK_X0 - 1.0), (TRUNK_X1 + 0.5, BIAS_X1 - 2.0), (BIAS_X1, ROW_X1)):
     stack(x0, supply_band.y0, x1, supply_band.y1, "metal3", "metal5")
@@ -557,9 +589,12 @@ def lateral(xs, ohm_per_um):
     return total / len(xs)
 
 
-def stripes_ohm(unit, length):
-    one = VIA_OHM["via1"] / unit.stripe_vias + metal_ohm("metal2", length, 0.22)
-    return one
+def stripes_ohm(unit):
+    return VIA_OHM["via1"] / unit.stripe_vias + metal_ohm("metal2", unit.stub_length, 0.22)
+
+
+def risers_ohm(unit, length):
+    return metal_ohm("metal2", length, sum(x1 - x0 for x0, x1 in unit.risers))
 
 
 INPUT_LANE = 1.0 / (4.0 * 3 / SHEET["metal3"])
@@ -580,9 +615,11 @@ for side in ("P", "N"):
                 + metal_ohm("metal1", 1.0, s["res"][0][0])
                 + metal_ohm("metal1", 1.0, s["res"][0][0])
                 + vias_ohm("via1", s["top_vias"])
-                + stripes_ohm(unit, ROW_Y - down_band.y0 + 2.0) / unit.down_stripes)
+                + risers_ohm(unit, ROW_Y - SHEET_TOP)
+                + stripes_ohm(unit) / unit.down_stripes)
         source.append(part)
-        part = (stripes_ohm(unit, up_band.y1 - ROW_Y - 2.0) / unit.up_stripes
+        part = (stripes_ohm(unit) / unit.up_stripes
+                + risers_ohm(unit, up_band.y1 - ROW_Y - 4.0)
                 + vias_ohm("via1", s["load_bottom_vias"])
                 + metal_ohm("metal1", 1.0, s["load"][0])
                 + metal_ohm("metal1", 1.0, s["load"][0])
@@ -592,7 +629,7 @@ for side in ("P", "N"):
     input_ohm = lateral(centres, INPUT_LANE) + parallel(source)
     drain_ohm = parallel(drain)
     rows.append((f"pin {nets['in']} to CG source", "4.00 um lane, unit-wide sheets", input_ohm, INPUT_MA))
-    rows.append((f"CG drain {nets['d']} to load", "0.22 um stubs, unit-wide sheets", drain_ohm, DRAIN_MA))
+    rows.append((f"CG drain {nets['d']} to load", "1 um risers, unit-wide sheets", drain_ohm, DRAIN_MA))
 
 loads = [s["x"] + s["width"] / 2 for s in slices if s["kind"] == "cg"]
 rows.append(("loads to pin vdd, both sides", "6.00 um lane", lateral(loads, SUPPLY_LANE), 2 * DRAIN_MA))

@@ -8,8 +8,8 @@
 + qe0 qe1 qe2 qo0 qo1 qo2 sp sn cke cko vddrx vddrxs vss
 
 * data front end, behind the drawn rx_cgfe's line-current wires (layout/rx_cgfe.py)
-rwire_inp dqp dqp_w 0.286
-rwire_inn dqn dqn_w 0.357
+rwire_inp dqp dqp_w 0.307
+rwire_inn dqn dqn_w 0.377
 rwire_vdd vddrx vddrx_w 0.225
 xfe dqp_w dqn_w z0 z1 z2 z3 fp fn ibias vddrx_w vss rx_cgfe
 xgain fp fn ibias sp sn vddrx vss rx_gain
@@ -29,8 +29,8 @@ xso1 sp sn thp tln to1_0 to1_1 to1_2 to1_3 to1_4 cko qo1 qbo1 vddrx vss rx_slice
 xso2 sp sn thp thn to2_0 to2_1 to2_2 to2_3 to2_4 cko qo2 qbo2 vddrx vss rx_slicer
 
 * strobe front end, the same cells and wires as the data path
-rwire_sinp dqsp dqsp_w 0.286
-rwire_sinn dqsn dqsn_w 0.357
+rwire_sinp dqsp dqsp_w 0.307
+rwire_sinn dqsn dqsn_w 0.377
 rwire_svdd vddrxs vddrxs_w 0.225
 xfes dqsp_w dqsn_w z0 z1 z2 z3 sfp sfn sbias vddrxs_w vss rx_cgfe
 xgains sfp sfn sbias ssp ssn vddrxs vss rx_gain
