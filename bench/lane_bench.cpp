@@ -351,8 +351,8 @@ void print_energy_and_stack(const CornerRun& corner, const LaneRun& lane, double
 int run() {
     double cpu_start = cpu_seconds();
     CornerRun corner = bq::corner_from_environment();
-    std::printf("corner %s, vdd %.3f V, schematic netlists with estimated wire loads\n", corner.name.c_str(),
-                corner.vdd);
+    std::printf("corner %s, vdd %.3f V, drawn blocks extracted, the others schematic with estimated wire loads\n",
+                corner.name.c_str(), corner.vdd);
 
     // block runs, then training on the link model
     bq::LinkParameters parameters = bq::characterise(corner);

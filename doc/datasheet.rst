@@ -547,8 +547,10 @@ cells (14,011 flip-flops) in Yosys, before mapping to the kit's standard cells.
 The input stage is one row of slices about its axis. Each common-gate unit of 64 fingers has its own
 series resistor (rppd, 5 um wide) below and load (5 um wide) above, so the line current passes one via
 level between a resistor and the fingers. The four units of each side alternate with those of the other
-side (P N N P about the axis, both halves alike), and the sinks and the halves of impedance legs 1 to 3
-follow the same order outwards. Leg 0 is one unit a side, on either side of the axis. The plot below shows
+side (P N N P about the axis, both halves alike), and the halves of impedance legs 1 to 3 and the sinks
+follow the same order outwards. Drain and source stubs take opposite halves of each finger, and the
+bands between the fingers and the resistors are crossed by a few 1 um risers rather than plates, which
+keeps each common-gate output near 380 fF and each source near 305 fF of extracted capacitance. Leg 0 is one unit a side, on either side of the axis. The plot below shows
 the layout (``make layout-plot``, from the GDS of the same commit).
 
 .. image:: layout_rx_cgfe.png
@@ -567,15 +569,15 @@ listed below.
      - worst current (mA)
    * - pin inp to common-gate source
      - 4 um lane, unit-wide sheets
-     - 0.286
+     - 0.307
      - 5.1
    * - pin inn to common-gate source
      - 4 um lane, unit-wide sheets
-     - 0.357
+     - 0.377
      - 5.1
    * - common-gate drain to load, each side
-     - 0.22 um stubs, unit-wide sheets
-     - 0.086
+     - 1 um risers, unit-wide sheets
+     - 0.115
      - 6.3
    * - loads to pin vdd, both sides
      - 6 um lane
@@ -583,7 +585,7 @@ listed below.
      - 12.6
 
 The drain wires are not carried by the decks, because the drain and load share one net at the cell's
-port. At 0.086 ohm they add 0.2 % to the 45 ohm load.
+port. At 0.115 ohm they add 0.3 % to the 45 ohm load.
 
 11. Known limitations
 =====================

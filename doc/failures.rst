@@ -119,6 +119,18 @@ The receiver's failures are listed below.
      - Legs 1 to 3 are two halves, each with its own source node under its unit, so no lane joins them.
        The input lanes are 4 um wide, 2 um apart and without TopMetal1, at 0.29 and 0.36 ohm from pin to
        CG source. The drawn block then gave 89.4 ohm at fast, 97.4 at tt and 106.4 at slow.
+   * - rx_cgfe layout
+     - With that layout in the lane, the whole sign-off run of commit 1aca041 missed at slow: 90
+       error-free symbols of 127, eye 56.6 mV and 0.418 UI (69.3 mV and 0.475 UI on the schematic),
+       word errors after training in six model cases, threshold distance 0.383. The extraction put 720
+       to 780 fF on each common-gate output and 500 fF on each source. Drain and source stubs ran side
+       by side over the whole finger (290 fF from drain to source), and the plates under the lanes
+       coupled each output to its neighbours. An ac run at slow gave 232 ohm of transimpedance to the
+       slicer input at 800 MHz against 251 ohm on the schematic.
+     - Drain and source stubs take opposite halves of each finger, a few 1 um risers cross the bands
+       instead of plates, the output lanes are 1 um from their neighbours and end at the outermost leg,
+       and the source lanes are 0.5 um wide. Each output then carries about 380 fF and each source
+       305 fF, and the same ac run gives 238 ohm (248 ohm with no extracted capacitance at all).
    * - rx_gain
      - Gain 4 at VDD - 0.35 V of output common mode needed a 480 um pair, which cut the level ratio to
        0.88 and the front-end bandwidth to 0.8 GHz.
@@ -353,6 +365,16 @@ The misses below are still open after the runs named.
    * - part
      - miss and what is known
      - next step
+   * - lane at slow, drawn rx_cgfe
+     - With the extracted input stage the lane errs after 90 of 127 symbols at slow, in two recorded
+       attempts (commits 1aca041 and de03502, whole sign-off runs). The second gave eyes of 76.6, 70.6
+       and 61.9 mV (low, middle, high) and 0.442 UI. Bank E's high slicer kept 12.9 mV of margin with
+       its threshold 18 mV above its eye's centre, and bank O's high slicer sat 13 mV high. The
+       threshold distance is 0.313 against 0.25. The low and middle slicers are within 6 mV, so the
+       top level arrives later within the UI than the model's levels and pulse response predict.
+     - Read the top level's settling at slow in the lane's waveform against the characterisation's
+       levels run, then either give the heavy-side common-gate device more headroom or take the
+       model's top level at the sampling instant from a data run.
    * - rx_dly, crossed corners
      - The eight-stage line misses its ranges at fast_hot (117.1 and 113.8 ps), its step at ff_wcs
        (9.38 ps), and passes no strobe at its heaviest settings at slow_cold (Bunquat crossed corners,

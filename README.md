@@ -71,7 +71,12 @@ Build everything and pass the tests, including the whole sign-off (this is what 
     make check
 
 The project needs `signoff`, the sign-off command of this machine, with ngspice 45 and the IHP SG13G2
-PDK under `$PDK_ROOT`, Verilator and Icarus Verilog. `signoff run` ends with one verdict line, and only
+PDK under `$PDK_ROOT`, Verilator and Icarus Verilog. The drawn input stage needs KLayout's Python module
+in `$PYTHON_EXE` (the kit's PCells are placed by layout/rx_cgfe.py) and Magic and Netgen, which `signoff`
+runs for DRC, LVS and extraction. `make layout` builds the GDS, prints the resistance of the wires that
+carry the line current, checks that the decks carry the same values, extracts the block with
+`signoff extract` and merges its parallel fingers (build/bin/netlist_merge) into the netlist that the
+benches simulate. `make layout-plot` draws doc/layout_rx_cgfe.png. `signoff run` ends with one verdict line, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`. The
 C++ programs need g++ and FFTW (Debian's libfftw3-dev) and the plots need gnuplot. Both commands install
 these Debian packages where they are missing. `make check` takes over 50 minutes on 8 cores (its last
@@ -87,7 +92,8 @@ whose levels read 10 % high).
 | rtl, tb | the logic in SystemVerilog, and its reset test in Icarus |
 | model | the link model around the Verilated logic, and its parameter file |
 | bench | sign-off decks, the block characterisation and the lane, model and logic bench programs |
-| tools | measurement library (PRBS7Q, waveform tables, eye, level ratio, channel check) |
+| tools | measurement library (PRBS7Q, waveform tables, eye, level ratio, channel check) and the finger merge of extracted netlists |
 | tests | tests of the tools, the model and the characterisation; planted faults; tests/cases holds inputs the project writes |
-| signoff | the configuration, the locked limits and the pending list |
+| layout | the layout script of rx_cgfe and the plot of a drawn block |
+| signoff | the configurations (bunquat.toml for the lane, bunquat_cgfe.toml for the drawn input stage), the locked limits and the pending list |
 | doc | datasheet, design review, design failures, crossed corners and plots |
