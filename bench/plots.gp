@@ -12,14 +12,14 @@ set ylabel "v(sp) - v(sn) (mV)"
 set grid
 do for [corner in "tt slow"] {
     set output 'doc/eye_'.corner.'.png'
-    set title "Slicer input at ".corner.", 127 PRBS7Q symbols, trained codes (schematic)"
+    set title "Slicer input at ".corner.", 127 PRBS7Q symbols (input stage extracted)"
     plot runs.'/lane/'.corner.'/eye.dat' using 1:2 with lines linecolor rgb "#1f4e9a" linewidth 0.6 notitle
 }
 
 # eye height against sampling offset
 set terminal pngcairo size 640,400 font ",10"
 set output 'doc/eye_scan_tt.png'
-set title "Eye height against sampling offset at tt (schematic)"
+set title "Eye height against sampling offset at tt (input stage extracted)"
 set xlabel "offset from the effective sampling instant (ps)"
 set ylabel "eye height (mV)"
 set yrange [-50:*]

@@ -279,8 +279,8 @@ The register port runs on the word clock with an 8-bit address and 16-bit data, 
 ====================
 
 Training and wake times come from the link model at each corner (model bench, in the clean-clone
-sign-off run of commit 86fa864). The model takes its parameters from block runs on the schematic at the same
-corner and states its noise and jitter (1 mV rms at the slicer input, 2 ps rms of clock jitter, +-20 ps
+sign-off run of commit e423212). The model takes its parameters from block runs at the same corner, on
+the extracted rx_cgfe and the schematics of the other blocks, and states its noise and jitter (1 mV rms at the slicer input, 2 ps rms of clock jitter, +-20 ps
 of lane skew and 20 mV rms of untrimmed slicer offset on lanes 1 to 15). The word clocks of each phase
 of a cold training at full rate are given below.
 
@@ -332,9 +332,9 @@ of a cold training at full rate are given below.
      - 28
      - 28
    * - error-rate estimate, log10
-     - -8
-     - -95
-     - -133
+     - -5.1
+     - -58.5
+     - -90.7
 
 A training trace of lane 0 at tt (codes against word clocks, model bench of the same run) is plotted
 below.
@@ -345,7 +345,7 @@ below.
 ==============
 
 The codes that the logic trained for lane 0 at each corner, and the range of each code from the block
-runs, are given in the following table (schematic).
+runs, are given in the following table (the same run, rx_cgfe extracted).
 
 .. list-table::
    :header-rows: 1
@@ -361,18 +361,18 @@ runs, are given in the following table (schematic).
    * - fine code
      - 42
      - 61
-     - 61
+     - 62
    * - ladder tap
      - 2
      - 5
      - 5
    * - trims qe0 qe1 qe2
-     - 16 17 18
-     - 17 17 17
-     - 16 16 18
+     - 16 17 20
+     - 16 17 17
+     - 17 16 16
    * - trims qo0 qo1 qo2
-     - 16 16 18
-     - 17 16 17
+     - 15 17 19
+     - 17 17 18
      - 16 16 17
    * - impedance code
      - 8
@@ -383,24 +383,26 @@ runs, are given in the following table (schematic).
      - 6.81
      - 5.11
    * - trim step, middle slicer (mV)
-     - 6.05
-     - 6.02
-     - 6.80
-   * - outer threshold at tap 0 and 7 (mV)
-     - 143 to 246
-     - 121 to 214
-     - 135 to 233
+     - 5.89
+     - 5.93
+     - 6.67
+   * - high threshold at tap 0 and 7 (mV)
+     - 137 to 244
+     - 120 to 209
+     - 130 to 234
    * - aperture after cke and cko (ps)
-     - 100.8, 101.8
-     - 74.8, 75.1
-     - 57.1, 57.0
+     - 100.5, 101.8
+     - 74.6, 74.7
+     - 57.1, 56.8
 
 8. Results
 ==========
 
 The lane bench runs the transistor lane with lane 0's trained codes through pads and channel over 152
-PRBS7Q symbols (8 ahead, 127 checked, 17 behind). Its figures at each corner, from the clean-clone
-sign-off run of commit 86fa864, are given below (schematic).
+PRBS7Q symbols (8 ahead, 127 checked, 17 behind). rx_cgfe is its extracted layout (capacitance only,
+parallel fingers merged) behind the wire resistances of section 10, and the other blocks are
+schematics with estimated wire loads. Its figures at each corner, from the clean-clone sign-off run of
+commit e423212, are given below.
 
 .. list-table::
    :header-rows: 1
@@ -410,7 +412,7 @@ sign-off run of commit 86fa864, are given below (schematic).
      - tt
      - fast
    * - error-free symbols of 127
-     - 127
+     - 90
      - 127
      - 127
    * - bits simulated
@@ -422,73 +424,62 @@ sign-off run of commit 86fa864, are given below (schematic).
      - 9
      - 9
    * - smallest eye height (mV)
-     - 69.3
-     - 79.3
-     - 88.5
+     - 61.9
+     - 73.0
+     - 83.8
    * - smallest eye width (UI)
-     - 0.475
-     - 0.497
-     - 0.514
+     - 0.442
+     - 0.474
+     - 0.488
    * - bank E eye (mV, UI)
-     - 69.3, 0.478
-     - 97.9, 0.543
-     - 88.5, 0.514
+     - 61.9, 0.447
+     - 92.5, 0.514
+     - 83.8, 0.488
    * - bank O eye (mV, UI)
-     - 89.8, 0.523
-     - 79.3, 0.500
-     - 107.3, 0.556
+     - 83.2, 0.495
+     - 73.0, 0.474
+     - 105.9, 0.536
    * - bank spacing (ps)
-     - 630.5
-     - 620.6
-     - 626.9
+     - 632.3
+     - 621.5
+     - 629.6
    * - model's eye height (mV)
-     - 68.5
-     - 86.4
-     - 99.8
+     - 57.9
+     - 80.9
+     - 94.6
    * - model agreement (%)
-     - 1.2
-     - 8.8
+     - 6.6
+     - 10.8
      - 12.8
    * - instant distance (ps, over model width)
-     - 14.0, 0.052
-     - 14.0, 0.045
-     - 12.5, 0.039
+     - 8.5, 0.034
+     - 13.0, 0.044
+     - 16.0, 0.053
    * - threshold distance (mV, over model height)
-     - 6.6, 0.097
-     - 7.8, 0.091
-     - 15.1, 0.151
+     - 18.1, 0.313
+     - 10.1, 0.125
+     - 16.6, 0.175
    * - energy (pJ/bit)
-     - 12.46
-     - 14.33
-     - 17.39
-   * - load drop, heavy side (V)
-     - 0.237
-     - 0.242
-     - 0.262
-   * - common-gate drain to source (V)
-     - 0.395
-     - 0.423
-     - 0.426
-   * - heavy-side receiver pad (V)
-     - 0.369
-     - 0.387
-     - 0.412
-   * - heavy-side driver pad (V)
-     - 0.347
-     - 0.357
-     - 0.375
+     - 12.43
+     - 14.28
+     - 17.34
    * - constant-gm current (uA)
-     - 28.8
-     - 28.2
-     - 32.4
+     - 28.5
+     - 27.9
+     - 32.0
    * - CPU seconds a bit, whole bench
-     - 4.32
-     - 4.67
-     - 5.16
+     - 4.73
+     - 5.40
+     - 5.92
+
+At slow the lane errs after 90 symbols, and the high slicers sit 13 and 18 mV above their eyes'
+centres. Both misses stand in the pending list with their attempts (Bunquat design failures, section 6).
+The same lane on the schematic input stage carried 127 symbols at every corner, with eyes of 69.3 mV at
+slow, 79.3 mV at tt and 88.5 mV at fast (sign-off run of commit 86fa864).
 
 The eye at the slicer input at tt and at slow, and the eye height against the sampling offset at tt,
-are plotted below (schematic, drawn by the plots target of the Makefile from `signoff sim` lane runs
-of commit 46f5eed, whose circuits are those of the sign-off run).
+are plotted below (rx_cgfe extracted, drawn by the plots target of the Makefile from the lane runs of
+the same sign-off run).
 
 .. image:: eye_tt.png
 
@@ -504,7 +495,8 @@ The channel's loss, from the channel bench at tt, is plotted below.
 ========
 
 Supply power of one DQ lane with the whole strobe path at tt and full rate is given below, from the
-lane bench's supply currents over the 127 checked symbols (schematic). The driver tails of data and
+lane bench's supply currents over the 127 checked symbols (sign-off run of commit e423212, rx_cgfe
+extracted). The driver tails of data and
 strobe (about 6 mA each) are drawn through the receivers, so they appear in the receiver supplies.
 
 .. list-table::
@@ -524,13 +516,13 @@ strobe (about 6 mA each) are drawn through the receivers, so they appear in the 
      - 4.1
    * - vddrx
      - data front end, gain, ladder, slicers, data driver tails
-     - 14.8
+     - 14.7
    * - vddrxs
      - strobe front end, gain, rx_s2c, rx_dly, rx_clkbuf and spine, strobe driver tails
-     - 20.3
+     - 20.2
    * - total
-     - 14.33 pJ/bit at 3.2 Gb/s
-     - 45.8
+     - 14.28 pJ/bit at 3.2 Gb/s
+     - 45.7
 
 Half speed and idle were not simulated on the whole lane, so no power is given for them yet. The analog path
 and its clocks run in half speed as at full rate, so its power is expected near the full-rate figure,
@@ -539,10 +531,13 @@ with twice the energy a bit, but this was not simulated.
 10. Area
 ========
 
-rx_cgfe is drawn (layout/rx_cgfe.py, built by ``make layout``). It occupies 476.3 x 132.3 um
-(62,995 um2, rx_cgfe.area_um2 of the sign-off run of the drawn block), of which the bias sits above the
-middle of the row. The other analog blocks are not drawn yet. The logic synthesises to 72,161 generic
-cells (14,011 flip-flops) in Yosys, before mapping to the kit's standard cells.
+rx_cgfe is drawn (layout/rx_cgfe.py, built by ``make layout``). It occupies 476.3 x 138.7 um (66,043
+um2, rx_cgfe.area_um2 of the sign-off run of the drawn block in the clean-clone run of commit e423212),
+of which the bias sits above the middle of the row. In that run the block had no DRC violation, LVS
+matched 65 devices and 11 ports, and the extracted block's input impedance at the default code was 106.8
+ohm at slow, 97.8 at tt and 89.8 at fast (85 to 115 ohm). The other analog blocks are not drawn yet. The
+logic synthesises to 72,161 generic cells (14,011 flip-flops) in Yosys, before mapping to the kit's
+standard cells.
 
 The input stage is one row of slices about its axis. Each common-gate unit of 64 fingers has its own
 series resistor (rppd, 5 um wide) below and load (5 um wide) above, so the line current passes one via
@@ -550,8 +545,9 @@ level between a resistor and the fingers. The four units of each side alternate 
 side (P N N P about the axis, both halves alike), and the halves of impedance legs 1 to 3 and the sinks
 follow the same order outwards. Drain and source stubs take opposite halves of each finger, and the
 bands between the fingers and the resistors are crossed by a few 1 um risers rather than plates, which
-keeps each common-gate output near 380 fF and each source near 305 fF of extracted capacitance. Leg 0 is one unit a side, on either side of the axis. The plot below shows
-the layout (``make layout-plot``, from the GDS of the same commit).
+keeps each common-gate output near 380 fF and each source near 305 fF of extracted capacitance. Leg 0 is
+one unit a side, on either side of the axis. The plot below shows the layout (``make layout-plot``, from
+the GDS of the same commit).
 
 .. image:: layout_rx_cgfe.png
 
@@ -577,7 +573,7 @@ listed below.
      - 5.1
    * - common-gate drain to load, each side
      - 1 um risers, unit-wide sheets
-     - 0.115
+     - 0.133
      - 6.3
    * - loads to pin vdd, both sides
      - 6 um lane
@@ -585,7 +581,7 @@ listed below.
      - 12.6
 
 The drain wires are not carried by the decks, because the drain and load share one net at the cell's
-port. At 0.115 ohm they add 0.3 % to the 45 ohm load.
+port. At 0.133 ohm they add 0.3 % to the 45 ohm load.
 
 11. Known limitations
 =====================
@@ -602,5 +598,9 @@ reads them directly.
 - The strobe path from rx_s2c to the slicer clocks is about 2.1 to 2.9 ns long. The coarse settings,
   the fine range and the bank swap still cover a whole UI at every corner.
 - The strobe delay line misses its step and range at some crossed corners (Bunquat crossed corners, section 3).
-- The lane costs about 4.7 to 5.2 CPU seconds a bit of its measured run, counting its block runs,
+- The lane costs about 4.7 to 5.9 CPU seconds a bit of its measured run, counting its block runs,
   against a budget of 2.
+- The drawn input stage is one row 476 um long, so its input and output lanes carry about 250 and
+  380 fF. Leg 0 is a single unit a side and sits on either side of the axis rather than about it.
+- With the drawn input stage in the lane, the slow corner carries 90 of 127 symbols and the high
+  slicers train 13 to 18 mV off their eyes' centres (section 8).

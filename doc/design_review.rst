@@ -356,9 +356,12 @@ the schematic unless the table says otherwise, and each names its run.
      - The drawn input stage's wires carry 5.5 to 6.3 mA, and a capacitance-only extraction hides
        their resistance.
      - B
-     - Owed by the drawn input stage.
+     - Line-current wires sized in the layout script, which prints each one's width, resistance and
+       worst current (pin to CG source 0.307 and 0.377 ohm a side, 0.225 ohm from the loads to vdd).
+       Every deck that instantiates rx_cgfe carries them as series elements, checked against the
+       script's table by ``make layout``.
      - rxfe of the drawn block at slow with the wire resistances in place
-     - owed by the layout of rx_cgfe
+     - met: 106.8 ohm at slow, 97.8 at tt and 89.8 at fast (bunquat_cgfe.toml, sign-off run of commit e423212, extracted)
    * - W1
      - Read against a long run's level, the wake row measures intersymbol interference and fails with a
        perfect wake.

@@ -370,11 +370,18 @@ The misses below are still open after the runs named.
        attempts (commits 1aca041 and de03502, whole sign-off runs). The second gave eyes of 76.6, 70.6
        and 61.9 mV (low, middle, high) and 0.442 UI. Bank E's high slicer kept 12.9 mV of margin with
        its threshold 18 mV above its eye's centre, and bank O's high slicer sat 13 mV high. The
-       threshold distance is 0.313 against 0.25. The low and middle slicers are within 6 mV, so the
-       top level arrives later within the UI than the model's levels and pulse response predict.
-     - Read the top level's settling at slow in the lane's waveform against the characterisation's
-       levels run, then either give the heavy-side common-gate device more headroom or take the
-       model's top level at the sampling instant from a data run.
+       threshold distance is 0.313 against 0.25. The low and middle slicers are within 6 mV. Read
+       from the lane's waveform, the eyes at the instant are symmetric (upper eye 143.5 to 205.4 mV,
+       lower eye -213.3 to -136.8 mV), and the slicers' common mode (773 mV) matches the threshold
+       runs' (775 mV). What moved is training: the high slicers' trims came out at 20 and 19 against 18
+       and 18 with the schematic input stage, while the low and middle trims stayed. The sequencer
+       centres each outer trim in the error-free window that it finds on the model, so the model's
+       upper eye sits about 18 mV higher than the lane's. The top level at the instant spreads from
+       205 to 305 mV with the pattern, a compression that the model's linear pulse response does not
+       carry.
+     - Compare the model's upper eye with the lane's at slow, and give the model the top level's
+       pattern-dependent compression that the drawn block shows, or the heavy-side common-gate
+       device more headroom, before a third attempt.
    * - rx_dly, crossed corners
      - The eight-stage line misses its ranges at fast_hot (117.1 and 113.8 ps), its step at ff_wcs
        (9.38 ps), and passes no strobe at its heaviest settings at slow_cold (Bunquat crossed corners,

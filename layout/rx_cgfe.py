@@ -34,7 +34,6 @@ STACK = ["metal1", "via1", "metal2", "via2", "metal3", "via3", "metal4", "via4",
 
 GAP = 2.0          # between device units: gate stub, substrate tie and its stub
 LANE_SPACE = 0.30  # between M3 lanes, above the wide-metal rule
-CLEAR = 0.30       # from active to the first lane or plate edge
 
 ly = pya.Layout()
 ly.dbu = 0.001
@@ -98,24 +97,6 @@ def grid(v):
 # ==================================================================
 # Wire resistance ledger
 # ==================================================================
-
-class Path:
-    """Series sections of one side's current path; each section is parallel elements."""
-
-    def __init__(self, name, current_ma, about):
-        self.name, self.current_ma, self.about = name, current_ma, about
-        self.sections = []
-        self.width = None
-
-    def add(self, what, ohms):
-        self.sections.append((what, ohms))
-
-    def narrowest(self, width):
-        self.width = width if self.width is None else min(self.width, width)
-
-    def ohms(self):
-        return sum(ohms for _, ohms in self.sections)
-
 
 def parallel(values):
     return 1.0 / sum(1.0 / v for v in values)
@@ -252,7 +233,6 @@ def draw_unit(unit, y0, band_up, band_down):
     box("via1", xt - 0.095, yv, xt + 0.095, yv + 0.19)
     box("metal2", xt - 0.11, yv - 0.05, xt + 0.11, band_up.y1)
     band_up.connect(tie, xt - 0.11, xt + 0.11)
-    return top_y
 
 
 def risers(x_left, x_right, width=1.0, pitch=4.0):
@@ -354,9 +334,7 @@ SIGNAL_SPAN = (-SIGNAL_X1, SIGNAL_X1)
 
 # input lanes, far (inp) below near (inn), each Metal3 to Metal5 because the pin is at the axis.
 # They are kept narrow and 2 um apart: their capacitance lowers Zin at 800 MHz.
-LANE_SPACE = 2.0
-input_band = Band(0.0, ["inp", "inn"], {"inp": 4.0, "inn": 4.0}, *SIGNAL_SPAN)
-LANE_SPACE = 0.30
+input_band = Band(0.0, ["inp", "inn"], {"inp": 4.0, "inn": 4.0}, *SIGNAL_SPAN, space=2.0)
 for net in ("inp", "inn"):
     lo, hi = input_band.lanes[net]
     stack(SIGNAL_SPAN[0], lo, SIGNAL_SPAN[1], hi, "metal3", "metal5")
@@ -519,9 +497,7 @@ def trunk(net, x, width=0.6):
     y1 = max(hi for _, (_, hi) in crossings)
     box("metal4", x, y0, x + width, y1)
     for band, (lo, hi) in crossings:
-        if x >= BIAS_X0 or band in (input_band, down_band, up_band, supply_band):
-            via_fill("via3", x, lo, x + width, hi, narrow=width < 0.3)
-    return y0, y1
+        via_fill("via3", x, lo, x + width, hi, narrow=width < 0.3)
 
 
 TRUNK_X0 = BIAS_X0 + 1.0
@@ -558,11 +534,10 @@ def lane_patch(band, net, x0, x1, upper):
 
 
 def decoupling(x, y, side, net, top_band, vss_band):
-    plate = capacitor(x, y, side)
+    capacitor(x, y, side)
     lane_patch(vss_band, "vss", x + 2.0, x + side - 2.0, False)
     y0, y1 = lane_patch(top_band, net, x - 4.0, x - 1.0, True)
     box("topmetal1", x - 4.0, y0, x + 2.0, y1)
-    return plate
 
 
 decoupling(BIAS_X1 - 28.0, p_down.y0 + 1.5, 26.0, "vg", p_up, p_up)
@@ -577,8 +552,6 @@ decoupling(BIAS_X1 - 50.0, n_down.y0, 18.0, "ibias", n_up, n_down)
 
 INPUT_MA = 5.1   # line current a side on the input side, slow corner
 DRAIN_MA = 6.3   # line and own current a side on the drain side, fast corner
-M3_TO_M5 = SHEET["metal3"] / 3
-M2_M3 = SHEET["metal2"] / 2
 
 
 def lateral(xs, ohm_per_um):
@@ -597,8 +570,8 @@ def risers_ohm(unit, length):
     return metal_ohm("metal2", length, sum(x1 - x0 for x0, x1 in unit.risers))
 
 
-INPUT_LANE = 1.0 / (4.0 * 3 / SHEET["metal3"])
-SUPPLY_LANE = 1.0 / (6.0 * 2 / SHEET["metal2"])
+INPUT_LANE = 1.0 / (4.0 * 3 / SHEET["metal3"])     # ohm/um, 4 um of Metal3 to Metal5
+SUPPLY_LANE = 1.0 / (6.0 * 2 / SHEET["metal2"])    # ohm/um, 6 um of Metal2 and Metal3
 
 rows = []
 for side in ("P", "N"):
@@ -637,7 +610,8 @@ rows.append(("loads to pin vdd, both sides", "6.00 um lane", lateral(loads, SUPP
 print(f"{'wire':30s} {'narrowest':32s} {'ohm':>7s} {'mA':>6s}")
 for what, width, ohms, current in rows:
     print(f"{what:30s} {width:32s} {ohms:7.3f} {current:6.1f}")
-print(f"block {ROW_X1 - ROW_X0:.1f} x {n_up.y1 + 20.0:.1f} um")
+outline = top.dbbox()
+print(f"block {outline.width():.1f} x {outline.height():.1f} um")
 
 # ==================================================================
 # Ports

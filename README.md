@@ -23,41 +23,42 @@ GaAs technology", Microelectronics Journal 33 (2002), section 2.
 
 ## Results
 
-Every figure below comes from the schematic (kit devices with junction areas and estimated wire loads)
-or from the link model, as the source column says, and from the whole sign-off run of `bash .ci/run`
-on a clean clone of commit 86fa864 unless the table names another run. The lane runs on the codes that
-the logic found when it trained on the model at the same corner, from block runs that the same bench
-makes first. In that sign-off run the delay bench gave no figure at slow, because its stepped deck
-changed codes every four strobe periods while an edge was still in the line. The deck now changes them
-every six, and its slow figures come from a `signoff sim` run of that deck. The run's planted faults
-had not finished when these figures were taken, so its verdict line is not quoted here. No block is
-drawn yet, so nothing comes from an extracted layout. Rows marked unmet stand in `signoff/pending` with
-their reason.
+Every figure below comes from the whole sign-off run of `bash .ci/run` on a clean clone of commit
+e423212 unless the table names another run. The input stage rx_cgfe is drawn: its figures come from
+its extracted layout (capacitance only, parallel fingers merged, the wire resistances of the layout
+script in series). The other blocks are schematics (kit devices with junction areas and estimated wire
+loads), and training comes from the link model, as the source column says. The lane runs on the codes
+that the logic found when it trained on the model at the same corner, from block runs that the same
+bench makes first. Rows marked unmet stand in `signoff/pending` with their reason and attempts.
 
 | row | limit | figure | source | status |
 |---|---|---|---|---|
-| error-free PRBS7Q, typical | 127 symbols at tt | 127 symbols (304 bits simulated) | lane bench, schematic | met |
-| error-free PRBS7Q, every corner | 127 symbols | slow 127, tt 127, fast 127 | lane bench, schematic | met |
-| smallest eye height, slow, extracted | 40 mV | 69.3 mV at slow on the schematic (79.3 mV at tt) | lane bench, schematic (no layout yet) | unmet |
-| smallest eye width, slow, extracted | 0.35 UI | 0.475 UI at slow on the schematic (0.497 UI at tt) | lane bench, schematic (no layout yet) | unmet |
+| error-free PRBS7Q, typical | 127 symbols at tt | 127 symbols (304 bits simulated) | lane bench, rx_cgfe extracted | met |
+| error-free PRBS7Q, every corner | 127 symbols | slow 90, tt 127, fast 127 | lane bench, rx_cgfe extracted | unmet at slow (two attempts recorded) |
+| smallest eye height, slow, extracted | 40 mV | 61.9 mV at slow (73.0 mV at tt, 83.8 mV at fast) | lane bench, rx_cgfe extracted | met |
+| smallest eye width, slow, extracted | 0.35 UI | 0.442 UI at slow (0.474 UI at tt, 0.488 UI at fast) | lane bench, rx_cgfe extracted | met |
 | untrimmed level ratio | 0.92 | 0.984 slow, 0.990 tt, 0.993 fast | driver bench, schematic | met |
-| input impedance at reset code, 800 MHz | 85 to 115 ohm | 107.7 slow, 98.2 tt, 89.9 fast | rxfe bench, schematic | met |
+| input impedance at reset code, 800 MHz | 85 to 115 ohm | 106.8 slow, 97.8 tt, 89.8 fast | rxfe bench, rx_cgfe extracted | met |
+| input impedance of the drawn block (its own configuration) | 85 to 115 ohm | 106.8 slow, 97.8 tt, 89.8 fast (code 0: 120.7, 110.9, 102.0; code 15: 97.6, 89.2, 81.8) | rxfe bench in bunquat_cgfe.toml, extracted | met |
+| DRC and LVS of the drawn block | no error, match | no DRC violation; LVS 65 devices and 11 ports match; area 66,043 um2; the planted missing gate contact caught by LVS | bunquat_cgfe.toml | met |
 | slicer offset after trim, 30 samples | 10 mV | 3.66 mV worst of 30 samples (untrimmed up to 52.9 mV) | slicer bench, schematic with mismatch | met |
-| first symbol after 500 ns idle | 90 % | 98.9 % slow, 96.7 % tt, 95.6 % fast | wake bench, schematic | met |
+| first symbol after 500 ns idle | 90 % | 98.7 % slow, 96.6 % tt, 95.6 % fast | wake bench, rx_cgfe extracted | met |
 | cold training, full rate and half speed | 8192 word clocks | full rate slow 3021, tt 3041, fast 3021; half speed slow 3020, tt 3042, fast 3020 | model bench, model | met |
-| wake with kept codes, each mode | 64 word clocks | full rate slow 29, tt 29, fast 29; half speed slow 28, tt 28, fast 28 | model bench, model | met |
-| model against transistors, eye height | 20 % | slow 1.2 %, tt 8.8 %, fast 12.8 % | lane bench, model and schematic | met |
-| energy, tt, full rate | 35 pJ/bit | 14.33 pJ/bit | lane bench, schematic | met |
-| stretch: energy | 20 pJ/bit | 14.33 pJ/bit | lane bench, schematic | met (gates nothing) |
-| stretch: error-rate estimate | 1e-12 | slow 10^-8.3, tt 10^-94.5, fast 10^-133.4 | model bench, model (1 mV rms noise, 2 ps rms jitter, +-20 ps skew, 20 mV offset sigma) | unmet (gates nothing) |
-| strobe delay step | 8 ps | 7.56 ps tt, 5.91 ps fast; 7.58 ps slow (`signoff sim` of the stepped deck at six strobe periods a code) | delay bench, schematic | met |
-| strobe delay range, early and late | 150 ps | 220.5 and 213.4 ps tt, 167.3 and 158.8 ps fast; 227.8 and 214.4 ps slow (`signoff sim`, as above) | delay bench, schematic | met |
+| wake with kept codes, each mode | 64 word clocks | full rate 29 at every corner; half speed 28 at every corner | model bench, model | met |
+| model against transistors, eye height | 20 % | slow 6.6 %, tt 10.8 %, fast 12.8 % | lane bench, model and rx_cgfe extracted | met |
+| energy, tt, full rate | 35 pJ/bit | 14.28 pJ/bit | lane bench, rx_cgfe extracted | met |
+| stretch: energy | 20 pJ/bit | 14.28 pJ/bit | lane bench, rx_cgfe extracted | met (gates nothing) |
+| stretch: error-rate estimate | 1e-12 | slow 10^-5.1, tt 10^-58.5, fast 10^-90.7 | model bench, model (1 mV rms noise, 2 ps rms jitter, +-20 ps skew, 20 mV offset sigma) | unmet (gates nothing) |
+| strobe delay step | 8 ps | 7.58 ps slow, 7.62 ps tt, 5.86 ps fast | delay bench, schematic | met |
+| strobe delay range, early and late | 150 ps | 227.8 and 214.4 ps slow, 220.5 and 213.4 ps tt, 167.2 and 158.9 ps fast | delay bench, schematic | met |
 | logic bench around the model | 0 failures, flag raised | 0 failures, unreachable offset flagged (lane 5, qo2, OFFSET) | logic bench, model on the typical parameter set | met |
 | logic reset test in Icarus | no unknown output | 0 unknown output bits | logic bench | met |
 | OpenROAD flow, slack and violations | 0 ns, 0 | not run | flow not built | unmet |
 
 The project's own rows hold the trained instant and every slicer's threshold to a quarter of the
-model's eye on the transistor lane: instant slow 0.052, tt 0.045, fast 0.039, threshold slow 0.097, tt 0.091, fast 0.151.
+model's eye on the transistor lane: instant slow 0.034, tt 0.044, fast 0.053, threshold slow 0.313
+(unmet, pending with two attempts), tt 0.125, fast 0.175. On the schematic input stage the lane carried
+127 symbols at every corner with eyes of 69.3, 79.3 and 88.5 mV (sign-off run of commit 86fa864).
 
 ## Commands
 
@@ -79,8 +80,8 @@ carry the line current, checks that the decks carry the same values, extracts th
 benches simulate. `make layout-plot` draws doc/layout_rx_cgfe.png. `signoff run` ends with one verdict line, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`. The
 C++ programs need g++ and FFTW (Debian's libfftw3-dev) and the plots need gnuplot. Both commands install
-these Debian packages where they are missing. `make check` takes over 50 minutes on 8 cores (its last
-clean-clone run had not finished after 48 minutes, with other work on the machine). Longer runs outside CI are make targets: `make crossed-corners` (the block benches at
+these Debian packages where they are missing. `make check` took 103 minutes on 8 cores in its last clean-clone run (commit e423212), far over
+the 30-minute aim (ci_time in `signoff/pending`). Longer runs outside CI are make targets: `make crossed-corners` (the block benches at
 crossed corners, recorded in Bunquat crossed corners) and `make model-levels-check` (the lane on codes from a model
 whose levels read 10 % high).
 
