@@ -110,7 +110,10 @@ PYTHON_EXE ?= python3
 
 layout: $(BUILD)/extracted/rx_cgfe.merged.spice
 
-$(BUILD)/layout/rx_cgfe.gds: layout/rx_cgfe.py
+# The decks that carry the wire resistances are prerequisites, so the check reruns when one changes
+WIRE_DECKS := ip/rx/rx_lane.sp bench/rxfe.sp bench/wake.sp bench/strobe.sp bench/characterise.cpp
+
+$(BUILD)/layout/rx_cgfe.gds: layout/rx_cgfe.py tests/layout/check_wires.py $(WIRE_DECKS)
 	@mkdir -p $(dir $@)
 	PYTHONPYCACHEPREFIX=$(abspath $(BUILD))/pycache $(PYTHON_EXE) layout/rx_cgfe.py $(dir $@) \
 	    > $(BUILD)/layout/rx_cgfe.wires.txt

@@ -50,7 +50,7 @@ end
 * operating point must be the ramped one
 op
 let icgm_ua = i(vunit)*1e6
-let vpad_mv = v(inp)*1000
+let vpad_mv = v(padp)*1000
 let vsupply = v(vsup)
 set vhigh = "$&vsupply"
 if abs(icgm_ua/$icgm_ramp - 1) gt 0.02
