@@ -20,23 +20,37 @@ MODEL_LIB      := $(BUILD)/lib/libbqmodel.a
 MODEL_FLAGS    := -Imodel -Itools -Ibench -isystem $(VERILATED) -isystem $(VERILATOR_ROOT)/include \
                   -isystem $(VERILATOR_ROOT)/include/vltstd
 
-.PHONY: all setup layout layout-plot test check lane signoff pending plots channel-plot crossed-corners model-levels-check clean
+.PHONY: all setup layout layout-plot test check lane signoff pending plots channel-plot crossed-corners model-levels-check \
+        power-modes clean
 
 all: $(BUILD)/bin/lane_bench $(BUILD)/bin/channel_check $(BUILD)/bin/netlist_merge $(BUILD)/test/test_tools \
      $(BUILD)/test/test_netlist_merge $(BUILD)/bin/model_bench $(BUILD)/bin/logic_bench $(BUILD)/test/test_model \
-     $(BUILD)/test/test_characterise
+     $(BUILD)/test/test_characterise $(BUILD)/bin/delay_bench $(BUILD)/test/test_delay_table \
+     $(BUILD)/bin/power_bench $(BUILD)/test/test_lane_deck
 
 # ==================================================================
 # Programs
 # ==================================================================
 
 # The lane bench trains lane 0 on the model, so it links the model and the Verilated logic
-LANE_SOURCES := bench/lane_bench.cpp bench/characterise.cpp
+LANE_SOURCES := bench/lane_bench.cpp bench/lane_deck.cpp bench/characterise.cpp
 
-$(BUILD)/bin/lane_bench: $(LANE_SOURCES) bench/characterise.hpp $(MODEL_LIB) $(TOOLS) $(wildcard tools/*.hpp) \
-                         $(wildcard model/*.hpp)
+$(BUILD)/bin/lane_bench: $(LANE_SOURCES) bench/characterise.hpp bench/lane_deck.hpp $(MODEL_LIB) $(TOOLS) \
+                         $(wildcard tools/*.hpp) $(wildcard model/*.hpp)
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) $(MODEL_FLAGS) $(LANE_SOURCES) $(TOOLS) $(MODEL_LIB) $(VERILATED_LIBS) -pthread -o $@
+
+# The power bench takes fixed codes, so it needs neither the model nor the logic
+POWER_SOURCES := bench/power_bench.cpp bench/lane_deck.cpp bench/characterise.cpp
+
+$(BUILD)/bin/power_bench: $(POWER_SOURCES) bench/lane_deck.hpp bench/characterise.hpp $(TOOLS) $(wildcard tools/*.hpp) \
+                          $(wildcard model/*.hpp)
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) -Itools -Imodel -Ibench $(POWER_SOURCES) $(TOOLS) -pthread -o $@
+
+$(BUILD)/bin/delay_bench: bench/delay_bench.cpp bench/delay_table.cpp bench/delay_table.hpp tools/spice.cpp tools/spice.hpp
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) -Itools -Ibench bench/delay_bench.cpp bench/delay_table.cpp tools/spice.cpp -pthread -o $@
 
 $(BUILD)/bin/channel_check: tools/channel_check.cpp
 	@mkdir -p $(dir $@)
@@ -91,7 +105,16 @@ $(BUILD)/bin/logic_bench: bench/logic_bench.cpp $(MODEL_LIB) $(TOOLS) $(wildcard
 $(BUILD)/test/test_characterise: tests/characterise/test_characterise.cpp tests/check.hpp bench/characterise.cpp bench/characterise.hpp \
                                  $(TOOLS) $(wildcard tools/*.hpp) model/link_params.hpp
 	@mkdir -p $(dir $@)
-	$(CXX) $(CXXFLAGS) -Itools -Imodel -Ibench -Itests tests/characterise/test_characterise.cpp bench/characterise.cpp $(TOOLS) -o $@
+	$(CXX) $(CXXFLAGS) -Itools -Imodel -Ibench -Itests tests/characterise/test_characterise.cpp bench/characterise.cpp $(TOOLS) -pthread -o $@
+
+$(BUILD)/test/test_delay_table: tests/bench/test_delay_table.cpp tests/check.hpp bench/delay_table.cpp bench/delay_table.hpp
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) -Ibench -Itests tests/bench/test_delay_table.cpp bench/delay_table.cpp -o $@
+
+$(BUILD)/test/test_lane_deck: tests/bench/test_lane_deck.cpp tests/check.hpp bench/lane_deck.cpp bench/lane_deck.hpp \
+                             $(TOOLS) $(wildcard tools/*.hpp) $(wildcard model/*.hpp)
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) -Itools -Imodel -Ibench -Itests tests/bench/test_lane_deck.cpp bench/lane_deck.cpp $(TOOLS) -o $@
 
 # The model's eye and error-rate code, without the Verilated logic
 $(BUILD)/test/test_model: tests/model/test_model.cpp tests/model/synthetic_link.hpp tests/check.hpp $(LINK_SOURCES) $(TOOLS) \
@@ -144,6 +167,8 @@ test: all
 	$(BUILD)/test/test_netlist_merge tests/cases
 	$(BUILD)/test/test_model tests/cases
 	$(BUILD)/test/test_characterise tests/cases
+	$(BUILD)/test/test_delay_table tests/cases
+	$(BUILD)/test/test_lane_deck tests/cases
 	bash tests/cases/channel_check_test.sh $(BUILD)/bin/channel_check
 
 pending:
@@ -170,6 +195,10 @@ channel-plot: all
 # Block benches at the crossed corners of process, supply, temperature and passives, outside CI
 crossed-corners: all
 	signoff sim bench/crossed/crossed.toml driver rxfe slicer wake delay_hold delay -j 1 --out $(BUILD)/crossed
+
+# Supply power of the transistor lane at full rate, half speed and idle at tt, outside CI
+power-modes: $(BUILD)/bin/power_bench layout
+	signoff sim bench/power/power.toml power --corner tt -j 1 --out $(BUILD)/power
 
 # The lane on codes trained by a model whose levels read 10 % high, outside CI: the threshold distance
 # must exceed its limit while the model's eye error can stay within 20 %

@@ -3,15 +3,18 @@
 // ------------------------------------------------------------------
 #include "characterise.hpp"
 
-#include <sys/resource.h>
-
 #include <algorithm>
 #include <cmath>
+#include <condition_variable>
+#include <cstdarg>
 #include <cstdio>
+#include <exception>
 #include <filesystem>
 #include <functional>
+#include <future>
 #include <limits>
 #include <map>
+#include <mutex>
 #include <sstream>
 #include <stdexcept>
 
@@ -353,12 +356,93 @@ std::string number(double value) {
     return text;
 }
 
-void figure(const std::string& name, double value, const char* format = "%.4g") {
-    std::printf("%s = ", name.c_str());
-    std::printf(format, value);
-    std::printf("\n");
+// ------------------------------------------------------------------
+// Printout and runs ahead of their turn
+// ------------------------------------------------------------------
+
+// A run that goes ahead of its turn holds what it prints here, on its own thread
+thread_local std::string* held_output = nullptr;
+
+void emit(const std::string& text) {
+    if (held_output) {
+        *held_output += text;
+        return;
+    }
+    std::fputs(text.c_str(), stdout);
     std::fflush(stdout);
 }
+
+void say(const char* format, ...) __attribute__((format(printf, 1, 2)));
+void say(const char* format, ...) {
+    char text[512];
+    va_list arguments;
+    va_start(arguments, format);
+    std::vsnprintf(text, sizeof text, format, arguments);
+    va_end(arguments);
+    emit(text);
+}
+
+void figure(const std::string& name, double value, const char* format = "%.4g") {
+    char text[64];
+    std::snprintf(text, sizeof text, format, value);
+    emit(name + " = " + text + "\n");
+}
+
+template <typename Result>
+struct Held {
+    std::string output;
+    Result result{};
+    std::exception_ptr error;
+};
+
+// Starts work on its own thread, its printout and any error held for take()
+template <typename Work>
+auto run_ahead(Work work) {
+    using Result = decltype(work());
+    return std::async(std::launch::async, [work] {
+        Held<Result> held;
+        held_output = &held.output;
+        try {
+            held.result = work();
+        } catch (...) {
+            held.error = std::current_exception();
+        }
+        held_output = nullptr;
+        return held;
+    });
+}
+
+// At the run's turn: prints what it held, then returns its result or throws its error
+template <typename Result>
+Result take(std::future<Held<Result>>& ahead) {
+    Held<Result> held = ahead.get();
+    emit(held.output);
+    if (held.error) std::rethrow_exception(held.error);
+    return held.result;
+}
+
+// At most four ngspice runs at once, each single-threaded
+class Slots {
+public:
+    explicit Slots(int count) : free_(count) {}
+    void acquire() {
+        std::unique_lock<std::mutex> lock(mutex_);
+        ready_.wait(lock, [this] { return free_ > 0; });
+        --free_;
+    }
+    void release() {
+        {
+            std::lock_guard<std::mutex> lock(mutex_);
+            ++free_;
+        }
+        ready_.notify_one();
+    }
+
+private:
+    std::mutex mutex_;
+    std::condition_variable ready_;
+    int free_;
+};
 
 // Piecewise-linear source text, with continuation lines
 class Pwl {
@@ -454,27 +538,32 @@ void cgm_probe(std::ostream& deck, const std::string& ibias) {
          << "xm_icgm icgm " << ibias << " 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u\n";
 }
 
-double child_cpu_seconds() {
-    rusage usage{};
-    getrusage(RUSAGE_CHILDREN, &usage);
-    return usage.ru_utime.tv_sec + usage.ru_stime.tv_sec + 1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
-}
-
 struct Context {
     const CornerRun& corner;
     LinkParameters parameters;
     double data_common_mode = 0;       // slicer input, from the data path run
     double reference_common_mode = 0;  // ladder's middle tap at tap 4
     double total_cpu = 0;
+    std::mutex cpu_lock;
+    Slots slots{4};
     explicit Context(const CornerRun& c) : corner(c) {}
 };
 
 Waveform simulate(Context& context, const std::string& name, const std::string& deck, double& cpu) {
-    double before = child_cpu_seconds();
-    run_ngspice(context.corner.folder, name, deck);
-    double used = child_cpu_seconds() - before;
+    context.slots.acquire();
+    double used = 0;
+    try {
+        used = run_ngspice(context.corner.folder, name, deck);
+    } catch (...) {
+        context.slots.release();
+        throw;
+    }
+    context.slots.release();
     cpu += used;
-    context.total_cpu += used;
+    {
+        std::lock_guard<std::mutex> lock(context.cpu_lock);
+        context.total_cpu += used;
+    }
     return Waveform::read(context.corner.folder + "/" + name + ".txt");
 }
 
@@ -1477,18 +1566,38 @@ void run_strobe(Context& context) {
     // Each coarse setting gets enough half periods a code for two edges of each direction to enter
     // and the later two to leave the line, from the longest line delay so far and the half of a
     // fine span that the next setting adds; a setting that proves too short runs once more.
+    auto half_periods_for = [](double expected) {
+        return static_cast<int>(std::ceil((150e-12 + 1.5 * strobe_period + expected) / (strobe_period / 2)));
+    };
     double cpu = 0, expected = launch_timing.line + 300e-12;
+
+    // Every setting starts at once on coarse 0's count, which the others mostly share. A setting
+    // whose own count turns out different is run again at its turn, after its early run has
+    // ended, because both write the same files.
+    int guess = half_periods_for(expected);
+    std::array<double, 4> early_cpu{};
+    std::array<std::future<Held<Steps>>, 4> early;
+    for (int coarse = 0; coarse < 4; ++coarse)
+        early[coarse] = run_ahead([&context, &early_cpu, coarse, guess] {
+            return run_strobe_steps(context, coarse, guess, early_cpu[coarse]);
+        });
+
     std::array<std::array<std::vector<double>, 2>, 4> steps;
     for (int coarse = 0; coarse < 4; ++coarse) {
-        int half_periods = static_cast<int>(std::ceil((150e-12 + 1.5 * strobe_period + expected) / (strobe_period / 2)));
+        int half_periods = half_periods_for(expected);
+        early[coarse].wait();
+        cpu += early_cpu[coarse];
         Steps measured;
         for (int attempt = 0;; ++attempt) {
             try {
-                measured = run_strobe_steps(context, coarse, half_periods, cpu);
+                if (attempt == 0 && half_periods == guess)
+                    measured = take(early[coarse]);
+                else
+                    measured = run_strobe_steps(context, coarse, half_periods, cpu);
                 break;
             } catch (const measure::LineStillBusy& busy) {
                 if (attempt > 0) throw;
-                std::printf("coarse %d: %s, again at %d half periods a code\n", coarse, busy.what(), half_periods + 1);
+                say("coarse %d: %s, again at %d half periods a code\n", coarse, busy.what(), half_periods + 1);
                 ++half_periods;
             }
         }
@@ -1513,7 +1622,7 @@ void run_strobe(Context& context) {
                 table[fine] = launch_timing.to_input[bank] + steps[coarse][bank][fine];
                 if (fine > 0) worst_step = std::max(worst_step, std::fabs(table[fine] - table[fine - 1]));
                 if (fine > 0 && !(table[fine] > table[fine - 1]))
-                    std::printf("note: strobe_%s coarse %d falls from fine %d to %d\n", name, coarse, fine - 1, fine);
+                    say("note: strobe_%s coarse %d falls from fine %d to %d\n", name, coarse, fine - 1, fine);
             }
             std::string key = std::string("char_strobe_") + name + "_c" + std::to_string(coarse);
             figure(key + "_f0_ps", table[0] * 1e12, "%.1f");
@@ -1554,10 +1663,17 @@ LinkParameters characterise(const CornerRun& corner) {
     context.parameters.unit_interval = unit_interval;
     std::printf("characterisation at %s, vdd %.3f V\n", corner.name.c_str(), corner.vdd);
     run_data_path(context);
+
+    // The strobe runs read nothing but the data path's results and write only the strobe tables,
+    // so they go ahead beside the slicer runs and print after them.
+    auto strobe = run_ahead([&context] {
+        run_strobe(context);
+        return true;
+    });
     run_thresholds(context);
     run_aperture(context);
     run_metastable(context);
-    run_strobe(context);
+    take(strobe);
     figure("char_cpu_s", context.total_cpu, "%.1f");
     return context.parameters;
 }

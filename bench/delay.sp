@@ -1,7 +1,10 @@
-delay: strobe path rx_s2c, rx_dly and rx_clkbuf against the coarse and fine codes
+delay: strobe path rx_s2c, rx_dly and rx_clkbuf at one coarse setting, every fine code
 * ------------------------------------------------------------------
-* delay.sp : strobe delay line steps, ranges, coarse steps and span
+* delay.sp : strobe delay line at one coarse setting
 * ------------------------------------------------------------------
+* build/bin/delay_bench runs this deck once for each coarse setting, with the value
+* below replaced, and works out the steps, ranges, coarse steps and span from the four logs.
+.param coarse = 0
 
 * ==================================================================
 * Supplies, one a block
@@ -72,294 +75,168 @@ XLOQ vdd cko vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u
 CWO  cko 0 200f
 vload vdd 0 {vdd}
 
-.csparam vsup  = {vdd}
-.csparam tslot = {slot}
-.csparam tcode = {start}
-.csparam first = {first}
+.csparam vsup   = {vdd}
+.csparam tslot  = {slot}
+.csparam tcode  = {start}
+.csparam first  = {first}
+.csparam coarse = {coarse}
 
 .control
 let vh     = vsup/2
 let period = 1250e-12
-let ui     = 625
 let tend   = first + 63*tslot + 4.5e-9
-let dl     = vector(256)
+let n      = coarse
+let dl     = vector(64)
 let res    = vector(12)
 let bad    = vector(2)
 let bad[0] = 0
 
 * ------------------------------------------------------------------
-* one run a coarse setting, every fine code in each
+* one run, every fine code
 * ------------------------------------------------------------------
-let n = 0
-while n < 4
-  alter vc0 dc = vsup*(n - 2*floor(n/2))
-  alter vc1 dc = vsup*floor(n/2)
-  save v(ip) v(in) v(s) v(a) v(cke) v(cko) v(xdly.r4) vs2c#branch vdly#branch vclk#branch
-  * A 5 ps maximum step holds the fine steps within 0.3 ps of a 2 ps run at fast.
-  tran 2p $&tend 0 5p
-  let vdf = v(ip) - v(in)
+alter vc0 dc = vsup*(n - 2*floor(n/2))
+alter vc1 dc = vsup*floor(n/2)
+save v(ip) v(in) v(s) v(a) v(cke) v(cko) v(xdly.r2) v(xdly.r4) v(xdly.r6) vs2c#branch vdly#branch vclk#branch
+* A 5 ps maximum step holds the fine steps within 0.3 ps of a 2 ps run at fast.
+tran 2p $&tend 0 5p
+let vdf = v(ip) - v(in)
 
-  let k = 0
-  while k < 64
-    let tw  = first + k*tslot - 300e-12
-    let tin = -1
-    meas tran tin when vdf=0 rise=1 td=$&tw
-    if tin < 0
-      echo "error: no strobe edge for coarse $&n code $&k"
-      let bad[0] = bad[0] + 1
-      let tin = first + k*tslot
-    end
-
-    * The line is longer than a strobe period, so the first estimate is built from
-    * hops that are each shorter than one: rx_s2c, two halves of the line, rx_clkbuf.
-    if n = 0 & k = 0
-      let ts  = -1
-      let tm  = -1
-      let ta  = -1
-      let te  = -1
-      meas tran ts when v(s)=vh rise=1 td=$&tin
-      meas tran tm when v(xdly.r4)=vh rise=1 td=$&ts
-      meas tran ta when v(a)=vh rise=1 td=$&tm
-      meas tran te when v(cke)=vh rise=1 td=$&ta
-      if ts < 0 | tm < 0 | ta < 0 | te < 0
-        echo "error: the first delay estimate failed"
-        let bad[0] = bad[0] + 1
-      end
-      let est = (te - tin)*1e12
-    end
-    if n > 0 & k = 0
-      let est = dl[(n-1)*64 + 30]
-    end
-    if k > 0
-      let est = dl[n*64 + k - 1]
-    end
-
-    * The cke edge is searched from half a period ahead of the estimate, so an
-    * edge of an earlier strobe edge is never taken. The delay is read as one
-    * trig-targ interval because times printed late in the run keep only 0.1 ps.
-    let dd = -1
-    let tw = first + k*tslot - 300e-12
-    let tw2 = tin + (est*1e-12 - period/2)
-    meas tran dd trig vdf val=0 rise=1 td=$&tw targ v(cke) val=$&vh rise=1 td=$&tw2
-    if dd < 0
-      echo "error: the cke measure failed at coarse $&n code $&k"
-      let bad[0] = bad[0] + 1
-      let dd = est*1e-12
-    end
-    let tk = tin + dd
-    let d = dd*1e12
-    let dl[n*64 + k] = d
-    if abs(d - est) > 0.25*period*1e12
-      echo "error: coarse $&n code $&k delay $&d ps is far from its estimate $&est ps"
-      let bad[0] = bad[0] + 1
-    end
-
-    * The next code must not reach the line before this edge has left it.
-    let ta = -1
-    let tw = tk - period/2
-    meas tran ta when v(a)=vh rise=1 td=$&tw
-    if ta < 0 | ta > tk
-      echo "error: the line output measure failed at coarse $&n code $&k"
-      let bad[0] = bad[0] + 1
-    end
-    if ta > tcode + (k + 1)*tslot - 50e-12
-      echo "error: coarse $&n code $&k is still in the line when the next code arrives"
-      let bad[0] = bad[0] + 1
-    end
-
-    * path terms, duty and supply at coarse 0 and the mid code
-    if n = 0 & k = 32
-      let ts  = -1
-      let tf  = -1
-      let tof = -1
-      let to  = -1
-      meas tran ts when v(s)=vh rise=1 td=$&tin
-      meas tran tf when v(cke)=vh fall=1 td=$&tk
-      let tw = tk - period/4
-      meas tran tof when v(cko)=vh fall=1 td=$&tw
-      meas tran to when v(cko)=vh rise=1 td=$&tof
-      let is2c = 1
-      let idly = 1
-      let iclk = 1
-      let tw = tin + period
-      meas tran is2c avg i(vs2c) from=$&tin to=$&tw
-      meas tran idly avg i(vdly) from=$&tin to=$&tw
-      meas tran iclk avg i(vclk) from=$&tin to=$&tw
-      if ts < 0 | tf < 0 | tof < 0 | to < 0 | is2c > 0.5 | idly > 0.5 | iclk > 0.5
-        echo "error: a path, duty or supply measure failed"
-        let bad[0] = bad[0] + 1
-      end
-      let res[0] = (ts - tin)*1e12
-      let res[1] = (tk - ta)*1e12
-      let res[2] = 100*(tf - tk)/period
-      let res[3] = 100*(period - (to - tof))/period
-      let res[4] = (to - tf)*1e12
-      let res[5] = -is2c*1e3
-      let res[6] = -idly*1e3
-      let res[7] = -iclk*1e3
-    end
-    let k = k + 1
+let k = 0
+while k < 64
+  let tw  = first + k*tslot - 300e-12
+  let tin = -1
+  meas tran tin when vdf=0 rise=1 td=$&tw
+  if tin < 0
+    echo "error: no strobe edge for coarse $&n code $&k"
+    let bad[0] = bad[0] + 1
+    let tin = first + k*tslot
   end
-  destroy all
-  let n = n + 1
-end
 
-* ------------------------------------------------------------------
-* fine steps
-* ------------------------------------------------------------------
-let step_max = 0
-let step_max_all = 0
-let step_min_all = 1e3
-let steps = vector(4)
-let n = 0
-while n < 4
-  let k = 0
-  let steps[n] = 0
-  while k < 63
-    let step = dl[n*64 + k + 1] - dl[n*64 + k]
-    if step > step_max_all
-      let step_max_all = step
+  * The line is longer than a strobe period, so the first estimate is built from
+  * hops that are each shorter than one: rx_s2c, four quarters of the line, rx_clkbuf.
+  * Halves of the line come within a few ps of a period at coarse 3 and slow.
+  if k = 0
+    let ts  = -1
+    let tq1 = -1
+    let tm  = -1
+    let tq3 = -1
+    let ta  = -1
+    let te  = -1
+    meas tran ts when v(s)=vh rise=1 td=$&tin
+    meas tran tq1 when v(xdly.r2)=vh rise=1 td=$&ts
+    meas tran tm when v(xdly.r4)=vh rise=1 td=$&tq1
+    meas tran tq3 when v(xdly.r6)=vh rise=1 td=$&tm
+    meas tran ta when v(a)=vh rise=1 td=$&tq3
+    meas tran te when v(cke)=vh rise=1 td=$&ta
+    if ts < 0 | tq1 < 0 | tm < 0 | tq3 < 0 | ta < 0 | te < 0
+      echo "error: the first delay estimate failed at coarse $&n"
+      let bad[0] = bad[0] + 1
     end
-    if step < step_min_all
-      let step_min_all = step
-    end
-    if step > steps[n]
-      let steps[n] = step
-    end
-    if n = 0 & abs(step) > step_max
-      let step_max = abs(step)
-    end
-    let k = k + 1
+    let est = (te - tin)*1e12
   end
-  let n = n + 1
-end
-let range_early = dl[32] - dl[0]
-let range_late  = dl[63] - dl[32]
+  if k > 0
+    let est = dl[k - 1]
+  end
 
-* ------------------------------------------------------------------
-* coarse steps
-* ------------------------------------------------------------------
-* In picoseconds, the mean difference at equal fine code over codes 30 to 33, which
-* both settings cover in the overlap. In fine codes, where code 0 of a setting lands
-* on the fine line of the setting below.
-let coarse_ps    = vector(4)
-let coarse_codes = vector(4)
-let n = 1
-while n < 4
-  let k = 30
-  let difference = 0
-  while k < 34
-    let difference = difference + dl[n*64 + k] - dl[(n-1)*64 + k]
-    let k = k + 1
+  * The cke edge is searched from half a period ahead of the estimate, so an
+  * edge of an earlier strobe edge is never taken. The delay is read as one
+  * trig-targ interval because times printed late in the run keep only 0.1 ps.
+  let dd = -1
+  let tw = first + k*tslot - 300e-12
+  let tw2 = tin + (est*1e-12 - period/2)
+  meas tran dd trig vdf val=0 rise=1 td=$&tw targ v(cke) val=$&vh rise=1 td=$&tw2
+  if dd < 0
+    echo "error: the cke measure failed at coarse $&n code $&k"
+    let bad[0] = bad[0] + 1
+    let dd = est*1e-12
   end
-  let coarse_ps[n] = difference/4
-  let coarse_codes[n] = -1
-  let base = dl[n*64]
-  let k = 0
-  while k < 63
-    let lo = dl[(n-1)*64 + k]
-    let hi = dl[(n-1)*64 + k + 1]
-    if base >= lo & base < hi & coarse_codes[n] < 0
-      let coarse_codes[n] = k + (base - lo)/(hi - lo)
-    end
-    let k = k + 1
-  end
-  if coarse_codes[n] < 0
-    echo "error: code 0 of coarse $&n lies outside the fine range of the setting below"
+  let tk = tin + dd
+  let d = dd*1e12
+  let dl[k] = d
+  if abs(d - est) > 0.25*period*1e12
+    echo "error: coarse $&n code $&k delay $&d ps is far from its estimate $&est ps"
     let bad[0] = bad[0] + 1
   end
-  let n = n + 1
-end
 
-* ------------------------------------------------------------------
-* contiguous span
-* ------------------------------------------------------------------
-* From the lowest delay, a setting extends the span when its range starts no more
-* than one fine step above the span's end. Four passes reach any order of settings.
-let lowest = dl[0]
-let reach  = dl[63]
-let n = 1
-while n < 4
-  if dl[n*64] < lowest
-    let lowest = dl[n*64]
-    let reach  = dl[n*64 + 63]
+  * The next code must not reach the line before this edge has left it.
+  let ta = -1
+  let tw = tk - period/2
+  meas tran ta when v(a)=vh rise=1 td=$&tw
+  if ta < 0 | ta > tk
+    echo "error: the line output measure failed at coarse $&n code $&k"
+    let bad[0] = bad[0] + 1
   end
-  let n = n + 1
-end
-let pass = 0
-while pass < 4
-  let n = 0
-  while n < 4
-    if dl[n*64] <= reach + step_max_all & dl[n*64 + 63] > reach
-      let reach = dl[n*64 + 63]
+  if ta > tcode + (k + 1)*tslot - 50e-12
+    echo "error: coarse $&n code $&k is still in the line when the next code arrives"
+    let bad[0] = bad[0] + 1
+  end
+
+  * path terms, duty and supply at coarse 0 and the mid code
+  if n = 0 & k = 32
+    let ts  = -1
+    let tf  = -1
+    let tof = -1
+    let to  = -1
+    meas tran ts when v(s)=vh rise=1 td=$&tin
+    meas tran tf when v(cke)=vh fall=1 td=$&tk
+    let tw = tk - period/4
+    meas tran tof when v(cko)=vh fall=1 td=$&tw
+    meas tran to when v(cko)=vh rise=1 td=$&tof
+    let is2c = 1
+    let idly = 1
+    let iclk = 1
+    let tw = tin + period
+    meas tran is2c avg i(vs2c) from=$&tin to=$&tw
+    meas tran idly avg i(vdly) from=$&tin to=$&tw
+    meas tran iclk avg i(vclk) from=$&tin to=$&tw
+    if ts < 0 | tf < 0 | tof < 0 | to < 0 | is2c > 0.5 | idly > 0.5 | iclk > 0.5
+      echo "error: a path, duty or supply measure failed"
+      let bad[0] = bad[0] + 1
     end
-    let n = n + 1
+    let res[0] = (ts - tin)*1e12
+    let res[1] = (tk - ta)*1e12
+    let res[2] = 100*(tf - tk)/period
+    let res[3] = 100*(period - (to - tof))/period
+    let res[4] = (to - tf)*1e12
+    let res[5] = -is2c*1e3
+    let res[6] = -idly*1e3
+    let res[7] = -iclk*1e3
   end
-  let pass = pass + 1
+  let k = k + 1
 end
-let span = (reach - lowest)/ui
 
 * ------------------------------------------------------------------
-* figures
+* delays and path terms for delay_bench
 * ------------------------------------------------------------------
-let total   = dl[32]
-let t_s2c   = res[0]
-let t_clk   = res[1]
-let d_line  = total - t_s2c - t_clk
-let duty_e  = res[2]
-let duty_o  = res[3]
-let skew    = res[4]
-let i_s2c   = res[5]
-let i_dly   = res[6]
-let i_clk   = res[7]
-let cs1     = coarse_ps[1]
-let cs2     = coarse_ps[2]
-let cs3     = coarse_ps[3]
-let cc1     = coarse_codes[1]
-let cc2     = coarse_codes[2]
-let cc3     = coarse_codes[3]
-let sm0     = steps[0]
-let sm1     = steps[1]
-let sm2     = steps[2]
-let sm3     = steps[3]
-
+* print gives ten digits here, where echo would give six.
+set numdgt = 10
 if bad[0] > 0
   let failed = bad[0]
-  echo "error: $&failed checks failed, no figures"
-else
-  echo "step_max_ps = $&step_max"
-  echo "range_early_ps = $&range_early"
-  echo "range_late_ps = $&range_late"
-  echo "coarse_step1_ps = $&cs1"
-  echo "coarse_step2_ps = $&cs2"
-  echo "coarse_step3_ps = $&cs3"
-  echo "coarse_step1_codes = $&cc1"
-  echo "coarse_step2_codes = $&cc2"
-  echo "coarse_step3_codes = $&cc3"
-  echo "step_max_all_ps = $&step_max_all"
-  echo "step_min_all_ps = $&step_min_all"
-  echo "span_ui = $&span"
-  echo "total_delay_ps = $&total"
-  echo "s2c_delay_ps = $&t_s2c"
-  echo "dly_delay_ps = $&d_line"
-  echo "clkbuf_delay_ps = $&t_clk"
-  echo "duty_cke_pct = $&duty_e"
-  echo "duty_cko_pct = $&duty_o"
-  echo "skew_cke_cko_ps = $&skew"
-  echo "supply_s2c_ma = $&i_s2c"
-  echo "supply_dly_ma = $&i_dly"
-  echo "supply_clkbuf_ma = $&i_clk"
+  echo "error: $&failed checks failed at coarse $&n"
 end
-echo "largest step by coarse setting: $&sm0 $&sm1 $&sm2 $&sm3 ps"
-let n = 0
-while n < 4
-  let k = 0
-  while k < 64
-    let dj = dl[n*64 + k]
-    echo "coarse $&n code $&k delay $&dj"
-    let k = k + 1
-  end
-  let n = n + 1
+print coarse
+let k = 0
+while k < 64
+  print dl[$&k]
+  let k = k + 1
+end
+if n = 0
+  let s2c_delay_ps     = res[0]
+  let clkbuf_delay_ps  = res[1]
+  let duty_cke_pct     = res[2]
+  let duty_cko_pct     = res[3]
+  let skew_cke_cko_ps  = res[4]
+  let supply_s2c_ma    = res[5]
+  let supply_dly_ma    = res[6]
+  let supply_clkbuf_ma = res[7]
+  print s2c_delay_ps
+  print clkbuf_delay_ps
+  print duty_cke_pct
+  print duty_cko_pct
+  print skew_cke_cko_ps
+  print supply_s2c_ma
+  print supply_dly_ma
+  print supply_clkbuf_ma
 end
 .endc
 .end

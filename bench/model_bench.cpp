@@ -115,6 +115,23 @@ void write_trace(const std::string& folder, const bq::TrainingOutcome& training)
     std::fclose(out);
 }
 
+// Error-rate estimate against a shift of every trained strobe, for the datasheet's bathtub
+void write_bathtub(const std::string& folder, const bq::LinkParameters& parameters, bq::ModelCase model_case,
+                   const bq::TrainingOutcome& training) {
+    std::string path = folder + "/bathtub.dat";
+    FILE* out = std::fopen(path.c_str(), "w");
+    if (!out) throw std::runtime_error("cannot write " + path);
+    std::fprintf(out, "# strobe_shift_ps ber_log10 (worst lane)\n");
+    double trained = model_case.strobe_shift;
+    for (int step = -60; step <= 60; ++step) {
+        model_case.strobe_shift = trained + step * 5e-12;
+        bq::ErrorRateEstimate estimate = bq::estimate_error_rate(parameters, model_case, training.codes.coarse,
+                                                                 training.codes.fine, training.lanes);
+        std::fprintf(out, "%.1f %.3f\n", step * 5.0, estimate.log10_rate);
+    }
+    std::fclose(out);
+}
+
 int run_model(const bq::LinkParameters& parameters) {
     bq::check_link_parameters(parameters);
     ModeFigure cold[2], woken[2];
@@ -169,6 +186,7 @@ int run_model(const bq::LinkParameters& parameters) {
     print_lane0(parameters, nominal[0]->training);
     print_error_rate(parameters, nominal_case, nominal[0]->training);
     write_trace(bq::environment_or("SIGNOFF_DIR", "."), nominal[0]->training);
+    write_bathtub(bq::environment_or("SIGNOFF_DIR", "."), parameters, nominal_case, nominal[0]->training);
     return 0;
 }
 

@@ -40,3 +40,13 @@ plot runs.'/model/tt/training_trace.dat' using 1:($3*30+$4) with steps title "st
      ''                                   using 1:6 with steps title "trim qe0", \
      ''                                   using 1:7 with steps title "trim qe1", \
      ''                                   using 1:8 with steps title "trim qe2"
+
+# bathtub of the error-rate estimate against a shift of every trained strobe
+set output 'doc/bathtub_tt.png'
+set title "Error-rate estimate against strobe shift at tt (link model, worst lane)"
+set xlabel "shift of every strobe from its trained delay (ps)"
+set ylabel "log10 bit error rate"
+set yrange [-20:0]
+set key default
+plot runs.'/model/tt/bathtub.dat' using 1:2 with lines linewidth 1.5 title "estimate", \
+     -12 with lines dashtype 2 linecolor rgb "black" title "1e-12"

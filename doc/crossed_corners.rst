@@ -503,3 +503,69 @@ the supply range still give about 1.6 to 1, which leaves almost no margin. The d
 needs a longer code slot for the slow crossings. At slow_cold the path delay reaches 3.9 ns, while
 the next code arrives 3.45 ns after each measured edge, so from code 46 of coarse setting 1 the
 testbench reports the edge still in the line and gives no figures.
+
+10. Attempts at a tracking reference
+====================================
+
+The stage current that a 6 ps mean step needs, divided by the kit's MIM corner factor (1.1 at wcs, 0.9
+at bcs), is 262 to 302 uA at all seven corners, so the step follows the unit MIM and nothing else. A
+reference whose current goes as 1/R or as a MOS current cannot follow it, because the kit's wcs
+raises resistors and MIMs together. Replacing part of the constant-gm reference's rppd with rsil to
+cancel its temperature term was estimated from the same needed-current figures to narrow the spread
+from 2.8 to 1 only to 2.3 to 1, so it was not built.
+
+Two references clocked by the strobe were then tried, as attempts 2 and 3 at this miss (attempt 1 is
+the line of section 8). Each charges 96 unit MIMs to vdd/4 through a common-gate device once a strobe
+period, and the packets land on a PMOS diode that is mirrored into the stages' bias. In attempt 3 the
+gate reference of the packet device takes its current from the reference itself rather than from the
+constant-gm. Both were screened with a short testbench of the delay testbench's strobe, loads and codes
+at coarse setting 0, with the codes held until the bias settled. That testbench reproduces the delay
+testbench on the present line at tt within 0.3 ps (220.2 and 213.6 ps against 220.5 and 213.4). The
+screened ranges are given below. They are predictions from held codes, not row figures, and the delay
+testbench itself was not run on either attempt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - attempt
+     - stage current (uA)
+     - early range (ps)
+     - late range (ps)
+   * - tt
+     - 2
+     - 324
+     - 173.3
+     - 172.1
+   * - fast_hot
+     - 2
+     - 337
+     - 132.7, missed
+     - 126.2, missed
+   * - slow_cold
+     - 2
+     - 261
+     - about 264 (step about 8.2 ps, missed)
+     - not read
+   * - ff_wcs
+     - 2
+     - 374
+     - 167.2
+     - 156.5
+   * - fast_hot
+     - 3
+     - 314
+     - 133.9, missed
+     - 130.7, missed
+   * - slow_cold
+     - 3
+     - 320
+     - about 228 (mean step 7.1 ps)
+     - about 202
+
+Both attempts still miss at fast_hot by about 12 %, where the reference current is about 15 % above
+its value at the slow corner, so a temperature term remains in the packet's end voltage. The
+reference also takes 40 to 60 ns to settle from the operating point, longer than the delay testbench
+allows before code 0, and it loses its current while the strobe is stopped in idle, which the 20 ns
+wake preamble would not restore. Neither attempt was taken into the product. The line of section 8
+stays, with its misses at the crossings listed in section 3.

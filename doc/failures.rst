@@ -366,28 +366,36 @@ The misses below are still open after the runs named.
      - miss and what is known
      - next step
    * - lane at slow, drawn rx_cgfe
-     - With the extracted input stage the lane errs after 90 of 127 symbols at slow, in two recorded
-       attempts (commits 1aca041 and de03502, whole sign-off runs). The second gave eyes of 76.6, 70.6
-       and 61.9 mV (low, middle, high) and 0.442 UI. Bank E's high slicer kept 12.9 mV of margin with
-       its threshold 18 mV above its eye's centre, and bank O's high slicer sat 13 mV high. The
-       threshold distance is 0.313 against 0.25. The low and middle slicers are within 6 mV. Read
-       from the lane's waveform, the eyes at the instant are symmetric (upper eye 143.5 to 205.4 mV,
-       lower eye -213.3 to -136.8 mV), and the slicers' common mode (773 mV) matches the threshold
-       runs' (775 mV). What moved is training: the high slicers' trims came out at 20 and 19 against 18
-       and 18 with the schematic input stage, while the low and middle trims stayed. The sequencer
-       centres each outer trim in the error-free window that it finds on the model, so the model's
-       upper eye sits about 18 mV higher than the lane's. The top level at the instant spreads from
-       205 to 305 mV with the pattern, a compression that the model's linear pulse response does not
-       carry.
-     - Compare the model's upper eye with the lane's at slow, and give the model the top level's
-       pattern-dependent compression that the drawn block shows, or the heavy-side common-gate
-       device more headroom, before a third attempt.
+     - With the extracted input stage the lane erred after 90 of 127 symbols at slow in attempts 1 and
+       2 (commits 1aca041 and de03502, whole sign-off runs), with the high slicers 13 and 18 mV above
+       their eyes' centres (threshold distance 0.383, then 0.313). Attempt 3 compared the model's eye
+       with the lane's symbol by symbol at slow. Level 3 read 10 mV high on average in the model, and
+       its lowest samples read 219 and 234 mV against 205 and 220 mV in banks E and O, while the other
+       levels agreed within 5 mV. The whole compression had been taken from the driver's pin levels and
+       applied behind the pulse response, although the slicer levels are evenly spaced, so the top
+       segment of the compression (slope 0.81) squeezed the intersymbol interference of level 3. The
+       characterisation now fits the share of the compression that acts behind the pulse response, in
+       hundredths, for the least error over the data-path run (0 at slow, 0.38 at tt, 0.29 at fast),
+       and the check error at slow fell from 9.6 to 1.9 mV rms. The high trims came out at 18 and 18,
+       and the threshold distance fell to 0.155 at slow (0.092 at tt, 0.104 at fast), which meets its
+       row. The lane at slow still errs after 122 of 127 symbols. At symbol 130 (levels 0 0 0 3 0),
+       bank E's high slicer decided 2 with its input 26 mV above its threshold, because its latch takes
+       480 to 560 ps to rise at slow and the input falls below the threshold within 125 ps of the
+       instant. The model's agreement at fast rose to 18.3 % (limit 20 %), because its outer levels sit
+       8 to 12 mV outside the lane's.
+     - A slicer testbench at slow with the lane's 0 0 0 3 0 input, then a faster rx_slicer decision
+       (stronger regeneration) or a model that samples over the slicer's integration window.
    * - rx_dly, crossed corners
      - The eight-stage line misses its ranges at fast_hot (117.1 and 113.8 ps), its step at ff_wcs
-       (9.38 ps), and passes no strobe at its heaviest settings at slow_cold (Bunquat crossed corners,
-       section 3).
-     - Bias the starved stages so that their current tracks the unit load over supply and temperature
-       as well as process, then rerun the crossed corners.
+       (9.38 ps), and passes no strobe at its heaviest settings at slow_cold (attempt 1, Bunquat
+       crossed corners, section 3). The step follows the unit MIM alone, and no DC reference can follow
+       it because the kit's wcs moves resistors and MIMs together. Attempts 2 and 3 set the stage
+       current from charge packets of unit MIMs clocked by the strobe. Screened with held codes,
+       fast_hot still read 133 and 126 ps, then 134 and 131 ps, while slow_cold improved to about 228
+       and 202 ps in attempt 3 (Bunquat crossed corners, section 10). Neither was taken in.
+     - Remove the temperature term left in the packet's end voltage, make the reference settle within
+       15 ns and hold its bias while the strobe is stopped, then run the delay testbench at the seven
+       corners and the wake testbench.
    * - rx_dly, characterisation
      - Driven by the real strobe in a short run from the operating point, the line read 155 to 182 ps
        slower than in the stepped runs and in the whole lane. The table now joins at the line's

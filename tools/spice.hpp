@@ -7,8 +7,9 @@
 namespace bq {
 
 // Writes the deck and a .spiceinit with the kit's compact models into folder, runs ngspice in
-// batch mode there and throws when it fails or its log reports an error
-void run_ngspice(const std::string& folder, const std::string& name, const std::string& deck);
+// batch mode there and throws when it fails or its log reports an error. Returns the CPU seconds
+// of that run alone, so runs can share a folder and overlap in time.
+double run_ngspice(const std::string& folder, const std::string& name, const std::string& deck);
 
 std::string read_text(const std::string& path);
 std::string environment(const char* name);

@@ -92,7 +92,7 @@ whose levels read 10 % high).
 | ip/tx, ip/rx, ip/ch | one subcircuit a file, and the parents tx_lane, rx_lane, channel and lane |
 | rtl, tb | the logic in SystemVerilog, and its reset test in Icarus |
 | model | the link model around the Verilated logic, and its parameter file |
-| bench | sign-off decks, the block characterisation and the lane, model and logic bench programs |
+| bench | sign-off decks, the block characterisation, the strobe delay program that runs its deck once a coarse setting, and the lane, model and logic bench programs |
 | tools | measurement library (PRBS7Q, waveform tables, eye, level ratio, channel check) and the finger merge of extracted netlists |
 | tests | tests of the tools, the model and the characterisation; planted faults; tests/cases holds inputs the project writes |
 | layout | the layout script of rx_cgfe and the plot of a drawn block |
