@@ -20,7 +20,7 @@ MODEL_LIB      := $(BUILD)/lib/libbqmodel.a
 MODEL_FLAGS    := -Imodel -Itools -Ibench -isystem $(VERILATED) -isystem $(VERILATOR_ROOT)/include \
                   -isystem $(VERILATOR_ROOT)/include/vltstd
 
-.PHONY: all setup layout layout-plot test check lane signoff pending plots channel-plot crossed-corners model-levels-check clean
+.PHONY: all setup layout layout-plot flow test check lane signoff pending plots channel-plot crossed-corners model-levels-check clean
 
 all: $(BUILD)/bin/lane_bench $(BUILD)/bin/channel_check $(BUILD)/bin/netlist_merge $(BUILD)/test/test_tools \
      $(BUILD)/test/test_netlist_merge $(BUILD)/bin/model_bench $(BUILD)/bin/logic_bench $(BUILD)/test/test_model \
@@ -145,6 +145,11 @@ test: all
 	$(BUILD)/test/test_model tests/cases
 	$(BUILD)/test/test_characterise tests/cases
 	bash tests/cases/channel_check_test.sh $(BUILD)/bin/channel_check
+	$(PYTHON_EXE) tests/flow/test_figures.py
+
+# The logic through the OpenROAD flow, outside sign-off (signoff runs it as the flow bench)
+flow:
+	flow/run.sh
 
 pending:
 	@echo "signoff/pending: open rows"

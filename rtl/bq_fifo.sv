@@ -2,12 +2,13 @@
 // bq_fifo.sv : 8-deep Gray-pointer FIFO, two read ports
 // ------------------------------------------------------------------
 module bq_fifo #(
-    parameter int WIDTH = 8
+    parameter int WIDTH  = 8,
+    parameter int GROUPS = 1
 ) (
     // strobe domain
     input  logic             write_clk,
     input  logic             write_rst_n,
-    input  logic             write,
+    input  logic             write,            // write_data is taken two edges later
     input  logic [WIDTH-1:0] write_data,
 
     // word clock domain
@@ -19,27 +20,58 @@ module bq_fifo #(
     output logic [3:0]       occupancy         // as seen through the synchroniser
 );
 
-    logic [WIDTH-1:0] memory [0:7];
+    localparam int GROUP_WIDTH = WIDTH / GROUPS;     // the last group takes the remainder
 
     // ==============================================================
     // Write side
     // ==============================================================
 
-    logic [7:0] write_ring;
+    logic [7:0] write_ring, armed;
     logic [3:0] write_binary, write_gray;
+    logic       written, landed;
+    logic [1:0]       even_address, odd_address;
+    logic [WIDTH-1:0] even_entry, odd_entry;
+
+    // The request comes two edges ahead. The slot is armed at the first, and every group of bits
+    // takes its own copy of the armed slot at the second, so no load at the strobe rate passes a
+    // gate or drives more than its own group.
+    for (genvar g = 0; g < GROUPS; g++) begin : group
+        localparam int LOW  = g * GROUP_WIDTH;
+        localparam int HIGH = g == GROUPS - 1 ? WIDTH : LOW + GROUP_WIDTH;
+
+        logic [7:0]          load;
+        logic [HIGH-LOW-1:0] memory [0:7];
+
+        bq_load_copy copy (.clk(write_clk), .d(armed), .q(load));
+
+        // No reset on the memory. An entry is read only after its pointer has passed, and the
+        // reset tree of the strobe domain stays a few flops wide.
+        always_ff @(posedge write_clk)
+            for (int i = 0; i < 8; i++)
+                if (load[i]) memory[i] <= write_data[HIGH-1:LOW];
+
+        // Even and odd entries sit in separate banks, so the two ports cost one 8:1 mux between them.
+        assign even_entry[HIGH-1:LOW] = memory[{even_address, 1'b0}];
+        assign odd_entry[HIGH-1:LOW]  = memory[{odd_address, 1'b1}];
+    end
 
     always_ff @(posedge write_clk or negedge write_rst_n)
         if (!write_rst_n) begin
+            written      <= 1'b0;
+            landed       <= 1'b0;
+            armed        <= '0;
             write_ring   <= 8'b0000_0001;
             write_binary <= '0;
             write_gray   <= '0;
-            for (int i = 0; i < 8; i++) memory[i] <= '0;
-        end else if (write) begin
-            for (int i = 0; i < 8; i++)
-                if (write_ring[i]) memory[i] <= write_data;
-            write_ring   <= {write_ring[6:0], write_ring[7]};
-            write_binary <= write_binary + 4'd1;
-            write_gray   <= (write_binary + 4'd1) ^ ((write_binary + 4'd1) >> 1);
+        end else begin
+            written <= write;
+            landed  <= written;
+            armed   <= write ? write_ring : 8'b0;
+            if (write) write_ring <= {write_ring[6:0], write_ring[7]};
+            if (landed) begin
+                write_binary <= write_binary + 4'd1;
+                write_gray   <= (write_binary + 4'd1) ^ ((write_binary + 4'd1) >> 1);
+            end
         end
 
     // ==============================================================
@@ -47,8 +79,6 @@ module bq_fifo #(
     // ==============================================================
 
     logic [3:0] write_gray_seen, write_seen, read_binary;
-    logic [1:0] even_address, odd_address;
-    logic [WIDTH-1:0] even_entry, odd_entry;
 
     bq_sync #(.WIDTH(4)) write_pointer_sync (
         .clk(read_clk), .rst_n(read_rst_n), .d(write_gray), .q(write_gray_seen));
@@ -58,11 +88,8 @@ module bq_fifo #(
 
     assign occupancy = write_seen - read_binary;
 
-    // Even and odd entries sit in separate banks, so the two ports cost one 8:1 mux between them.
     assign odd_address  = read_binary[2:1];
     assign even_address = read_binary[2:1] + {1'b0, read_binary[0]};
-    assign even_entry   = memory[{even_address, 1'b0}];
-    assign odd_entry    = memory[{odd_address, 1'b1}];
     assign first        = read_binary[0] ? odd_entry  : even_entry;
     assign second       = read_binary[0] ? even_entry : odd_entry;
 

@@ -45,48 +45,55 @@ module bq_rx_deser #(
     // Strobe domain: capture and 1:8 per bank
     // ==============================================================
 
-    logic [LANES*6-1:0] history [0:8];
+    logic [LANES*6-1:0] history [0:9];
     logic [ENTRY-1:0]   entry;
     logic               run_seen;
-    logic [1:0]         epoch_seen, tag;
-    logic [2:0]         count;
-    logic               write;
+    logic [1:0]         epoch_seen, tag, tag_late;
+    logic [2:0]         count, count_next;
+    logic               due, write, write_request;
 
     bq_sync #(.WIDTH(3)) strobe_sync (
         .clk(sclk), .rst_n(sclk_rst_n), .d({divider_run, epoch}), .q({run_seen, epoch_seen}));
 
-    always_ff @(posedge sclk or negedge sclk_rst_n)
-        if (!sclk_rst_n)
-            for (int i = 0; i <= 8; i++) history[i] <= '0;
-        else begin
-            history[0] <= rx_q;
-            for (int i = 1; i <= 8; i++) history[i] <= history[i-1];
-        end
+    // No reset on the history, whose first periods are never written to the FIFO.
+    always_ff @(posedge sclk) begin
+        history[0] <= rx_q;
+        for (int i = 1; i <= 9; i++) history[i] <= history[i-1];
+    end
 
-    // Entry symbol k in line order. Bank slip 1 starts the entry one symbol earlier, on bank O.
+    // Entry symbol k in line order. The FIFO takes the entry one period after the last symbol's
+    // period, so the entry starts one stage deep. Bank slip 1 starts it one symbol earlier, on bank O.
     always_comb
         for (int lane = 0; lane < LANES; lane++)
             for (int i = 0; i < 8; i++) begin
                 if (bank_slip) begin
-                    entry[lane*48 + 6*i     +: 3] = history[8-i][lane*6 + 3 +: 3];
-                    entry[lane*48 + 6*i + 3 +: 3] = history[7-i][lane*6     +: 3];
+                    entry[lane*48 + 6*i     +: 3] = history[9-i][lane*6 + 3 +: 3];
+                    entry[lane*48 + 6*i + 3 +: 3] = history[8-i][lane*6     +: 3];
                 end else begin
-                    entry[lane*48 + 6*i     +: 3] = history[7-i][lane*6     +: 3];
-                    entry[lane*48 + 6*i + 3 +: 3] = history[7-i][lane*6 + 3 +: 3];
+                    entry[lane*48 + 6*i     +: 3] = history[8-i][lane*6     +: 3];
+                    entry[lane*48 + 6*i + 3 +: 3] = history[8-i][lane*6 + 3 +: 3];
                 end
             end
 
     // The divider holds while the run request is low. Word slip moves the write by whole strobe
-    // periods; both slips are changed only while the divider is held.
+    // periods; both slips are changed only while the divider is held. The count is compared a
+    // period early, because the request fans out to every group's loads at the strobe rate.
+    assign count_next    = run_seen ? count + 3'd1 : count;
+    assign write_request = run_seen && due;
+
     always_ff @(posedge sclk or negedge sclk_rst_n)
         if (!sclk_rst_n) begin
-            count <= '0;
-            write <= 1'b0;
-            tag   <= '0;
+            count    <= '0;
+            due      <= 1'b0;
+            write    <= 1'b0;
+            tag      <= '0;
+            tag_late <= '0;
         end else begin
-            if (run_seen) count <= count + 3'd1;
-            write <= run_seen && count == word_slip;
+            count    <= count_next;
+            due      <= count_next == word_slip;
+            write    <= write_request;
             if (write) tag <= epoch_seen;
+            tag_late <= tag;
         end
 
     // ==============================================================
@@ -97,8 +104,8 @@ module bq_rx_deser #(
     logic [1:0]       read_count;
     logic             go, reading_line;
 
-    bq_fifo #(.WIDTH(ENTRY + 2)) fifo (
-        .write_clk(sclk), .write_rst_n(sclk_rst_n), .write(write), .write_data({tag, entry}),
+    bq_fifo #(.WIDTH(ENTRY + 2), .GROUPS(LANES * 3)) fifo (
+        .write_clk(sclk), .write_rst_n(sclk_rst_n), .write(write_request), .write_data({tag_late, entry}),
         .read_clk(wclk), .read_rst_n(wclk_rst_n), .read_count(read_count),
         .first(first), .second(second), .occupancy(occupancy));
 

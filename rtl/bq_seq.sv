@@ -168,6 +168,11 @@ module bq_seq #(
         return index;
     endfunction
 
+    // The epoch crosses into the strobe domain, so it leaves here in Gray code from a flop.
+    function automatic logic [1:0] gray2(input logic [1:0] value);
+        return value ^ {1'b0, value[1]};
+    endfunction
+
     // ==============================================================
     // States
     // ==============================================================
@@ -347,7 +352,6 @@ module bq_seq #(
     assign stall       = marker_good && marker_swapped;
     assign check       = state == ST_CHECK && line_valid;
     assign check_repeated = mode_half && !tx_wide;
-    assign epoch_gray  = epoch ^ {1'b0, epoch[1]};
     assign tx_accept   = state == ST_READY && tx_ready && tx_valid;
     assign alternate_phase = middle_pass;
     assign count_errors = state == ST_COARSE || state == ST_TAP || state == ST_OUTER || state == ST_FINE;
@@ -605,6 +609,7 @@ module bq_seq #(
             waking          <= 1'b0;
             wake_pending    <= 1'b0;
             epoch           <= '0;
+            epoch_gray      <= '0;
             arm             <= 1'b0;
             entries_wanted  <= ENTRIES_SAR;
             sar_step        <= '0;
@@ -763,12 +768,14 @@ module bq_seq #(
                     ST_OFFSET, ST_MIDDLE: begin
                         if (timer == 16'd0 && sar_step == 3'd0) begin
                             epoch <= epoch + 2'd1;
+                            epoch_gray <= gray2(epoch + 2'd1);
                             arm   <= 1'b1;
                             entries_wanted <= ENTRIES_SAR;
                         end else if (measure_done) begin
                             if (sar_step < 3'd5) begin
                                 sar_step <= sar_step + 3'd1;
                                 epoch <= epoch + 2'd1;
+                                epoch_gray <= gray2(epoch + 2'd1);
                                 arm   <= 1'b1;
                             end else if (saturated != '0) begin
                                 // A trim at either rail without a crossing is never taken as converged.
@@ -804,6 +811,7 @@ module bq_seq #(
                         if (sweep_issue) begin
                             step_value[epoch + 2'd1] <= step_value_now;
                             epoch  <= epoch + 2'd1;
+                            epoch_gray <= gray2(epoch + 2'd1);
                             issued <= issued + 8'd1;
                             if (issued == 8'd0) arm <= 1'b1;
                             case (state)
@@ -829,6 +837,7 @@ module bq_seq #(
                             timer <= '0;
                             if (sweep_last && !sweep_closed) begin
                                 epoch <= epoch + 2'd1;
+                                epoch_gray <= gray2(epoch + 2'd1);
                                 sweep_closed <= 1'b1;
                             end
                         end
