@@ -117,13 +117,15 @@ double monotone_cubic(const std::vector<std::pair<double, double>>& points, doub
 // Compression
 // ------------------------------------------------------------------
 
-Compression::Compression(const std::array<double, 4>& transmit, const std::array<double, 4>& settled) {
+Compression::Compression(const std::array<double, 4>& transmit, const std::array<double, 4>& settled, double after)
+    : after_(after) {
     for (int a = 1; a < 4; ++a)
         if (!(transmit[a] > transmit[a - 1]) || !(settled[a] > settled[a - 1]))
             throw std::runtime_error("levels do not rise with the symbol");
+    if (!(after >= 0 && after <= 1)) throw std::invalid_argument("compression share after the pulse must lie in 0 to 1");
     double scale = (settled[2] - settled[1]) / (transmit[2] - transmit[1]);
     for (int a = 0; a < 4; ++a) {
-        drive_[a] = scale * transmit[a];
+        drive_[a] = settled[a] + after * (scale * transmit[a] - settled[a]);
         level_[a] = settled[a];
     }
 
@@ -264,6 +266,20 @@ FitError fit_error(const SymbolRecord& record, const Compression& g, const Pulse
         }
     error.rms = std::sqrt(error.rms / count);
     return error;
+}
+
+SplitFit fit_compression_split(const SymbolRecord& record, const std::array<double, 4>& transmit,
+                               const std::array<double, 4>& settled, double start, int span, int samples_a_ui,
+                               int first, int last) {
+    SplitFit best;
+    best.error.rms = std::numeric_limits<double>::infinity();
+    for (int hundredths = 0; hundredths <= 100; ++hundredths) {
+        Compression g(transmit, settled, hundredths / 100.0);
+        auto fit = fit_pulse(record, g, start, span, samples_a_ui, first, last);
+        auto error = fit_error(record, g, fit, first, last, false);
+        if (error.rms < best.error.rms) best = SplitFit{g.after(), fit, error};
+    }
+    return best;
 }
 
 // ------------------------------------------------------------------
@@ -651,11 +667,7 @@ void run_data_path(Context& context) {
         figure("char_pins_level" + std::to_string(a) + "_mv", transmit[a] * 1e3, "%.2f");
     }
 
-    measure::Compression g(transmit, settled);
-    for (int a = 0; a < 4; ++a) figure("char_drive" + std::to_string(a) + "_mv", g.drive()[a] * 1e3, "%.2f");
-    figure("char_compression_outer", (settled[3] - settled[0]) / (g.drive()[3] - g.drive()[0]), "%.4f");
-
-    // pulse and its fit
+    // pulse, and the share of the compression behind it
     measure::SymbolRecord record;
     record.levels = levels;
     record.first_launch = launch(0);
@@ -663,9 +675,23 @@ void run_data_path(Context& context) {
     record.time = time;
     record.value = slicer;
     int fit_rows_first = balanced_symbols + pulse_span - 1, fit_rows_last = fit_first + fit_symbols;
-    auto fit = measure::fit_pulse(record, g, pulse_start, pulse_span, samples_a_ui, fit_rows_first, fit_rows_last);
-    auto fitted = measure::fit_error(record, g, fit, fit_rows_first, fit_rows_last, false);
+    auto split = measure::fit_compression_split(record, transmit, settled, pulse_start, pulse_span, samples_a_ui,
+                                                fit_rows_first, fit_rows_last);
+    measure::Compression g(transmit, settled, split.after);
+    const auto& fit = split.fit;
+    const auto& fitted = split.error;
     auto checked = measure::fit_error(record, g, fit, fit_rows_last, symbols, false);
+    for (int a = 0; a < 4; ++a) figure("char_drive" + std::to_string(a) + "_mv", g.drive()[a] * 1e3, "%.2f");
+    figure("char_compression_outer", (settled[3] - settled[0]) / (g.drive()[3] - g.drive()[0]), "%.4f");
+    figure("char_compression_after", split.after, "%.2f");
+
+    // whole compression behind the pulse, for comparison
+    measure::Compression behind(transmit, settled);
+    auto behind_fit = measure::fit_pulse(record, behind, pulse_start, pulse_span, samples_a_ui, fit_rows_first,
+                                         fit_rows_last);
+    auto behind_checked = measure::fit_error(record, behind, behind_fit, fit_rows_last, symbols, false);
+    figure("char_check_rms_behind_mv", behind_checked.rms * 1e3, "%.3f");
+    figure("char_check_worst_behind_mv", behind_checked.worst * 1e3, "%.3f");
     double constant = 0;
     for (double c : fit.constant) constant = std::max(constant, std::fabs(c));
     double peak = *std::max_element(fit.pulse.begin(), fit.pulse.end());

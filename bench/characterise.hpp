@@ -43,17 +43,24 @@ double sample(const std::vector<double>& time, const std::vector<double>& value,
 // ------------------------------------------------------------------
 
 // g is a monotone cubic through the settled points (drive[a], level[a]), continued straight beyond
-// them. drive is the driver's level at its pins, scaled so that g has unit slope between the inner
-// levels.
+// them. The driver's level at its pins, scaled so that g has unit slope between the inner levels,
+// gives the whole compression. The share after of it acts on the summed response and the rest on
+// each symbol's own level ahead of the pulse:
+//
+//     drive[a] = level[a] + after * (scale * transmit[a] - level[a])
+//
+// so after = 1 puts all of it behind the pulse, and after = 0 leaves g a straight line of unit slope.
 class Compression {
 public:
-    Compression(const std::array<double, 4>& transmit, const std::array<double, 4>& settled);
+    Compression(const std::array<double, 4>& transmit, const std::array<double, 4>& settled, double after = 1);
     double apply(double x) const;
     double invert(double v) const;
+    double after() const { return after_; }
     const std::array<double, 4>& drive() const { return drive_; }
     std::vector<std::pair<double, double>> table(int points, double margin) const;
 
 private:
+    double after_ = 1;
     std::array<double, 4> drive_{}, level_{}, slope_{};
 };
 
@@ -79,6 +86,17 @@ PulseFit fit_pulse(const SymbolRecord& record, const Compression& g, double star
 struct FitError { double rms = 0, worst = 0; };
 FitError fit_error(const SymbolRecord& record, const Compression& g, const PulseFit& fit, int first, int last,
                    bool with_constant);
+
+// Share of the compression behind the pulse, in hundredths from 0 to 1, with the least rms error
+// over the fitted rows [first, last)
+struct SplitFit {
+    double after = 1;
+    PulseFit fit;
+    FitError error;
+};
+SplitFit fit_compression_split(const SymbolRecord& record, const std::array<double, 4>& transmit,
+                               const std::array<double, 4>& settled, double start, int span, int samples_a_ui,
+                               int first, int last);
 
 // ------------------------------------------------------------------
 // Decisions

@@ -146,6 +146,41 @@ void test_pulse_fit() {
           "pulse fit: a record that ends early throws");
 }
 
+void test_compression_split() {
+    // outer levels compressed by about a tenth, as the slow corner shows
+    const std::array<double, 4> transmit = {-0.150, -0.050, 0.050, 0.152}, settled = {-0.300, -0.110, 0.110, 0.290};
+    Compression straight(transmit, settled, 0.0);
+    bool identity = true;
+    for (double x = -0.4; x <= 0.4; x += 0.01) identity = identity && near(straight.apply(x), x, 1e-12);
+    check(identity, "split: nothing behind the pulse leaves g straight, of unit slope");
+    Compression half(transmit, settled, 0.5);
+    check(near(half.drive()[3], 0.5 * (0.290 + 2.2 * 0.152), 1e-12) && near(half.drive()[1], -0.110, 1e-12),
+          "split: half of it behind the pulse puts the drive midway");
+    check(throws([&] { Compression(transmit, settled, 1.5); }) && throws([&] { Compression(transmit, settled, -0.1); }),
+          "split: a share outside 0 to 1 throws");
+
+    int first = span - 1;
+    auto recovered = [&](double after) {
+        auto s = synthetic_run(Compression(transmit, settled, after), 1.0);
+        int last = static_cast<int>(s.record.levels.size()) - 8;
+        return fit_compression_split(s.record, transmit, settled, s.start, span, per_ui, first, last);
+    };
+    for (double after : {0.0, 0.5, 1.0}) {
+        auto split = recovered(after);
+        check(near(split.after, after, 0.03) && split.error.rms < 1e-3,
+              "split: a known share of " + std::to_string(after) + " recovered (" + std::to_string(split.after) + ")");
+    }
+    check(recovered(0.25).after < 0.4 && recovered(0.5).after > 0.4, "split: a quarter is told from a half");
+
+    // an inverted run fits at no share
+    auto inverted = synthetic_run(Compression(transmit, settled, 0.5), -1.0);
+    int last = static_cast<int>(inverted.record.levels.size()) - 8;
+    auto wrong = fit_compression_split(inverted.record, transmit, settled, inverted.start, span, per_ui, first, last);
+    check(wrong.error.rms > 0.02, "split: an inverted run shows as a large error");
+    check(throws([&] { fit_compression_split(inverted.record, transmit, settled, inverted.start, span, per_ui, 2, last); }),
+          "split: rows before the symbols throw");
+}
+
 // ==================================================================
 // Flips
 // ==================================================================
@@ -313,6 +348,7 @@ int main(int argc, char** argv) {
     try {
         test_compression();
         test_pulse_fit();
+        test_compression_split();
         test_flip();
         test_transitions();
         test_stepped();
