@@ -353,6 +353,29 @@ These failures were met while the logic and the link model were built and closed
        (264 and 387 ps).
      - Each launch is checked against the ck400 edge at tx_clkbuf's input, each stage within a UI.
 
+   * - bq_rx_deser, bq_fifo, flow (attempt 1)
+     - In the first flow run the strobe domain missed setup by 1.79 ns before the tree. The FIFO's
+       write enable reached about 1,540 sinks through a comparator and ten buffer levels, and the
+       strobe-domain reset reached about 7,000 flip-flops.
+     - The history and the FIFO memory lost their reset, the compare of the count moved a period ahead,
+       and each lane's group of FIFO bits took its own copy of the slot loads, kept apart in synthesis
+       (SYNTH_KEEP_MODULES). The epoch leaves the sequencer in Gray code from a flip-flop. The logic
+       bench printed the same figures. With the full-effort flow the run reached -0.777 ns of setup
+       and -0.092 ns of hold after global routing, and detailed routing was stopped in its first
+       iteration at 22,330 markers.
+   * - bq_fifo, flow (attempt 2)
+     - The request still passed a gate and fanned out to 16 copies within one strobe period.
+     - The slot is armed one period ahead in eight flip-flops and copied into 48 groups of 16 bits,
+       with the core at 70 % and tree buffers every 200 um. After the tree, setup was -0.466 ns at
+       slow (+0.266 ns at fast) and hold -0.055 ns at fast. The worst path was the armed slot's
+       48-way buffer tree (0.7 ns) with 0.37 ns of clock skew, in a strobe-domain tree 2.1 to 2.5 ns
+       deep. The slow library needs 0.28 to 0.37 ns of setup, so a stage has about 0.6 ns.
+   * - bq_fifo, flow (attempt 3)
+     - The copies of attempt 2 still needed three buffer levels across the block.
+     - A relay stage of six copies sits between the armed slot and the 48 group copies, so no load
+       at the strobe rate drives more than eight flip-flops or its own group. The entry is taken two
+       stages deeper in the history. The flow of the sign-off run carries this attempt.
+
 6. Open misses
 ==============
 

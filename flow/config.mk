@@ -22,7 +22,9 @@ export BQ_SDC             = $(SDC_FILE)
 # Each group's copy of the FIFO slot loads is the same register, so synthesis would merge them.
 # The frontend names every instance's module apart.
 BQ_GROUPS                 = $(shell seq 0 47)
-export SYNTH_KEEP_MODULES = $(foreach group,$(BQ_GROUPS),bq_load_copy$$bq_top.deserialiser.fifo.group[$(group)].copy)
+BQ_RELAYS                 = $(shell seq 0 5)
+export SYNTH_KEEP_MODULES = $(foreach group,$(BQ_GROUPS),bq_load_copy$$bq_top.deserialiser.fifo.group[$(group)].copy) \
+                            $(foreach relay,$(BQ_RELAYS),bq_load_copy$$bq_top.deserialiser.fifo.relays[$(relay)].copy)
 
 # The platform takes ABC's target from the first period in the SDC, which is a variable
 # there. 5 ns is the serialiser clock. The strobe domain is a gate or two deep, and its

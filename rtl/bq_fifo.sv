@@ -8,7 +8,7 @@ module bq_fifo #(
     // strobe domain
     input  logic             write_clk,
     input  logic             write_rst_n,
-    input  logic             write,            // write_data is taken two edges later
+    input  logic             write,            // write_data is taken three edges later
     input  logic [WIDTH-1:0] write_data,
 
     // word clock domain
@@ -28,13 +28,21 @@ module bq_fifo #(
 
     logic [7:0] write_ring, armed;
     logic [3:0] write_binary, write_gray;
-    logic       written, landed;
+    logic       written, relayed, landed;
     logic [1:0]       even_address, odd_address;
     logic [WIDTH-1:0] even_entry, odd_entry;
 
-    // The request comes two edges ahead. The slot is armed at the first, and every group of bits
-    // takes its own copy of the armed slot at the second, so no load at the strobe rate passes a
-    // gate or drives more than its own group.
+    // The request comes three edges ahead. The slot is armed at the first, relayed to each eighth
+    // of the groups at the second, and taken by every group's own copy at the third, so no load at
+    // the strobe rate passes a gate or drives more than eight flops or its own group.
+    localparam int RELAYS = (GROUPS + 7) / 8;
+
+    logic [7:0] relay [0:RELAYS-1];
+
+    for (genvar r = 0; r < RELAYS; r++) begin : relays
+        bq_load_copy copy (.clk(write_clk), .d(armed), .q(relay[r]));
+    end
+
     for (genvar g = 0; g < GROUPS; g++) begin : group
         localparam int LOW  = g * GROUP_WIDTH;
         localparam int HIGH = g == GROUPS - 1 ? WIDTH : LOW + GROUP_WIDTH;
@@ -42,7 +50,7 @@ module bq_fifo #(
         logic [7:0]          load;
         logic [HIGH-LOW-1:0] memory [0:7];
 
-        bq_load_copy copy (.clk(write_clk), .d(armed), .q(load));
+        bq_load_copy copy (.clk(write_clk), .d(relay[g / 8]), .q(load));
 
         // No reset on the memory. An entry is read only after its pointer has passed, and the
         // reset tree of the strobe domain stays a few flops wide.
@@ -58,6 +66,7 @@ module bq_fifo #(
     always_ff @(posedge write_clk or negedge write_rst_n)
         if (!write_rst_n) begin
             written      <= 1'b0;
+            relayed      <= 1'b0;
             landed       <= 1'b0;
             armed        <= '0;
             write_ring   <= 8'b0000_0001;
@@ -65,7 +74,8 @@ module bq_fifo #(
             write_gray   <= '0;
         end else begin
             written <= write;
-            landed  <= written;
+            relayed <= written;
+            landed  <= relayed;
             armed   <= write ? write_ring : 8'b0;
             if (write) write_ring <= {write_ring[6:0], write_ring[7]};
             if (landed) begin

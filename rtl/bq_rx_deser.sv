@@ -45,10 +45,10 @@ module bq_rx_deser #(
     // Strobe domain: capture and 1:8 per bank
     // ==============================================================
 
-    logic [LANES*6-1:0] history [0:9];
+    logic [LANES*6-1:0] history [0:10];
     logic [ENTRY-1:0]   entry;
     logic               run_seen;
-    logic [1:0]         epoch_seen, tag, tag_late;
+    logic [1:0]         epoch_seen, tag, tag_late, tag_later;
     logic [2:0]         count, count_next;
     logic               due, write, write_request;
 
@@ -58,20 +58,20 @@ module bq_rx_deser #(
     // No reset on the history, whose first periods are never written to the FIFO.
     always_ff @(posedge sclk) begin
         history[0] <= rx_q;
-        for (int i = 1; i <= 9; i++) history[i] <= history[i-1];
+        for (int i = 1; i <= 10; i++) history[i] <= history[i-1];
     end
 
-    // Entry symbol k in line order. The FIFO takes the entry one period after the last symbol's
-    // period, so the entry starts one stage deep. Bank slip 1 starts it one symbol earlier, on bank O.
+    // Entry symbol k in line order. The FIFO takes the entry two periods after the last symbol's
+    // period, so the entry starts two stages deep. Bank slip 1 starts it one symbol earlier, on bank O.
     always_comb
         for (int lane = 0; lane < LANES; lane++)
             for (int i = 0; i < 8; i++) begin
                 if (bank_slip) begin
-                    entry[lane*48 + 6*i     +: 3] = history[9-i][lane*6 + 3 +: 3];
-                    entry[lane*48 + 6*i + 3 +: 3] = history[8-i][lane*6     +: 3];
+                    entry[lane*48 + 6*i     +: 3] = history[10-i][lane*6 + 3 +: 3];
+                    entry[lane*48 + 6*i + 3 +: 3] = history[9-i][lane*6     +: 3];
                 end else begin
-                    entry[lane*48 + 6*i     +: 3] = history[8-i][lane*6     +: 3];
-                    entry[lane*48 + 6*i + 3 +: 3] = history[8-i][lane*6 + 3 +: 3];
+                    entry[lane*48 + 6*i     +: 3] = history[9-i][lane*6     +: 3];
+                    entry[lane*48 + 6*i + 3 +: 3] = history[9-i][lane*6 + 3 +: 3];
                 end
             end
 
@@ -83,17 +83,19 @@ module bq_rx_deser #(
 
     always_ff @(posedge sclk or negedge sclk_rst_n)
         if (!sclk_rst_n) begin
-            count    <= '0;
-            due      <= 1'b0;
-            write    <= 1'b0;
-            tag      <= '0;
-            tag_late <= '0;
+            count     <= '0;
+            due       <= 1'b0;
+            write     <= 1'b0;
+            tag       <= '0;
+            tag_late  <= '0;
+            tag_later <= '0;
         end else begin
-            count    <= count_next;
-            due      <= count_next == word_slip;
-            write    <= write_request;
+            count     <= count_next;
+            due       <= count_next == word_slip;
+            write     <= write_request;
             if (write) tag <= epoch_seen;
-            tag_late <= tag;
+            tag_late  <= tag;
+            tag_later <= tag_late;
         end
 
     // ==============================================================
@@ -105,7 +107,7 @@ module bq_rx_deser #(
     logic             go, reading_line;
 
     bq_fifo #(.WIDTH(ENTRY + 2), .GROUPS(LANES * 3)) fifo (
-        .write_clk(sclk), .write_rst_n(sclk_rst_n), .write(write_request), .write_data({tag_late, entry}),
+        .write_clk(sclk), .write_rst_n(sclk_rst_n), .write(write_request), .write_data({tag_later, entry}),
         .read_clk(wclk), .read_rst_n(wclk_rst_n), .read_count(read_count),
         .first(first), .second(second), .occupancy(occupancy));
 
