@@ -156,6 +156,46 @@ DRAM side and then gates the driver tails and the slicer clocks, keeping bias an
 2-word strobe preamble and a marker word, releases the strobe-domain divider a fixed number of strobe
 edges later and checks 16 words in lockstep.
 
+The logic goes through the kit's stock OpenROAD flow (``make flow``, flow/run.sh with flow/config.mk),
+timed at the slow and fast library corners (1.08 V and 125 C, 1.32 V and -40 C) with a 5 % derate early
+and late. The constraints (flow/bq_top.sdc) are listed below. Each crossing between the strobe domain
+and the word clock is bounded by set_max_delay without clock latency, with its hold check cut, and
+port budgets count from the mean clock arrival once the tree is built.
+
+.. list-table::
+   :header-rows: 1
+
+   * - clock or path
+     - constraint
+   * - wclk
+     - 10 ns (full rate)
+   * - clk200, rising edges on wclk's
+     - 5 ns
+   * - sclk, strobe capture and FIFO write side
+     - 1.25 ns
+   * - Gray write pointer and run request with Gray epoch, into the first synchroniser stage
+     - 1.25 ns
+   * - FIFO memory to the word clock, bank and word slips to the strobe domain
+     - 10 ns
+   * - rst_n to the three reset synchronisers
+     - 2.5 ns
+   * - ports
+     - 20 % of the period outside, 5 % for hold on inputs
+
+The FIFO's write side runs on the strobe clock, where a count of eight strobe periods loads one entry,
+so the design has no divided clock. The load of each slot is armed three strobe periods ahead and
+passes a relay stage of six copies to 48 group copies, each of which loads 16 bits of every entry, so no
+load at the strobe rate passes a gate or drives more than eight flip-flops or its own group. The history
+and the FIFO memory carry no reset.
+
+The logic misses its flow rows. In the flow bench of the clean-clone sign-off run of commit 9a1ec51,
+read after the clock tree from the bench's own run, setup slack was -0.365 ns at slow (the crossing
+from wclk to clk200, whose trees differ by about 2 ns of insertion delay), -0.278 ns inside the strobe
+domain and +0.511 ns at fast, and hold slack was -0.069 ns at fast and -0.082 ns at slow. The bench ran
+on one thread and timed out in global routing, so no routing violations were counted. The three
+attempts and their figures are in Bunquat design failures, section 5, and the rows stand in
+``signoff/pending``.
+
 5. Registers
 ============
 
@@ -279,7 +319,7 @@ The register port runs on the word clock with an 8-bit address and 16-bit data, 
 ====================
 
 Training and wake times come from the link model at each corner (model bench, in the clean-clone
-sign-off run of commit e423212). The model takes its parameters from block runs at the same corner, on
+sign-off run of commit 9a1ec51). The model takes its parameters from block runs at the same corner, on
 the extracted rx_cgfe and the schematics of the other blocks, and states its noise and jitter (1 mV rms at the slicer input, 2 ps rms of clock jitter, +-20 ps
 of lane skew and 20 mV rms of untrimmed slicer offset on lanes 1 to 15). The word clocks of each phase
 of a cold training at full rate are given below.
@@ -332,9 +372,9 @@ of a cold training at full rate are given below.
      - 28
      - 28
    * - error-rate estimate, log10
-     - -5.1
-     - -58.5
-     - -90.7
+     - -13.2
+     - -70.5
+     - -107.3
 
 A training trace of lane 0 at tt (codes against word clocks, model bench of the same run) is plotted
 below.
@@ -402,7 +442,7 @@ The lane bench runs the transistor lane with lane 0's trained codes through pads
 PRBS7Q symbols (8 ahead, 127 checked, 17 behind). rx_cgfe is its extracted layout (capacitance only,
 parallel fingers merged) behind the wire resistances of section 10, and the other blocks are
 schematics with estimated wire loads. Its figures at each corner, from the clean-clone sign-off run of
-commit e423212, are given below.
+commit 9a1ec51, are given below.
 
 .. list-table::
    :header-rows: 1
@@ -412,7 +452,7 @@ commit e423212, are given below.
      - tt
      - fast
    * - error-free symbols of 127
-     - 90
+     - 122
      - 127
      - 127
    * - bits simulated
@@ -425,40 +465,40 @@ commit e423212, are given below.
      - 9
    * - smallest eye height (mV)
      - 61.9
-     - 73.0
-     - 83.8
+     - 72.9
+     - 84.1
    * - smallest eye width (UI)
      - 0.442
      - 0.474
      - 0.488
    * - bank E eye (mV, UI)
      - 61.9, 0.447
-     - 92.5, 0.514
-     - 83.8, 0.488
+     - 92.4, 0.513
+     - 84.1, 0.488
    * - bank O eye (mV, UI)
      - 83.2, 0.495
-     - 73.0, 0.474
-     - 105.9, 0.536
+     - 72.9, 0.474
+     - 106.3, 0.532
    * - bank spacing (ps)
      - 632.3
-     - 621.5
+     - 621.4
      - 629.6
    * - model's eye height (mV)
-     - 57.9
-     - 80.9
-     - 94.6
+     - 68.3
+     - 81.6
+     - 99.4
    * - model agreement (%)
-     - 6.6
-     - 10.8
-     - 12.8
+     - 10.2
+     - 11.9
+     - 18.3
    * - instant distance (ps, over model width)
-     - 8.5, 0.034
-     - 13.0, 0.044
-     - 16.0, 0.053
+     - 8.5, 0.030
+     - 12.5, 0.042
+     - 17.0, 0.054
    * - threshold distance (mV, over model height)
-     - 18.1, 0.313
-     - 10.1, 0.125
-     - 16.6, 0.175
+     - 10.6, 0.155
+     - 7.5, 0.092
+     - 10.4, 0.104
    * - energy (pJ/bit)
      - 12.43
      - 14.28
@@ -468,14 +508,15 @@ commit e423212, are given below.
      - 27.9
      - 32.0
    * - CPU seconds a bit, whole bench
-     - 4.73
-     - 5.40
-     - 5.92
+     - 5.58
+     - 5.82
+     - 6.46
 
-At slow the lane errs after 90 symbols, and the high slicers sit 13 and 18 mV above their eyes'
-centres. Both misses stand in the pending list with their attempts (Bunquat design failures, section 6).
-The same lane on the schematic input stage carried 127 symbols at every corner, with eyes of 69.3 mV at
-slow, 79.3 mV at tt and 88.5 mV at fast (sign-off run of commit 86fa864).
+At slow the lane errs after 122 symbols. Every threshold sits within 11 mV of its eye's centre, and the
+one error is bank E's high slicer, whose latch is too slow at slow for a level 3 that follows three
+level 0 symbols. The miss stands in the pending list with its three attempts (Bunquat design failures,
+section 6). The same lane on the schematic input stage carried 127 symbols at every corner, with eyes
+of 69.3 mV at slow, 79.3 mV at tt and 88.5 mV at fast (sign-off run of commit 86fa864).
 
 The eye at the slicer input at tt and at slow, and the eye height against the sampling offset at tt,
 are plotted below (rx_cgfe extracted, drawn by the plots target of the Makefile from the lane runs of
@@ -487,6 +528,12 @@ the same sign-off run).
 
 .. image:: eye_scan_tt.png
 
+The link model's error-rate estimate at tt against a shift of every trained strobe, with the noise,
+jitter, skew and offset of section 6, is plotted below (worst lane, model bench of the same run). The
+estimate stays below 1e-12 from -55 to +70 ps of shift, in steps of 5 ps.
+
+.. image:: bathtub_tt.png
+
 The channel's loss, from the channel bench at tt, is plotted below.
 
 .. image:: channel_loss.png
@@ -495,7 +542,7 @@ The channel's loss, from the channel bench at tt, is plotted below.
 ========
 
 Supply power of one DQ lane with the whole strobe path at tt and full rate is given below, from the
-lane bench's supply currents over the 127 checked symbols (sign-off run of commit e423212, rx_cgfe
+lane bench's supply currents over the 127 checked symbols (sign-off run of commit 9a1ec51, rx_cgfe
 extracted). The driver tails of data and
 strobe (about 6 mA each) are drawn through the receivers, so they appear in the receiver supplies.
 
@@ -524,9 +571,55 @@ strobe (about 6 mA each) are drawn through the receivers, so they appear in the 
      - 14.28 pJ/bit at 3.2 Gb/s
      - 45.7
 
-Half speed and idle were not simulated on the whole lane, so no power is given for them yet. The analog path
-and its clocks run in half speed as at full rate, so its power is expected near the full-rate figure,
-with twice the energy a bit, but this was not simulated.
+Supply power in each mode was simulated at tt on the whole transistor lane with ``make power-modes``
+(bench/power/power.toml, outside CI, run on the sources of commit 419370a), with the schematic blocks and
+the extracted rx_cgfe, on lane 0's codes trained at tt (coarse 1, fine 61, tap 5, impedance 8, trims 16
+17 17 and 17 17 18). Each mode is one run of 141 ns from the operating point, and each supply's power
+is its mean over the 100 ns from 40 to 140 ns. Idle is entered at 20 ns as the logic enters it, with
+en and clken falling on one word clock edge while ck400, ck200 and the PRBS7Q planes keep running. The
+power of each mode is given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - supply
+     - full rate (mW)
+     - half speed (mW)
+     - idle (mW)
+   * - vddclk
+     - 1.66
+     - 1.66
+     - 1.66
+   * - vddtx
+     - 5.06
+     - 4.87
+     - 1.70
+   * - vddtxs
+     - 4.07
+     - 4.07
+     - 0.71
+   * - vddrx
+     - 14.69
+     - 14.71
+     - 6.36
+   * - vddrxs
+     - 20.21
+     - 20.21
+     - 7.30
+   * - total
+     - 45.69
+     - 45.52
+     - 17.73
+   * - energy a bit
+     - 14.28 pJ at 3.2 Gb/s
+     - 28.45 pJ at 1.6 Gb/s
+     - none
+
+Full rate and half speed each carried 127 UIs without a symbol error in these runs, and in idle the
+strobe and both slicer clocks stopped. In idle vddrx and vddrxs were still falling slowly (6.43 to 6.31
+mW over the window), so the idle total is about 0.1 mW above its settled value. The bias, the
+constant-gm references and the transmit clock buffers stay on in idle (section 4). The
+logic's power was not estimated: the flow's report has no switching activity of the design.
 
 10. Area
 ========
@@ -535,9 +628,10 @@ rx_cgfe is drawn (layout/rx_cgfe.py, built by ``make layout``). It occupies 476.
 um2, rx_cgfe.area_um2 of the sign-off run of the drawn block in the clean-clone run of commit e423212),
 of which the bias sits above the middle of the row. In that run the block had no DRC violation, LVS
 matched 65 devices and 11 ports, and the extracted block's input impedance at the default code was 106.8
-ohm at slow, 97.8 at tt and 89.8 at fast (85 to 115 ohm). The other analog blocks are not drawn yet. The
-logic synthesises to 72,161 generic cells (14,011 flip-flops) in Yosys, before mapping to the kit's
-standard cells.
+ohm at slow, 97.8 at tt and 89.8 at fast (85 to 115 ohm). The other analog blocks are not drawn yet.
+The logic after the clock tree holds 110,842 standard cells in 1.80 mm2 on a die of 1.805 x 1.805 mm
+(3.26 mm2, 58 % of the core used), from the same flow run. The FIFO memory, 8 entries of 770 bits, is
+the largest part.
 
 The input stage is one row of slices about its axis. Each common-gate unit of 64 fingers has its own
 series resistor (rppd, 5 um wide) below and load (5 um wide) above, so the line current passes one via
@@ -598,9 +692,9 @@ reads them directly.
 - The strobe path from rx_s2c to the slicer clocks is about 2.1 to 2.9 ns long. The coarse settings,
   the fine range and the bank swap still cover a whole UI at every corner.
 - The strobe delay line misses its step and range at some crossed corners (Bunquat crossed corners, section 3).
-- The lane costs about 4.7 to 5.9 CPU seconds a bit of its measured run, counting its block runs,
+- The lane costs about 5.6 to 6.5 CPU seconds a bit of its measured run, counting its block runs,
   against a budget of 2.
 - The drawn input stage is one row 476 um long, so its input and output lanes carry about 250 and
   380 fF. Leg 0 is a single unit a side and sits on either side of the axis rather than about it.
-- With the drawn input stage in the lane, the slow corner carries 90 of 127 symbols and the high
-  slicers train 13 to 18 mV off their eyes' centres (section 8).
+- With the drawn input stage in the lane, the slow corner carries 122 of 127 symbols, because bank E's
+  high slicer resolves too slowly at slow (section 8).

@@ -374,7 +374,13 @@ These failures were met while the logic and the link model were built and closed
      - The copies of attempt 2 still needed three buffer levels across the block.
      - A relay stage of six copies sits between the armed slot and the 48 group copies, so no load
        at the strobe rate drives more than eight flip-flops or its own group. The entry is taken two
-       stages deeper in the history. The flow of the sign-off run carries this attempt.
+       stages deeper in the history. In the flow bench of the clean-clone run of commit 9a1ec51, read
+       after the tree, the strobe domain reached -0.278 ns and the word clock +0.038 ns, and the worst
+       path became the crossing from wclk to clk200 at -0.365 ns, because wclk's tree is about 2 ns
+       deeper than clk200's. Hold was -0.069 ns at fast. Sign-off starts every bench with NUM_CORES=1,
+       so the flow ran on one thread and timed out at its 80-minute limit in global routing's pin
+       access. The flow now takes every core, skips the repair on global-route parasitics and stops
+       detailed routing after five iterations, which has not yet been run as a whole.
 
 6. Open misses
 ==============
@@ -426,9 +432,15 @@ The misses below are still open after the runs named.
      - Find the cause in the launch run (start-up of the line's bias, or the first edges paired
        wrongly), so that its check agrees.
    * - lane bench, cost
-     - The block runs take 800 to 920 CPU seconds a corner, of which the stepped strobe runs take
-       about 450, so the lane costs 4.6 to 5.2 CPU seconds a bit against about 2.
-     - Fewer half periods a fine code once the line is shorter, or every second fine code measured.
+     - The block runs take 800 to 1000 CPU seconds a corner, of which the stepped strobe runs take
+       about 450 to 590, so the lane costs 4.6 to 5.9 CPU seconds a bit against about 2 (attempt 1,
+       the first lane, about 5; attempt 2, no probe run and a short start-up, 4.6 to 5.2). The lane
+       deck alone took 597 CPU seconds at tt for its 304 bits (2.0 a bit) in the compression-split
+       run. Attempt 3 raised the deck's time step from 25 to 50 ps on the same deck, which took 668 CPU
+       seconds, so the solver's own step control, not the print step, sets the cost. Running the
+       independent block runs at once halved the bench's wall time but left its CPU time as it was.
+     - The budget is out of reach while every bench makes its own block runs: they alone cost about
+       2.9 CPU seconds a bit. Fewer fine codes in the stepped strobe runs would be the next step.
    * - rx_slicer
      - The high slicer at slow resolved a large input more than half a strobe period after its clock
        after a long run of level 0. Bank O has only half a period before the deserialiser captures it.

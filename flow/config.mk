@@ -70,9 +70,9 @@ export SKIP_CTS_REPAIR_TIMING = 1
 # ==================================================================
 
 # For the same reason, timing is not repaired again on global-route parasitics, and detailed
-# routing stops after ten iterations, so the run ends with the violations it still has.
+# routing stops after five iterations, so the run ends with the violations it still has.
 export SKIP_INCREMENTAL_REPAIR      = 1
-export DETAILED_ROUTE_END_ITERATION = 10
+export DETAILED_ROUTE_END_ITERATION = 5
 
 # ==================================================================
 # Hooks

@@ -16,10 +16,12 @@ else
 fi
 
 # Flow
+# Sign-off starts every bench with NUM_CORES=1. The placer, the pin access and the router take
+# every core instead, or the flow does not finish within its bench's time limit.
 # The target "figures" only reads the reports of an earlier run.
 if [[ $target != figures ]]; then
     make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" FLOW_HOME="$FLOW_HOME" \
-        WORK_HOME="$work" "$target"
+        WORK_HOME="$work" NUM_CORES="$(nproc)" "$target"
 fi
 [[ $target == finish || $target == figures ]] || exit 0
 

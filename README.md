@@ -24,7 +24,7 @@ GaAs technology", Microelectronics Journal 33 (2002), section 2.
 ## Results
 
 Every figure below comes from the whole sign-off run of `bash .ci/run` on a clean clone of commit
-e423212 unless the table names another run. The input stage rx_cgfe is drawn: its figures come from
+9a1ec51 unless the table names another run. The input stage rx_cgfe is drawn: its figures come from
 its extracted layout (capacitance only, parallel fingers merged, the wire resistances of the layout
 script in series). The other blocks are schematics (kit devices with junction areas and estimated wire
 loads), and training comes from the link model, as the source column says. The lane runs on the codes
@@ -34,8 +34,8 @@ bench makes first. Rows marked unmet stand in `signoff/pending` with their reaso
 | row | limit | figure | source | status |
 |---|---|---|---|---|
 | error-free PRBS7Q, typical | 127 symbols at tt | 127 symbols (304 bits simulated) | lane bench, rx_cgfe extracted | met |
-| error-free PRBS7Q, every corner | 127 symbols | slow 90, tt 127, fast 127 | lane bench, rx_cgfe extracted | unmet at slow (two attempts recorded) |
-| smallest eye height, slow, extracted | 40 mV | 61.9 mV at slow (73.0 mV at tt, 83.8 mV at fast) | lane bench, rx_cgfe extracted | met |
+| error-free PRBS7Q, every corner | 127 symbols | slow 122, tt 127, fast 127 | lane bench, rx_cgfe extracted | unmet at slow (three attempts recorded) |
+| smallest eye height, slow, extracted | 40 mV | 61.9 mV at slow (72.9 mV at tt, 84.1 mV at fast) | lane bench, rx_cgfe extracted | met |
 | smallest eye width, slow, extracted | 0.35 UI | 0.442 UI at slow (0.474 UI at tt, 0.488 UI at fast) | lane bench, rx_cgfe extracted | met |
 | untrimmed level ratio | 0.92 | 0.984 slow, 0.990 tt, 0.993 fast | driver bench, schematic | met |
 | input impedance at reset code, 800 MHz | 85 to 115 ohm | 106.8 slow, 97.8 tt, 89.8 fast | rxfe bench, rx_cgfe extracted | met |
@@ -45,20 +45,25 @@ bench makes first. Rows marked unmet stand in `signoff/pending` with their reaso
 | first symbol after 500 ns idle | 90 % | 98.7 % slow, 96.6 % tt, 95.6 % fast | wake bench, rx_cgfe extracted | met |
 | cold training, full rate and half speed | 8192 word clocks | full rate slow 3021, tt 3041, fast 3021; half speed slow 3020, tt 3042, fast 3020 | model bench, model | met |
 | wake with kept codes, each mode | 64 word clocks | full rate 29 at every corner; half speed 28 at every corner | model bench, model | met |
-| model against transistors, eye height | 20 % | slow 6.6 %, tt 10.8 %, fast 12.8 % | lane bench, model and rx_cgfe extracted | met |
+| model against transistors, eye height | 20 % | slow 10.2 %, tt 11.9 %, fast 18.3 % | lane bench, model and rx_cgfe extracted | met |
 | energy, tt, full rate | 35 pJ/bit | 14.28 pJ/bit | lane bench, rx_cgfe extracted | met |
 | stretch: energy | 20 pJ/bit | 14.28 pJ/bit | lane bench, rx_cgfe extracted | met (gates nothing) |
-| stretch: error-rate estimate | 1e-12 | slow 10^-5.1, tt 10^-58.5, fast 10^-90.7 | model bench, model (1 mV rms noise, 2 ps rms jitter, +-20 ps skew, 20 mV offset sigma) | unmet (gates nothing) |
+| stretch: error-rate estimate | 1e-12 | slow 10^-13.2, tt 10^-70.5, fast 10^-107.3 | model bench, model (1 mV rms noise, 2 ps rms jitter, +-20 ps skew, 20 mV offset sigma) | met (gates nothing) |
 | strobe delay step | 8 ps | 7.58 ps slow, 7.62 ps tt, 5.86 ps fast | delay bench, schematic | met |
 | strobe delay range, early and late | 150 ps | 227.8 and 214.4 ps slow, 220.5 and 213.4 ps tt, 167.2 and 158.9 ps fast | delay bench, schematic | met |
 | logic bench around the model | 0 failures, flag raised | 0 failures, unreachable offset flagged (lane 5, qo2, OFFSET) | logic bench, model on the typical parameter set | met |
 | logic reset test in Icarus | no unknown output | 0 unknown output bits | logic bench | met |
-| OpenROAD flow, slack and violations | 0 ns, 0 | not run | flow not built | unmet |
+| OpenROAD flow, slack and violations | 0 ns, 0 | setup -0.365 ns at slow (+0.511 ns at fast), hold -0.069 ns at fast, read after the clock tree; routing not reached (the bench timed out on one thread) | flow bench, logic placed with its clock tree | unmet (three attempts recorded) |
 
 The project's own rows hold the trained instant and every slicer's threshold to a quarter of the
-model's eye on the transistor lane: instant slow 0.034, tt 0.044, fast 0.053, threshold slow 0.313
-(unmet, pending with two attempts), tt 0.125, fast 0.175. On the schematic input stage the lane carried
-127 symbols at every corner with eyes of 69.3, 79.3 and 88.5 mV (sign-off run of commit 86fa864).
+model's eye on the transistor lane: instant slow 0.030, tt 0.042, fast 0.054, threshold slow 0.155, tt
+0.092, fast 0.104. On the schematic input stage the lane carried 127 symbols at every corner with eyes of
+69.3, 79.3 and 88.5 mV (sign-off run of commit 86fa864). The lane's supply power at tt is 45.7 mW at full
+rate, 45.5 mW in half speed and 17.7 mW in idle (`make power-modes`, schematic blocks with the extracted
+rx_cgfe). `signoff run --release` passes on bunquat_cgfe.toml (SIGNOFF PASS). On bunquat.toml it was started on
+commit 9a1ec51 and stopped after its lock check, because a release runs every check (a whole run of the
+length given below), and the rows open in `signoff/pending` (flow setup, hold and violations, PRBS7Q at
+slow) are rows that a release does not allow.
 
 ## Commands
 
@@ -72,7 +77,8 @@ Build everything and pass the tests, including the whole sign-off (this is what 
     make check
 
 The project needs `signoff`, the sign-off command of this machine, with ngspice 45 and the IHP SG13G2
-PDK under `$PDK_ROOT`, Verilator and Icarus Verilog. The drawn input stage needs KLayout's Python module
+PDK under `$PDK_ROOT`, Verilator and Icarus Verilog, and OpenROAD-flow-scripts under `$FLOW_HOME` with
+Yosys, OpenROAD and KLayout for the logic's flow. The drawn input stage needs KLayout's Python module
 in `$PYTHON_EXE` (the kit's PCells are placed by layout/rx_cgfe.py) and Magic and Netgen, which `signoff`
 runs for DRC, LVS and extraction. `make layout` builds the GDS, prints the resistance of the wires that
 carry the line current, checks that the decks carry the same values, extracts the block with
@@ -81,8 +87,12 @@ benches simulate. `make layout-plot` draws doc/layout_rx_cgfe.png. `signoff run`
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`. The
 C++ programs need g++ and FFTW (Debian's libfftw3-dev) and the plots need gnuplot. Both commands install
 these Debian packages where they are missing. `make check` took 103 minutes on 8 cores in its last clean-clone run (commit e423212), far over
-the 30-minute aim (ci_time in `signoff/pending`). Longer runs outside CI are make targets: `make crossed-corners` (the block benches at
-crossed corners, recorded in Bunquat crossed corners) and `make model-levels-check` (the lane on codes from a model
+the 30-minute aim (ci_time in `signoff/pending`). The logic goes through the kit's stock OpenROAD flow with `make flow` (flow/run.sh with
+flow/config.mk and the constraints flow/bq_top.sdc, work in build/flow), which prints setup and hold slack at
+the slow and fast corners and the routing violations; sign-off runs the same script as its flow bench.
+Longer runs outside CI are make targets: `make crossed-corners` (the block benches at
+crossed corners, recorded in Bunquat crossed corners), `make power-modes` (the lane's supply power at
+full rate, half speed and idle) and `make model-levels-check` (the lane on codes from a model
 whose levels read 10 % high).
 
 ## Layout of the repository
@@ -91,10 +101,11 @@ whose levels read 10 % high).
 |---|---|
 | ip/tx, ip/rx, ip/ch | one subcircuit a file, and the parents tx_lane, rx_lane, channel and lane |
 | rtl, tb | the logic in SystemVerilog, and its reset test in Icarus |
+| flow | the OpenROAD flow script of the logic, its configuration, constraints, hooks and figure reader |
 | model | the link model around the Verilated logic, and its parameter file |
-| bench | sign-off decks, the block characterisation, the strobe delay program that runs its deck once a coarse setting, and the lane, model and logic bench programs |
+| bench | sign-off decks, the block characterisation, the strobe delay program that runs its deck once a coarse setting, the lane, model, logic and power bench programs, and the configurations outside CI (crossed, power) |
 | tools | measurement library (PRBS7Q, waveform tables, eye, level ratio, channel check) and the finger merge of extracted netlists |
-| tests | tests of the tools, the model and the characterisation; planted faults; tests/cases holds inputs the project writes |
+| tests | tests of the tools, the model, the characterisation, the bench programs and the flow's figure reader; planted faults; tests/cases holds inputs the project writes |
 | layout | the layout script of rx_cgfe and the plot of a drawn block |
 | signoff | the configurations (bunquat.toml for the lane, bunquat_cgfe.toml for the drawn input stage), the locked limits and the pending list |
 | doc | datasheet, design review, design failures, crossed corners and plots |
