@@ -625,7 +625,7 @@ logic's power was not estimated: the flow's report has no switching activity of 
 ========
 
 rx_cgfe is drawn (layout/rx_cgfe.py, built by ``make layout``). It occupies 476.3 x 138.7 um (66,043
-um2, rx_cgfe.area_um2 of the sign-off run of the drawn block in the clean-clone run of commit e423212),
+um2, rx_cgfe.area_um2 of the sign-off run of the drawn block in the clean-clone run of commit 9a1ec51),
 of which the bias sits above the middle of the row. In that run the block had no DRC violation, LVS
 matched 65 devices and 11 ports, and the extracted block's input impedance at the default code was 106.8
 ohm at slow, 97.8 at tt and 89.8 at fast (85 to 115 ohm). The other analog blocks are not drawn yet.
