@@ -86,7 +86,7 @@ carry the line current, checks that the decks carry the same values, extracts th
 benches simulate. `make layout-plot` draws doc/layout_rx_cgfe.png. `signoff run` ends with one verdict line, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`. The
 C++ programs need g++ and FFTW (Debian's libfftw3-dev) and the plots need gnuplot. Both commands install
-these Debian packages where they are missing. `make check` took about 130 minutes on 8 cores in its last clean-clone run (commit 9a1ec51), far over
+these Debian packages where they are missing. `make check` took 125 minutes on 8 cores in its last clean-clone run (commit 9a1ec51, exit 0), far over
 the 30-minute aim (ci_time in `signoff/pending`), because the flow bench ran on one thread until its
 80-minute limit. The flow now takes every core and its bench stops at 55 minutes, which has not been run
 as a whole. The logic goes through the kit's stock OpenROAD flow with `make flow` (flow/run.sh with
