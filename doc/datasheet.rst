@@ -17,7 +17,7 @@ loads. The line therefore swings only about +-75 mV a side, and both ends are ma
 The transmitter serialises two binary planes (MSB and LSB) from 200 MHz to 1.6 Gb/s in a retimed 2:1
 stage and a quarter-rate 4:1 multiplexer clocked by eight 400 MHz phases. The strobe is a replica of
 the data path on the odd phases with a fixed 1010 pattern, so it leaves the controller in quadrature
-with the data. At the DRAM, rx_gain raises the common-gate output to about +-0.38 V, and six StrongARM
+with the data. At the DRAM, rx_gain raises the common-gate output to about +-0.44 V, and six StrongARM
 slicers in two half-rate banks compare it with thresholds from a replica-current resistor ladder. The
 strobe passes through its own front end, a CML to CMOS converter that compares its two inputs
 directly, a delay line with four quarter-UI coarse settings ahead of a 6-bit fine line, and the clock
@@ -731,8 +731,9 @@ port. At 0.133 ohm they add 0.3 % to the 45 ohm load.
 The following items are below their budgets in the architecture, though no row of the specification
 reads them directly.
 
-- rx_gain has a gain of about 2.8, so the outer levels at the slicers are about +-0.35 V rather than
-  +-0.5 V. The ladder's thresholds are scaled to match.
+- rx_gain has a gain of about 3.0, so the outer levels at the slicers are about +-0.44 V rather than
+  +-0.5 V (gain bench at three corners, schematic). Its noise at the slicer input is 1.06 mV rms at
+  slow against the 1 mV budget.
 - The slicers resolve small inputs slowly at slow (a metastable window of about 4 mV within half a
   strobe period, characterisation at slow). The model counts inputs inside it as errors.
 - 1/gm of the common-gate stage is about 31 % of the input impedance instead of under 20 %. The

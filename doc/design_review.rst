@@ -436,8 +436,12 @@ delay work and stand open. Figures come from the runs named in each row.
      - rx_gain's pair is barely degenerated, so the outer level is compressed.
      - B
      - Degenerate to about 150 ohm and win the gain back in rx_gain.
-     - rx_gain DC and ac runs at slow; level ratio at the slicer input
-     - open
+     - gain bench (rx_gain behind the extracted rx_cgfe into six slicers) at three corners; model and
+       lane benches
+     - met on the schematic: rx_gain became loop-held followers over 225 ohm of degeneration with a
+       mirrored output; outer step 0.989, outer gain ratio 0.973 and -3 dB at 1.87 GHz at slow
+       (signoff sim of the gain bench, commit of this change); noise at the slicer input 1.06 mV at slow
+       against the 1 mV budget
    * - B6
      - rx_dly is open loop and misses at the crossings, and drifts about 150 ps for 25 C.
      - A
@@ -528,7 +532,9 @@ delay work and stand open. Figures come from the runs named in each row.
      - A
      - rx_cgfe's load stays 50 ohm or less at slow; rx_gain wins its own gain back.
      - driver and lane benches print the stack at slow with the offset
-     - open
+     - partly: rx_cgfe's load is unchanged and rx_gain wins its gain in its own stage (centre gain
+       2.97 at slow against 2.91 before); the stack with the ground offset waits for the lane on two
+       chips
    * - P2
      - A replica spanning 1.4 to 1.9 ns straddles 1.5 strobe periods and can lock on 2T.
      - A

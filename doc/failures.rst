@@ -134,8 +134,9 @@ The receiver's failures are listed below.
    * - rx_gain
      - Gain 4 at VDD - 0.35 V of output common mode needed a 480 um pair, which cut the level ratio to
        0.88 and the front-end bandwidth to 0.8 GHz.
-     - Gain traded for linearity (gain 2.8, level ratio 0.956 at slow). The outer levels are +-0.38 V
-       instead of +-0.5 V, and the ladder's thresholds were scaled to match.
+     - Gain first traded for linearity (gain 2.8, outer step 0.935 at slow). The stage is now a pair of
+       loop-held followers over 225 ohm of degeneration with a mirrored output into 440 ohm loads:
+       gain 2.97, outer step 0.989 and outer gain ratio 0.973 at slow (gain bench, schematic).
    * - rx_slicer
      - Trim sinks gated directly by the trim bits changed their channel load with the code, and the
        step changed sign as the length grew.
