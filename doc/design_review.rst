@@ -439,8 +439,8 @@ delay work and stand open. Figures come from the runs named in each row.
      - gain bench (rx_gain behind the extracted rx_cgfe into six slicers) at three corners; model and
        lane benches
      - met on the schematic: rx_gain became loop-held followers over 225 ohm of degeneration with a
-       mirrored output; outer step 0.989, outer gain ratio 0.973 and -3 dB at 1.87 GHz at slow
-       (signoff sim of the gain bench, commit of this change); noise at the slicer input 1.06 mV at slow
+       mirrored output; outer step 0.989 to 0.991, outer gain ratio 0.973 to 0.976 and -3 dB at 1.90 GHz at slow
+       (gain bench in the clean-clone sign-off run of commit 3c6507d, three corners); noise at the slicer input 1.06 mV at slow
        against the 1 mV budget
    * - B6
      - rx_dly is open loop and misses at the crossings, and drifts about 150 ps for 25 C.

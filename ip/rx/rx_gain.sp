@@ -44,7 +44,9 @@ XM6    c2     d2     vss    vss  sg13_lv_nmos w=4u l=0.2u ng=2 ad=0.58p as=1.36p
 
 * cascodes, gates at the input common mode
 * The mirror drains then sit near the loop sinks' drains at every corner,
-* which holds the mirror ratio and with it the output common mode.
+* which holds the mirror ratio and with it the output common mode. They
+* are wide so that their gate-source drop leaves the mirrors in saturation
+* at slow with the output at its lowest level.
 XMC1   op     icm    c1     vss  sg13_lv_nmos w=64u l=0.13u ng=16 ad=9.28p as=10.84p pd=68.64u ps=77.42u m=1
 XMC2   on     icm    c2     vss  sg13_lv_nmos w=64u l=0.13u ng=16 ad=9.28p as=10.84p pd=68.64u ps=77.42u m=1
 XRA    ip     icm    vss    rppd w=1u l=38u b=0

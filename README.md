@@ -24,7 +24,8 @@ GaAs technology", Microelectronics Journal 33 (2002), section 2.
 ## Results
 
 Every figure below comes from the whole sign-off run of `bash .ci/run` on a clean clone of commit
-0b27d82 unless the table names another run. The input stage rx_cgfe is drawn: its figures come from
+3c6507d (79.1 minutes, 226.4 CPU minutes) unless the table names another run. Where a cell gives
+slow only, the run printed tt and fast too but their lines were not kept. The input stage rx_cgfe is drawn: its figures come from
 its extracted layout (capacitance only, parallel fingers merged, the wire resistances of the layout
 script in series). The other blocks are schematics (kit devices with junction areas and estimated wire
 loads), and training comes from the link model, as the source column says. The lane runs on the codes
@@ -35,33 +36,35 @@ bench makes first. Rows marked unmet stand in `signoff/pending` with their reaso
 |---|---|---|---|---|
 | error-free PRBS7Q, typical | 127 symbols at tt | 127 symbols (304 bits simulated) | lane bench, rx_cgfe extracted | met |
 | error-free PRBS7Q, every corner | 127 symbols | slow 127, tt 127, fast 127 | lane bench, rx_cgfe extracted | met |
-| smallest eye height, slow, extracted | 40 mV | 61.9 mV at slow (73.7 mV at tt, 84.8 mV at fast) | lane bench, rx_cgfe extracted | met |
-| smallest eye width, slow, extracted | 0.35 UI | 0.442 UI at slow (0.472 UI at tt, 0.487 UI at fast) | lane bench, rx_cgfe extracted | met |
+| smallest eye height, slow, extracted | 40 mV | 120.1 mV at slow | lane bench, rx_cgfe extracted | met |
+| smallest eye width, slow, extracted | 0.35 UI | 0.585 UI at slow | lane bench, rx_cgfe extracted | met |
 | untrimmed level ratio | 0.92 | 0.984 slow, 0.990 tt, 0.993 fast | driver bench, schematic | met |
 | input impedance at reset code, 800 MHz | 85 to 115 ohm | 106.8 slow, 97.8 tt, 89.8 fast | rxfe bench, rx_cgfe extracted | met |
 | input impedance of the drawn block (its own configuration) | 85 to 115 ohm | 106.8 slow, 97.8 tt, 89.8 fast (code 0: 120.7, 110.9, 102.0; code 15: 97.6, 89.2, 81.8) | rxfe bench in bunquat_cgfe.toml, extracted | met |
 | DRC and LVS of the drawn block | no error, match | no DRC violation; LVS 65 devices and 11 ports match; area 66,043 um2; the planted missing gate contact caught by LVS | bunquat_cgfe.toml | met |
 | slicer offset after trim, 30 samples | 10 mV | 3.66 mV worst of 30 samples (untrimmed up to 52.9 mV) | slicer bench, schematic with mismatch | met |
-| first symbol after 500 ns idle | 90 % | 98.7 % slow, 96.6 % tt, 95.6 % fast | wake bench, rx_cgfe extracted | met |
+| first symbol after 500 ns idle | 90 % | 99.8 % slow, 98.6 % tt, 98.4 % fast | wake bench, rx_cgfe extracted | met |
 | cold training, full rate and half speed | 8192 word clocks | full rate slow 3587, tt 3589, fast 3587; half speed slow 3580, tt 3584, fast 3580 (nominal cases; all 13 cases passed at every corner) | model bench, model | met |
 | wake with kept codes, each mode | 64 word clocks | full rate 30, 31, 30; half speed 29, 30, 29 (slow, tt, fast; a mode switch into half speed 50 to 52) | model bench, model | met |
-| model against transistors, eye height | 20 % | slow 10.2 %, tt 12.0 %, fast 18.0 % | lane bench, model and rx_cgfe extracted | met |
-| energy, tt, full rate | 35 pJ/bit | 14.29 pJ/bit | lane bench, rx_cgfe extracted | met |
-| stretch: energy | 20 pJ/bit | 14.29 pJ/bit | lane bench, rx_cgfe extracted | met (gates nothing) |
-| stretch: error-rate estimate | 1e-12 | slow 10^-21.1, tt 10^-72.9, fast 10^-150.8 | model bench, model (1 mV rms noise, 2 ps rms jitter, +-20 ps skew, 20 mV offset sigma) | met (gates nothing) |
+| model against transistors, eye height | 20 % | slow 4.5 %, tt 11.0 %, fast 13.5 % | lane bench, model and rx_cgfe extracted | met |
+| energy, tt, full rate | 35 pJ/bit | 15.16 pJ/bit | lane bench, rx_cgfe extracted | met |
+| stretch: energy | 20 pJ/bit | 15.16 pJ/bit | lane bench, rx_cgfe extracted | met (gates nothing) |
+| stretch: error-rate estimate | 1e-12 | slow 10^-15.6 | model bench, model (1 mV rms noise, 2 ps rms jitter, +-20 ps skew, 20 mV offset sigma) | met (gates nothing) |
 | strobe delay step | 8 ps | 7.58 ps slow, 7.62 ps tt, 5.86 ps fast | delay bench, schematic | met |
 | strobe delay range, early and late | 150 ps | 227.8 and 214.4 ps slow, 220.5 and 213.4 ps tt, 167.2 and 158.9 ps fast | delay bench, schematic | met |
+| rx_gain outer step (own row) | 0.97 | 0.989 to 0.991 over slow, tt and fast | gain bench, schematic, rx_cgfe extracted | met |
+| rx_gain incremental gain at the outer level over the centre's (own row) | 0.94 | 0.973 to 0.976 over slow, tt and fast | gain bench, schematic, rx_cgfe extracted | met |
+| rx_gain -3 dB into six slicers (own row) | 1.6 GHz | 1.90 GHz slow, 2.69 GHz fast | gain bench, schematic, rx_cgfe extracted | met |
 | logic bench around the model | 0 failures, flag raised | 0 failures, unreachable offset flagged (lane 5, qo2, OFFSET) | logic bench, model on the synthetic parameter set | met |
 | logic reset test in Icarus | no unknown output | 0 unknown output bits | logic bench | met |
-| OpenROAD flow, slack and violations | 0 ns, 0 | the flow bench has a 55-minute limit on one thread, which the flow cannot meet; a run outside sign-off (RTL of commit 0b27d82, one thread) reached the end of global routing after 44.9 CPU minutes with setup -0.945 ns and hold -2.012 ns at slow (rx_q into the bank captures behind a 2 ns strobe tree), and its detailed routing had 5,207 markers at 30 % of the first iteration 17 minutes later | flow bench; flow run outside sign-off, logic after global routing | unmet (four attempts recorded) |
+| OpenROAD flow, slack and violations | 0 ns, 0 | the flow bench has a 50-minute limit on one thread (its budget), which the flow cannot meet; a run outside sign-off (RTL of commit 0b27d82, one thread) reached the end of global routing after 44.9 CPU minutes with setup -0.945 ns and hold -2.012 ns at slow (rx_q into the bank captures behind a 2 ns strobe tree), and its detailed routing had 5,207 markers at 30 % of the first iteration 17 minutes later | flow bench; flow run outside sign-off, logic after global routing | unmet (four attempts recorded) |
 
 The project's own rows hold the trained instant and every slicer's threshold to a quarter of the
-model's eye on the transistor lane: instant slow 0.030, tt 0.060, fast 0.070, threshold slow 0.154, tt
-0.113, fast 0.112. A row of the project's own holds the flow's slew, capacitance and fanout violations
-and unconstrained endpoints at 0; it stands in `signoff/pending` with the flow rows. At slow the lane
-carried 127 symbols on the codes that the re-cut logic trained (strobe coarse 2, fine 42, tap 2, trims
-16 16 16 15 17 17); the slicer's slow resolution that turned one decision in the run of commit 9a1ec51
-is not yet rebuilt, so the margin of that decision is not known.
+model's eye on the transistor lane: instant 0.001 to 0.015 and threshold 0.090 to 0.119 over the
+three corners. A row of the project's own holds the flow's slew, capacitance and fanout violations
+and unconstrained endpoints at 0; it stands in `signoff/pending` with the flow rows. The lane carried
+127 symbols at every corner with the linear rx_gain; the slicer's slow resolution that turned one
+decision in the run of commit 9a1ec51 is not yet rebuilt, so the margin of that decision is not known.
 
 On the schematic input stage the lane carried 127 symbols at every corner with eyes of
 69.3, 79.3 and 88.5 mV (sign-off run of commit 86fa864). The power per mode comes from the
@@ -101,27 +104,28 @@ C++ programs need g++ and FFTW (Debian's libfftw3-dev) and the plots need gnuplo
 these Debian packages where they are missing. `.ci/run` ends with one line that gives the whole run's wall time and CPU minutes (user and system,
 children included), for the CPU budget of about 150 minutes in Bunquat architecture, section 7, and
 `make check` prints every bench's CPU seconds after the sign-off (build/bin/bench_cpu, also `make
-bench-cpu`). In the clean-clone run of commit 0b27d82 the benches cost the CPU seconds below (flow and
-fault reruns not reached: that run was stopped during the flow bench, and its figures stand above).
+bench-cpu`). In the clean-clone run of commit 3c6507d the benches cost the CPU seconds below.
 
 | bench | slow | tt | fast |
 |---|---|---|---|
-| lane (block runs, training on the model, transistor lane) | 1079 | 1148 | 1316 |
-| model (block runs, training and cases) | 790 | 760 | 856 |
-| delay (four coarse settings) | 1502 | 1530 | 1475 |
-| slicer (30 mismatch samples, tt only) | | 533 | |
-| wake | 132 | 148 | 140 |
-| driver, rxfe, logic | 9, 2 | 11, 2, 10 | 11, 2 |
-| flow (one thread) | | not measured: that run was stopped inside it; its limit is 55 minutes | |
+| lane (block runs, training on the model, transistor lane) | 1093 | 1150 | 1268 |
+| model (block runs, training and cases) | 793 | 781 | 815 |
+| delay (four coarse settings) | 1386 | 1417 | 1352 |
+| slicer (30 mismatch samples, tt only) | | 537 | |
+| wake | 157 | 172 | 169 |
+| gain | 17 | 16 | 14 |
+| driver, rxfe, logic | about 8, 2 | about 8, 2, 10 | about 8, 2 |
+| flow (one thread) | | timed out at its 50-minute limit; it prints no CPU line then | |
+| fault rerun: trim polarity (model bench) | 633 | 549 | 621 |
+| fault reruns: equal tails (driver bench, three corners), saturated trim (logic) | | about 28 in all, 10 | |
 
-These add up to about 191 CPU minutes without the flow, far over the budget of 150 for the whole run
-(ci_time in `signoff/pending`). No whole clean-clone run of this session's last commits finished: the
-run of commit 0b27d82 was stopped 48 minutes in, during the flow bench, because its pending list still
-held a row that the run had just met, and a second run was stopped 20 minutes in to leave time for the
-fault reruns and the drawn block's sign-off on the final commit, which ran on their own. From the parts
-measured, a whole run costs about 100 minutes on 8 cores and close to 300 CPU minutes (benches 191, the
-flow's 55-minute time-out, the fault reruns about 45, build and tests about 10). The last whole CI run
-recorded, of commit 445930e, took 87 minutes (5,213 s); its CPU time was not recorded.
+The CPU seconds that the benches print add up to about 217 CPU minutes without the flow, and
+`time` gave the whole run 79.1 minutes of wall time and 226.4 CPU minutes (user 224.0, system 2.3),
+against the budget of 150 for the whole run (ci_time in `signoff/pending`). The two figures leave no
+room for the flow's 50 minutes on one thread, so one of them does not count what it seems to; which
+one was not found. The delay bench (about 1,400 CPU
+seconds a corner against 300) and the block runs inside the model and lane benches (about 650 a
+corner, against a characterisation of 300) are the largest levers left.
 The logic goes through the kit's stock OpenROAD flow with `make flow` (flow/run.sh with
 flow/config.mk and the constraints flow/bq_top.sdc, work in build/flow), which prints the flip-flop and cell counts after synthesis, then setup and hold slack at the slow and
 fast corners, the routing violations, the slew, capacitance and fanout violations, the unconstrained
