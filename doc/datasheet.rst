@@ -562,6 +562,46 @@ slicer is not yet rebuilt, so the margin of that decision is not known. The same
 input stage carried 127 symbols at every corner, with eyes of 69.3 mV at slow, 79.3 mV at tt and
 88.5 mV at fast (sign-off run of commit 86fa864).
 
+The slicer's timing comes from the slicer timing bench: one slicer of each position on rx_ladder at
+tap 4 and trim 16, clocked by rx_clkbuf through the clock spine at its far end, each input from 440
+ohm and 30 fF, each q into its capture flop's D through 200 um of wire. Figures are the worst of the
+three positions (schematic, signoff sim of the bench at each corner on the sources of this release's
+commit; the clean-clone sign-off run repeats it). q settles at 90 % of a rise or 10 % of a fall.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - slow
+     - tt
+     - fast
+   * - slicer clock edge, 20 to 80 %
+     - 95 ps
+     - 73 ps
+     - 58 ps
+   * - q at 50 %, 2 / 5 / 20 mV of overdrive
+     - 776 / 727 / 650 ps
+     - 546 / 511 / 460 ps
+     - 390 / 368 / 336 ps
+   * - q settled, 2 / 5 / 20 mV
+     - 897 / 848 / 771 ps
+     - 634 / 600 / 548 ps
+     - 454 / 433 / 401 ps
+   * - sampling function, peak to 10 % after it / before it
+     - 88.5 / 84.1 ps
+     - 69.8 / 64.7 ps
+     - 48.0 / 65.6 ps
+   * - threshold's change with the last decision
+     - 2.6 mV
+     - 0.55 mV
+     - 0.23 mV
+   * - replayed 0 0 0 3 0, '3' decided high with its input falling 125 ps after the peak
+     - yes
+     - yes
+     - yes
+
+The budgets at slow are 400 ps for q settled and 60 ps after the peak; both are missed (section 11).
+
 The eye at the slicer input at tt and at slow, and the eye height against the sampling offset at tt,
 are plotted below (rx_cgfe extracted, drawn by the plots target of the Makefile from the lane runs of
 the sign-off run of commit 9a1ec51, not redrawn from the run above).
@@ -745,8 +785,10 @@ reads them directly.
   against a budget of 2 (clean-clone run of commit 0b27d82).
 - The drawn input stage is one row 476 um long, so its input and output lanes carry about 250 and
   380 fF. Leg 0 is a single unit a side and sits on either side of the axis rather than about it.
-- Bank E's high slicer resolves too slowly at slow: it turned one decision in the run of commit
-  9a1ec51, and its margin on the codes trained since is not measured (section 8).
+- The slicer resolves too slowly at slow: q settles 848 ps after its clock edge at 5 mV against a
+  budget of 400 ps, and its sampling function falls to 10 % 88.5 ps after its peak against 60 ps
+  (section 8). It turned one decision in the run of commit 9a1ec51; the same kind of segment,
+  replayed with its input falling 125 ps after the sampling peak, is decided right at every corner.
 - The logic does not yet close the OpenROAD flow. On one thread it reaches the end of global routing after 45 CPU
   minutes at about 77,000 instances, with -0.945 ns of setup, and -2.012 ns of hold on rx_q into
   the bank captures behind a strobe tree about 2 ns deep (section 4).

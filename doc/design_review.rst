@@ -412,7 +412,12 @@ delay work and stand open. Figures come from the runs named in each row.
      - A
      - Trim off the integrating nodes, precharge and buffers sized anew, a local clock inverter a lane.
      - slicer timing bench at three corners with the segment replayed; lane at slow
-     - open
+     - open: the slicer timing bench stands (rows slicer_q_settle, slicer_sampling_width, slicer_memory,
+       slicer_replay). The product slicer settles 848 ps after its edge at 5 mV and its sampling
+       function falls to 10 % 88.5 ps after its peak at slow, both pending; memory 2.6 mV; the replayed
+       0 0 0 3 0 segment is decided right at three corners (signoff sim at each corner, schematic). A
+       rebuild with the trim behind the reference gates reached 436 ps but was not taken in (Bunquat
+       design failures, section 6)
    * - B2
      - The model decides on the sign of one sample at a point and drops the slicer's t0 and tau.
      - A
@@ -459,7 +464,8 @@ delay work and stand open. Figures come from the runs named in each row.
      - B
      - Each chip's supply and ground through package R and L, a return path, q loaded.
      - lane in CI; skewed-chip target
-     - open
+     - open: the slicer timing bench loads each q with its capture flop's D and 200 um of wire; the
+       lane deck does not yet, nor has it two chips
    * - B9
      - The FIFO's 8 x 770 bits were written on the 800 MHz strobe: about 7,640 strobe sinks, a tree
        2.1 to 2.5 ns deep, 110,842 cells and no finished routing.

@@ -457,8 +457,10 @@ The misses below are still open after the runs named.
        8 to 12 mV outside the lane's. In the clean-clone run of commit 0b27d82, on the codes that the
        re-cut logic trained (trims 16 16 16 15 17 17), the lane carried all 127 symbols at slow, so the
        row is met, but the slicer's slow latch is unchanged and the decision's margin is not known.
-     - A slicer testbench at slow with the lane's 0 0 0 3 0 input, then a faster rx_slicer decision
-       (stronger regeneration) or a model that samples over the slicer's integration window.
+     - The slicer timing bench now replays a bank E 0 0 0 3 0 segment cut from the lane at slow, with
+       its input falling through the threshold 125 ps after the sampling peak, and the '3' is decided
+       high at three corners. Next: a faster rx_slicer (rx_slicer below) and a model that samples over
+       the slicer's integration window.
    * - rx_dly, crossed corners
      - The eight-stage line misses its ranges at fast_hot (117.1 and 113.8 ps), its step at ff_wcs
        (9.38 ps), and passes no strobe at its heaviest settings at slow_cold (attempt 1, Bunquat
@@ -489,4 +491,23 @@ The misses below are still open after the runs named.
    * - rx_slicer
      - The high slicer at slow resolved a large input more than half a strobe period after its clock
        after a long run of level 0. Bank O has only half a period before the deserialiser captures it.
-     - Stronger regeneration, or bank O's latch captured on its own clock.
+       Bank O is now captured on its own clock a whole bank period after its sample. The slicer timing
+       bench (three positions at tap 4 and trim 16, clocked through rx_clkbuf and the spine, q into its
+       capture flop and 200 um of wire) gives q settled 848 ps after the edge at 5 mV at slow (600 at
+       tt, 433 at fast) and the sampling function down to 10 % 88.5 ps after its peak at slow (69.8 and
+       48.0), against 400 and 60 ps at slow (signoff sim of that bench at each corner, schematic).
+     - A rebuild was tried outside the product on a one-slicer bench at slow with a local clock
+       buffer (50 ps edge) and a 440 ohm source. Resized StrongARM with the trim moved to a current
+       DAC through a resistor in series with each reference gate: q at 50 and 90 % 440 and 481 ps at
+       5 mV. q pulled up by a pmos on op itself: 311 and 369 ps, but the threshold moved by up to
+       8.3 mV with the last decision at fast. A double-tail latch, one sizing: about 700 ps. A 12 um
+       nmos latch, 4 um precharge on op and on (2 um left the falling side low at the next edge and
+       gave 5 mV of memory) and two output stages: 411 and 436 ps, memory under 0.6 mV. None was taken
+       in: the reference gates behind the trim resistor are kicked unlike the data inputs, so the
+       threshold's scale moved with the data source (12 um pairs: 1.66 of the reference's shift from
+       440 ohm, 0.83 from 50 ohm); a MIM on the gate moved charge into the ladder's shared tap at each
+       code change (10 % of the step left 1.1 ns later); and without it the outer positions read half
+       their ladder difference, so training at slow could not reach the high threshold (flag on lane 11,
+       qe2, OFFSET). Next: a trim that leaves the reference gates on the ladder's low impedance (a
+       small trim pair driven from a per-slicer DAC), kickback cut by cascodes on the input pairs, and
+       the characterisation's slicer inputs driven from rx_gain's impedance.

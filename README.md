@@ -55,6 +55,10 @@ bench makes first. Rows marked unmet stand in `signoff/pending` with their reaso
 | rx_gain outer step (own row) | 0.97 | 0.989 to 0.991 over slow, tt and fast | gain bench, schematic, rx_cgfe extracted | met |
 | rx_gain incremental gain at the outer level over the centre's (own row) | 0.94 | 0.973 to 0.976 over slow, tt and fast | gain bench, schematic, rx_cgfe extracted | met |
 | rx_gain -3 dB into six slicers (own row) | 1.6 GHz | 1.90 GHz slow, 2.69 GHz fast | gain bench, schematic, rx_cgfe extracted | met |
+| slicer settled 5 mV after its clock edge, slow (own row) | 400 ps | 848 ps (600 tt, 433 fast) | slicer timing bench, schematic (signoff sim at each corner) | unmet (pending, four attempts on a rebuild recorded) |
+| slicer sampling function, peak to 10 % after it, slow (own row) | 60 ps | 88.5 ps (69.8 tt, 48.0 fast) | slicer timing bench, schematic (signoff sim at each corner) | unmet (pending) |
+| slicer threshold's memory of the last decision (own row) | 4 mV | 2.6 mV slow, 0.55 tt, 0.23 fast | slicer timing bench, schematic (signoff sim at each corner) | met |
+| replayed 0 0 0 3 0 segment decided right (own row) | yes | yes at slow, tt and fast | slicer timing bench, schematic (signoff sim at each corner) | met |
 | logic bench around the model | 0 failures, flag raised | 0 failures, unreachable offset flagged (lane 5, qo2, OFFSET) | logic bench, model on the synthetic parameter set | met |
 | logic reset test in Icarus | no unknown output | 0 unknown output bits | logic bench | met |
 | OpenROAD flow, slack and violations | 0 ns, 0 | the flow bench has a 50-minute limit on one thread (its budget), which the flow cannot meet; a run outside sign-off (RTL of commit 0b27d82, one thread) reached the end of global routing after 44.9 CPU minutes with setup -0.945 ns and hold -2.012 ns at slow (rx_q into the bank captures behind a 2 ns strobe tree), and its detailed routing had 5,207 markers at 30 % of the first iteration 17 minutes later | flow bench; flow run outside sign-off, logic after global routing | unmet (four attempts recorded) |
@@ -114,6 +118,7 @@ bench-cpu`). In the clean-clone run of commit 3c6507d the benches cost the CPU s
 | slicer (30 mismatch samples, tt only) | | 537 | |
 | wake | 157 | 172 | 169 |
 | gain | 17 | 16 | 14 |
+| slicer timing (added after that run; signoff sim of each corner) | 733 | 730 | 700 |
 | driver, rxfe, logic | about 8, 2 | about 8, 2, 10 | about 8, 2 |
 | flow (one thread) | | timed out at its 50-minute limit; it prints no CPU line then | |
 | fault rerun: trim polarity (model bench) | 633 | 549 | 621 |
@@ -125,7 +130,8 @@ against the budget of 150 for the whole run (ci_time in `signoff/pending`). The 
 room for the flow's 50 minutes on one thread, so one of them does not count what it seems to; which
 one was not found. The delay bench (about 1,400 CPU
 seconds a corner against 300) and the block runs inside the model and lane benches (about 650 a
-corner, against a characterisation of 300) are the largest levers left.
+corner, against a characterisation of 300) are the largest levers left. The slicer timing bench,
+added since, costs about 36 CPU minutes more over its three corners.
 The logic goes through the kit's stock OpenROAD flow with `make flow` (flow/run.sh with
 flow/config.mk and the constraints flow/bq_top.sdc, work in build/flow), which prints the flip-flop and cell counts after synthesis, then setup and hold slack at the slow and
 fast corners, the routing violations, the slew, capacitance and fanout violations, the unconstrained
@@ -134,7 +140,9 @@ flow bench, on one thread.
 Longer runs outside CI are make targets: `make crossed-corners` (the block benches at
 crossed corners, recorded in Bunquat crossed corners), `make power-modes` (the lane's supply power at
 full rate, half speed and idle) and `make model-levels-check` (the lane on codes from a model
-whose levels read 10 % high).
+whose levels read 10 % high). The slicer timing bench replays tests/cases/slicer_replay_segment.sp,
+which `python3 tools/replay_segment.py LANE_TXT 100 RUN` cuts from the lane bench's waveform (lane.txt)
+at slow.
 
 ## Layout of the repository
 
