@@ -565,8 +565,8 @@ input stage carried 127 symbols at every corner, with eyes of 69.3 mV at slow, 7
 The slicer's timing comes from the slicer timing bench: one slicer of each position on rx_ladder at
 tap 4 and trim 16, clocked by rx_clkbuf through the clock spine at its far end, each input from 440
 ohm and 30 fF, each q into its capture flop's D through 200 um of wire. Figures are the worst of the
-three positions (schematic, signoff sim of the bench at each corner on the sources of this release's
-commit; the clean-clone sign-off run repeats it). q settles at 90 % of a rise or 10 % of a fall.
+three positions (schematic, clean-clone sign-off run of commit 5061a84, which gave the same figures
+as signoff sim of the bench at each corner). q settles at 90 % of a rise or 10 % of a fall.
 
 .. list-table::
    :header-rows: 1

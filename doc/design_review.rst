@@ -415,7 +415,7 @@ delay work and stand open. Figures come from the runs named in each row.
      - open: the slicer timing bench stands (rows slicer_q_settle, slicer_sampling_width, slicer_memory,
        slicer_replay). The product slicer settles 848 ps after its edge at 5 mV and its sampling
        function falls to 10 % 88.5 ps after its peak at slow, both pending; memory 2.6 mV; the replayed
-       0 0 0 3 0 segment is decided right at three corners (signoff sim at each corner, schematic). A
+       0 0 0 3 0 segment is decided right at three corners (clean-clone run of commit 5061a84, schematic). A
        rebuild with the trim behind the reference gates reached 436 ps but was not taken in (Bunquat
        design failures, section 6)
    * - B2

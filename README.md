@@ -55,10 +55,10 @@ bench makes first. Rows marked unmet stand in `signoff/pending` with their reaso
 | rx_gain outer step (own row) | 0.97 | 0.989 to 0.991 over slow, tt and fast | gain bench, schematic, rx_cgfe extracted | met |
 | rx_gain incremental gain at the outer level over the centre's (own row) | 0.94 | 0.973 to 0.976 over slow, tt and fast | gain bench, schematic, rx_cgfe extracted | met |
 | rx_gain -3 dB into six slicers (own row) | 1.6 GHz | 1.90 GHz slow, 2.69 GHz fast | gain bench, schematic, rx_cgfe extracted | met |
-| slicer settled 5 mV after its clock edge, slow (own row) | 400 ps | 848 ps (600 tt, 433 fast) | slicer timing bench, schematic (signoff sim at each corner) | unmet (pending, four attempts on a rebuild recorded) |
-| slicer sampling function, peak to 10 % after it, slow (own row) | 60 ps | 88.5 ps (69.8 tt, 48.0 fast) | slicer timing bench, schematic (signoff sim at each corner) | unmet (pending) |
-| slicer threshold's memory of the last decision (own row) | 4 mV | 2.6 mV slow, 0.55 tt, 0.23 fast | slicer timing bench, schematic (signoff sim at each corner) | met |
-| replayed 0 0 0 3 0 segment decided right (own row) | yes | yes at slow, tt and fast | slicer timing bench, schematic (signoff sim at each corner) | met |
+| slicer settled 5 mV after its clock edge, slow (own row) | 400 ps | 848 ps (600 tt, 433 fast) | slicer timing bench, schematic (clean-clone run of commit 5061a84) | unmet (pending, four attempts on a rebuild recorded) |
+| slicer sampling function, peak to 10 % after it, slow (own row) | 60 ps | 88.5 ps (69.8 tt, 48.0 fast) | slicer timing bench, schematic (clean-clone run of commit 5061a84) | unmet (pending) |
+| slicer threshold's memory of the last decision (own row) | 4 mV | 2.6 mV slow, 0.55 tt, 0.23 fast | slicer timing bench, schematic (clean-clone run of commit 5061a84) | met |
+| replayed 0 0 0 3 0 segment decided right (own row) | yes | yes at slow, tt and fast | slicer timing bench, schematic (clean-clone run of commit 5061a84) | met |
 | logic bench around the model | 0 failures, flag raised | 0 failures, unreachable offset flagged (lane 5, qo2, OFFSET) | logic bench, model on the synthetic parameter set | met |
 | logic reset test in Icarus | no unknown output | 0 unknown output bits | logic bench | met |
 | OpenROAD flow, slack and violations | 0 ns, 0 | the flow bench has a 50-minute limit on one thread (its budget), which the flow cannot meet; a run outside sign-off (RTL of commit 0b27d82, one thread) reached the end of global routing after 44.9 CPU minutes with setup -0.945 ns and hold -2.012 ns at slow (rx_q into the bank captures behind a 2 ns strobe tree), and its detailed routing had 5,207 markers at 30 % of the first iteration 17 minutes later | flow bench; flow run outside sign-off, logic after global routing | unmet (four attempts recorded) |
@@ -118,7 +118,7 @@ bench-cpu`). In the clean-clone run of commit 3c6507d the benches cost the CPU s
 | slicer (30 mismatch samples, tt only) | | 537 | |
 | wake | 157 | 172 | 169 |
 | gain | 17 | 16 | 14 |
-| slicer timing (added after that run; signoff sim of each corner) | 733 | 730 | 700 |
+| slicer timing (clean-clone run of commit 5061a84) | 728 | 696 | 687 |
 | driver, rxfe, logic | about 8, 2 | about 8, 2, 10 | about 8, 2 |
 | flow (one thread) | | timed out at its 50-minute limit; it prints no CPU line then | |
 | fault rerun: trim polarity (model bench) | 633 | 549 | 621 |
@@ -130,8 +130,10 @@ against the budget of 150 for the whole run (ci_time in `signoff/pending`). The 
 room for the flow's 50 minutes on one thread, so one of them does not count what it seems to; which
 one was not found. The delay bench (about 1,400 CPU
 seconds a corner against 300) and the block runs inside the model and lane benches (about 650 a
-corner, against a characterisation of 300) are the largest levers left. The slicer timing bench,
-added since, costs about 36 CPU minutes more over its three corners.
+corner, against a characterisation of 300) are the largest levers left. The clean-clone run of
+commit 5061a84, which added the slicer timing bench (about 35 CPU minutes over its three corners),
+took 80.3 minutes of wall time and 262.0 CPU minutes (user 259.6, system 2.4, from `time`): inside
+CI's 120 minutes, far over the budget of 150 CPU minutes.
 The logic goes through the kit's stock OpenROAD flow with `make flow` (flow/run.sh with
 flow/config.mk and the constraints flow/bq_top.sdc, work in build/flow), which prints the flip-flop and cell counts after synthesis, then setup and hold slack at the slow and
 fast corners, the routing violations, the slew, capacitance and fanout violations, the unconstrained
