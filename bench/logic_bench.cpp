@@ -50,6 +50,11 @@ void cold_training(const bq::LinkParameters& p, bool half, Tally& tally) {
     std::string name = half ? "cold_training_half" : "cold_training_full";
     bq::TrainingOutcome outcome = bq::train_cold(p, make_case(name, half, half ? 11 : 10));
     if (!outcome.failure.empty()) return tally.fail(name, outcome.failure);
+    std::printf("%s: %lld word clocks, at least %d symbols counted at each code\n", name.c_str(),
+                static_cast<long long>(outcome.cycles), outcome.symbols_per_code);
+    if (outcome.symbols_per_code < 127)
+        return tally.fail(name, "a code counted " + std::to_string(outcome.symbols_per_code) +
+                                    " symbols, less than the PRBS7Q period");
     for (int lane = 0; lane < bq::lane_count; ++lane)
         for (int s = 0; s < bq::slicer_count; ++s) {
             int trim = outcome.lanes[lane].trim[s];
@@ -99,6 +104,26 @@ void half_speed(const bq::LinkParameters& p, Tally& tally) {
     if (!woken.mode_half) return tally.fail(name, "mode_half low after the switch");
 
     bq::TrafficOutcome traffic = bq::send_words(harness, 512);
+    if (!traffic.failure.empty()) return tally.fail(name, traffic.failure);
+    tally.pass(name);
+}
+
+// Training asked for from READY in the other mode, then every word compared
+void retrain_from_ready(const bq::LinkParameters& p, bool to_half, Tally& tally) {
+    const std::string name = to_half ? "retrain_ready_to_half" : "retrain_ready_to_full";
+    bq::LinkHarness harness(p, make_case(name, !to_half, to_half ? 17 : 18));
+    harness.reset();
+    bq::TrainingOutcome first = bq::run_training(harness);
+    if (!first.failure.empty()) return tally.fail(name, "first training: " + first.failure);
+
+    harness.set_source(true);
+    harness.clock(37);
+    harness.set_source(false);
+    bq::TrainingOutcome second = bq::run_training(harness, to_half);
+    if (!second.failure.empty()) return tally.fail(name, "second training: " + second.failure);
+
+    harness.clear_traffic();
+    bq::TrafficOutcome traffic = bq::send_words(harness, 256);
     if (!traffic.failure.empty()) return tally.fail(name, traffic.failure);
     tally.pass(name);
 }
@@ -192,6 +217,8 @@ int main(int argc, char** argv) {
         cold_training(parameters, true, tally);
         idle_drain(parameters, tally);
         half_speed(parameters, tally);
+        retrain_from_ready(parameters, true, tally);
+        retrain_from_ready(parameters, false, tally);
         lockstep_wake(parameters, false, tally);
         lockstep_wake(parameters, true, tally);
         bool flagged = unreachable_offset_case(parameters, tally);

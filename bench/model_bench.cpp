@@ -96,6 +96,7 @@ void print_phases(const std::string& mode, const bq::TrainingOutcome& training) 
         total += training.phase_clocks[phase];
     }
     print_count("phase_" + mode + "_total_cycles", total);
+    print_count("symbols_per_code_" + mode, training.symbols_per_code);
 }
 
 // ==================================================================

@@ -17,6 +17,8 @@ namespace {
 // Register map of bq_regs
 constexpr int mode_register        = 0x02;
 constexpr int mode_half_bit        = 0x0001;
+constexpr int counted_register     = 0x0c;      // fewest entries counted at one code
+constexpr int symbols_an_entry     = 16;
 
 std::string flag_text(int lane, int slicer, int phase) {
     std::string slicer_name = std::to_string(slicer);
@@ -41,11 +43,15 @@ void set_mode(LinkHarness& harness, bool half) {
 }
 
 TrainingOutcome run_training(LinkHarness& harness) {
+    return run_training(harness, harness.model_case().half);
+}
+
+TrainingOutcome run_training(LinkHarness& harness, bool half) {
     TrainingOutcome outcome;
     Vbq_top& t = harness.top();
     const LinkParameters& p = harness.link().parameters();
 
-    if (harness.model_case().half) set_mode(harness, true);
+    if (half || t.mode_half) set_mode(harness, half);
 
     t.train_req = 1;
     harness.clock();
@@ -83,6 +89,7 @@ TrainingOutcome run_training(LinkHarness& harness) {
         outcome.error_phase = t.error_phase;
     }
     outcome.cycles = t.cycles;
+    outcome.symbols_per_code = symbols_an_entry * harness.read_register(counted_register);
     outcome.codes.coarse = harness.strobe_coarse();
     outcome.codes.fine = harness.strobe_fine();
     outcome.codes.impedance = t.rx_zcode;
@@ -100,7 +107,7 @@ TrainingOutcome run_training(LinkHarness& harness) {
         outcome.failure = flag_text(outcome.error_lane, outcome.error_slicer, outcome.error_phase);
     else if (!outcome.trained)
         outcome.failure = "training ended without trained";
-    else if (outcome.mode_half != harness.model_case().half)
+    else if (outcome.mode_half != half)
         outcome.failure = "training ended in the wrong mode";
     else if (harness.short_clock_periods() > 0)
         outcome.failure = short_period_text(harness);

@@ -39,6 +39,7 @@ struct TrainingOutcome {
     bool mode_half = false;
     int error_lane = -1, error_slicer = -1, error_phase = -1;
     int64_t cycles = 0;                                  // bq_top's own count
+    int symbols_per_code = 0;                            // fewest symbols counted at one code
     std::array<int64_t, phase_count> phase_clocks{};     // word clocks seen in each phase
     Codes codes;                                         // lane 0
     std::array<SlicerCodes, lane_count> lanes{};
@@ -50,6 +51,7 @@ struct TrainingOutcome {
 // Reset, set the case's mode and train from cold
 TrainingOutcome train_cold(const LinkParameters& parameters, const ModelCase& model_case);
 TrainingOutcome run_training(LinkHarness& harness);
+TrainingOutcome run_training(LinkHarness& harness, bool half);
 
 // ==================================================================
 // Traffic, idle and wake

@@ -70,7 +70,7 @@ LinkHarness::LinkHarness(const LinkParameters& parameters, const ModelCase& mode
     t.rst_n = 0;
     t.wclk = 0;
     t.clk200 = 0;
-    t.sclk = case_.s2c_sign > 0 ? 1 : 0;
+    set_strobe(case_.s2c_sign > 0);
     t.tx_valid = 0;
     t.train_req = 0;
     t.idle_req = 0;
@@ -108,6 +108,12 @@ void LinkHarness::write_register(int address, int value) {
     top_->reg_wdata = static_cast<uint16_t>(value);
     clock();
     top_->reg_we = 0;
+}
+
+int LinkHarness::read_register(int address) {
+    top_->reg_addr = static_cast<uint8_t>(address);
+    evaluate();
+    return top_->reg_rdata;
 }
 
 // ==================================================================
@@ -250,10 +256,10 @@ void LinkHarness::strobe_candidate() {
 
     if (edge) {
         if (t.sclk) {
-            t.sclk = 0;
+            set_strobe(false);
             evaluate();
         }
-        t.sclk = 1;
+        set_strobe(true);
         evaluate();
         ++sclk_edges_;
         if (last_edge_ >= 0 && now_ - last_edge_ < shortest_slicer_period) ++short_periods_;
@@ -281,8 +287,14 @@ void LinkHarness::strobe_candidate() {
     schedule_candidate(candidate_ + 1);
 }
 
+// The strobe lane and every DQ lane take the same strobe, each from its own spine tap
+void LinkHarness::set_strobe(bool high) {
+    top_->sclk = high ? 1 : 0;
+    top_->lane_clk = high ? static_cast<uint16_t>((1u << lane_count) - 1) : 0;
+}
+
 void LinkHarness::sclk_fall() {
-    top_->sclk = 0;
+    set_strobe(false);
     evaluate();
     sclk_fall_time_ = -1;
 }

@@ -45,6 +45,9 @@ public:
     // One word clock with reg_we high
     void write_register(int address, int value);
 
+    // The read port is combinational, so a read takes no clock
+    int read_register(int address);
+
     // ==============================================================
     // Traffic
     // ==============================================================
@@ -77,6 +80,7 @@ private:
     void clk200_rise();
     void clk200_fall();
     void strobe_candidate();
+    void set_strobe(bool high);
     void sclk_fall();
     void decide();
     void launch_planes();

@@ -5,13 +5,11 @@ module bq_prbs7 (
     input  logic        clk,
     input  logic        rst_n,
 
-    input  logic        wide,           // 32 symbols a word on the line, the second 16 written
-    input  logic [63:0] reference,      // this word's expected bits from the shared ring, first bit lowest
+    input  logic [31:0] reference,      // this entry's expected bits from the shared ring, first bit lowest
     input  logic        check,
     input  logic        repeated,       // half-speed data: the later sample of each pair
     input  logic        first_bank,     // bank of line symbol 0 (1 = O)
     input  logic [47:0] line,           // 16 thermometer symbols {t2,t1,t0}
-    output logic        checked,
     output logic [5:0]  mismatch        // qe0 qe1 qe2 qo0 qo1 qo2
 );
 
@@ -21,15 +19,13 @@ module bq_prbs7 (
 
     logic [5:0] mismatch_now;
 
-    // A wide word's first 16 symbols are never written on the receive side, so they are skipped.
     always_comb begin
         mismatch_now = '0;
         for (int k = 0; k < 16; k++) begin
             logic       g1, g0, bank_o;
             logic [2:0] expected, differs;
             // two bits a symbol, first bit as g1
-            {g1, g0} = wide ? {reference[2*(k + 16)], reference[2*(k + 16) + 1]}
-                            : {reference[2*k], reference[2*k + 1]};
+            {g1, g0} = {reference[2*k], reference[2*k + 1]};
             expected = {g1 & ~g0, g1, g1 | g0};
             differs  = expected ^ line[3*k +: 3];
             // bank E holds line symbol 0 unless the bank slip is set; a repeated pair keeps the later
@@ -40,12 +36,7 @@ module bq_prbs7 (
     end
 
     always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) begin
-            checked  <= 1'b0;
-            mismatch <= '0;
-        end else begin
-            checked  <= check;
-            mismatch <= check ? mismatch_now : 6'd0;
-        end
+        if (!rst_n) mismatch <= '0;
+        else        mismatch <= check ? mismatch_now : 6'd0;
 
 endmodule

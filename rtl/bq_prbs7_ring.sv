@@ -5,7 +5,8 @@ module bq_prbs7_ring #(
     parameter int LANES  = 16,
     parameter int WINDOW = 64,          // bits a lane sees at once
     parameter int SHORT  = 32,          // bits a step moves on
-    parameter int LONG   = 64
+    parameter int LONG   = 64,
+    parameter int SKIP   = 0            // bits a long restart skips
 ) (
     input  logic                     clk,
     input  logic                     rst_n,
@@ -44,7 +45,14 @@ module bq_prbs7_ring #(
         return found;
     endfunction
 
-    localparam logic [126:0] PERIOD = period();
+    function automatic logic [126:0] rotated(input logic [126:0] bits, input int by);
+        logic [126:0] turned;
+        for (int k = 0; k < 127; k++) turned[k] = bits[(k + by) % 127];
+        return turned;
+    endfunction
+
+    localparam logic [126:0] PERIOD  = period();
+    localparam logic [126:0] SKIPPED = rotated(PERIOD, SKIP);
 
     // ==============================================================
     // The period, turned as the lanes read on
@@ -54,7 +62,7 @@ module bq_prbs7_ring #(
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n)       ring <= PERIOD;
-        else if (restart) ring <= PERIOD;
+        else if (restart) ring <= long_step ? SKIPPED : PERIOD;
         else if (step)    ring <= long_step ? {ring[LONG-1:0], ring[126:LONG]}
                                             : {ring[SHORT-1:0], ring[126:SHORT]};
 

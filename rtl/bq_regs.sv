@@ -17,10 +17,6 @@ module bq_regs #(
 
     // sequencer writes, which win over the port
     input  logic                 busy,
-    input  logic [LANES*6-1:0]   trim_load,
-    input  logic [LANES*30-1:0]  trim_value,
-    input  logic [LANES-1:0]     tap_load,
-    input  logic [LANES*3-1:0]   tap_value,
     input  logic                 strobe_load,
     input  logic [1:0]           coarse_value,
     input  logic [5:0]           fine_value,
@@ -30,7 +26,12 @@ module bq_regs #(
     input  logic                 train_cycles_load,
     input  logic                 wake_cycles_load,
     input  logic [15:0]          cycles,
-    input  logic [LANES-1:0]     lane_error,
+
+    // lanes' own fields, reached through the address
+    output logic [LANES-1:0]     host_write,
+    output logic [LANES-1:0]     host_read,
+    output logic [1:0]           host_field,
+    input  logic [LANES*16-1:0]  lane_read_data,
 
     // status
     input  logic                 trained,
@@ -47,10 +48,9 @@ module bq_regs #(
     input  logic [2:0]           occupancy,
     input  logic                 clocks_gated,
     input  logic                 underflow,
+    input  logic [4:0]           fewest_counted,
 
     // codes
-    output logic [LANES*30-1:0]  trims,
-    output logic [LANES*3-1:0]   taps,
     output logic [3:0]           zcode,
     output logic [1:0]           strobe_coarse,
     output logic [5:0]           strobe_fine,
@@ -77,15 +77,57 @@ module bq_regs #(
     localparam logic [7:0] ADDR_ACCEPTED    = 8'h09;
     localparam logic [7:0] ADDR_DELIVERED   = 8'h0a;
     localparam logic [7:0] ADDR_UNIT        = 8'h0b;
-    localparam logic [7:0] ADDR_TAP         = 8'h10;     // 0x10 to 0x1f, one a lane
-    localparam logic [7:0] ADDR_TRIM        = 8'h20;     // 0x20 to 0x3f, bank E then O a lane
-    localparam logic [7:0] ADDR_LANE_ERRORS = 8'h40;     // 0x40 to 0x4f, one a lane
+    localparam logic [7:0] ADDR_COUNTED     = 8'h0c;
+    // 0x10 to 0x1f tap a lane, 0x20 to 0x3f trims of bank E then O a lane, 0x40 to 0x4f error count a lane
+
+    localparam logic [1:0] FIELD_TAP    = 2'd0;
+    localparam logic [1:0] FIELD_TRIM_E = 2'd1;
+    localparam logic [1:0] FIELD_TRIM_O = 2'd2;
+    localparam logic [1:0] FIELD_ERRORS = 2'd3;
 
     logic [15:0] train_time, wake_time;
-    logic [15:0] lane_errors [0:LANES-1];
     logic        override;
 
     logic        gated_override;
+
+    // ==============================================================
+    // Lane fields
+    // ==============================================================
+
+    logic       lane_field;
+    logic [3:0] lane_index;
+
+    always_comb begin
+        lane_field = 1'b0;
+        lane_index = '0;
+        host_field = FIELD_TAP;
+        if (reg_addr[7:4] == 4'h1) begin
+            lane_field = 1'b1;
+            lane_index = reg_addr[3:0];
+        end else if (reg_addr[7:5] == 3'b001) begin
+            lane_field = 1'b1;
+            lane_index = reg_addr[4:1];
+            host_field = reg_addr[0] ? FIELD_TRIM_O : FIELD_TRIM_E;
+        end else if (reg_addr[7:4] == 4'h4) begin
+            lane_field = 1'b1;
+            lane_index = reg_addr[3:0];
+            host_field = FIELD_ERRORS;
+        end
+    end
+
+    // Codes are written only while no training runs, and an error count is cleared at any time.
+    always_comb
+        for (int lane = 0; lane < LANES; lane++) begin
+            host_read[lane]  = lane_field && lane_index == 4'(lane);
+            host_write[lane] = reg_we && host_read[lane] && (host_field == FIELD_ERRORS || !busy);
+        end
+
+    // Only the addressed lane drives its read data.
+    logic [15:0] lane_data;
+    always_comb begin
+        lane_data = '0;
+        for (int lane = 0; lane < LANES; lane++) lane_data = lane_data | lane_read_data[lane*16 +: 16];
+    end
 
     assign override = reg_we && !busy;
 
@@ -99,8 +141,6 @@ module bq_regs #(
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            trims         <= {LANES*6{5'd16}};
-            taps          <= {LANES{3'd4}};
             zcode         <= 4'd8;
             strobe_coarse <= 2'd0;
             strobe_fine   <= 6'd32;
@@ -111,7 +151,6 @@ module bq_regs #(
             word_slip     <= 4'd0;
             train_time    <= '0;
             wake_time     <= '0;
-            for (int lane = 0; lane < LANES; lane++) lane_errors[lane] <= '0;
         end else begin
             // port
             if (reg_we && reg_addr == ADDR_MODE)        mode_request <= reg_wdata[0];
@@ -126,23 +165,8 @@ module bq_regs #(
                 bank_slip <= reg_wdata[0];
                 word_slip <= reg_wdata[4:1];
             end
-            for (int lane = 0; lane < LANES; lane++) begin
-                if (override && reg_addr == ADDR_TAP + 8'(lane))
-                    taps[lane*3 +: 3] <= reg_wdata[2:0];
-                for (int bank = 0; bank < 2; bank++)
-                    if (override && reg_addr == ADDR_TRIM + 8'(2*lane + bank))
-                        trims[lane*30 + bank*15 +: 15] <= reg_wdata[14:0];
-                if (reg_we && reg_addr == ADDR_LANE_ERRORS + 8'(lane))
-                    lane_errors[lane] <= '0;
-                else if (lane_error[lane] && lane_errors[lane] != 16'hffff)
-                    lane_errors[lane] <= lane_errors[lane] + 16'd1;
-            end
 
             // sequencer
-            for (int s = 0; s < LANES*6; s++)
-                if (trim_load[s]) trims[5*s +: 5] <= trim_value[5*s +: 5];
-            for (int lane = 0; lane < LANES; lane++)
-                if (tap_load[lane]) taps[lane*3 +: 3] <= tap_value[lane*3 +: 3];
             if (strobe_load) begin
                 strobe_coarse <= coarse_value;
                 strobe_fine   <= fine_value;
@@ -175,17 +199,9 @@ module bq_regs #(
             ADDR_ACCEPTED:    reg_rdata = words_accepted;
             ADDR_DELIVERED:   reg_rdata = words_delivered;
             ADDR_UNIT:        reg_rdata = {8'd0, unit_interval};
-            default: ;
+            ADDR_COUNTED:     reg_rdata = {11'd0, fewest_counted};
+            default:          if (lane_field) reg_rdata = lane_data;
         endcase
-        for (int lane = 0; lane < LANES; lane++) begin
-            if (reg_addr == ADDR_TAP + 8'(lane))
-                reg_rdata = {13'd0, taps[lane*3 +: 3]};
-            for (int bank = 0; bank < 2; bank++)
-                if (reg_addr == ADDR_TRIM + 8'(2*lane + bank))
-                    reg_rdata = {1'b0, trims[lane*30 + bank*15 +: 15]};
-            if (reg_addr == ADDR_LANE_ERRORS + 8'(lane))
-                reg_rdata = lane_errors[lane];
-        end
     end
 
 endmodule

@@ -1,74 +1,45 @@
 // ------------------------------------------------------------------
-// bq_rx_deser.sv : slicer capture, 1:8 per bank, FIFO, line word
+// bq_rx_deser.sv : one lane's capture, 1:8 per bank, FIFO, line
 // ------------------------------------------------------------------
-module bq_rx_deser #(
-    parameter int LANES = 16
-) (
-    // strobe domain
-    input  logic                 sclk,
-    input  logic                 sclk_rst_n,
-    input  logic [LANES*6-1:0]   rx_q,
+module bq_rx_deser (
+    // the lane's own bank clocks: bank E on the rising edge, bank O on the falling one
+    input  logic        lane_clk,
+    input  logic        lane_rst_n,
+    input  logic [5:0]  rx_q,
+    input  logic        run,              // divider release, from the strobe lane on its own clock
 
-    // word clock domain
-    input  logic                 wclk,
-    input  logic                 wclk_rst_n,
-    input  logic                 divider_run,
-    input  logic                 bank_slip,
-    input  logic [3:0]           word_slip,        // {entry of a half-speed pair, strobe periods}
-    input  logic [1:0]           epoch,            // Gray
-    input  logic [1:0]           read_mode,        // pause, run in lockstep, drain, or free
-    input  logic                 half,
-    input  logic                 wide,             // half-speed training: 16 consecutive symbols of 32
+    // held while the divider stands
+    input  logic        bank_slip,
+    input  logic [3:0]  word_slip,        // {entry of a half-speed pair, strobe periods}
+    input  logic        half,
+    input  logic        wide,             // half-speed training: 16 consecutive symbols of 32
 
-    output logic                 line_valid,
-    output logic [LANES*48-1:0]  line,             // 16 symbols {t2,t1,t0} a lane
-    output logic [1:0]           line_tag,         // epoch of the entry's first symbol, binary
-    output logic                 read_started,
-    output logic [2:0]           occupancy,
-    output logic                 underflow,
-
-    output logic                 marker_found,
-    output logic                 marker_high,      // level 3, else level 2
-    output logic [3:0]           marker_position,
-    output logic [LANES*32-1:0]  data_word
+    // word clock
+    input  logic        wclk,
+    input  logic        wclk_rst_n,
+    input  logic        read,             // the read pointer moves on
+    input  logic        take,             // the entry at the read pointer goes to the line
+    output logic [47:0] line,             // 16 symbols {t2,t1,t0}
+    output logic [31:0] data_word
 );
 
-    localparam logic [1:0] READ_PAUSE = 2'd0;
-    localparam logic [1:0] READ_RUN   = 2'd1;
-    localparam logic [1:0] READ_DRAIN = 2'd2;
-    localparam logic [1:0] READ_FREE  = 2'd3;
-
-    localparam logic [2:0] START = 3'd2;
-
-    localparam int BANK  = LANES * 3;
-    localparam int ENTRY = LANES * 48;
-
     // ==============================================================
-    // Strobe domain: each bank captured on its own edge, 1:8
+    // Bank captures and 1:8
     // ==============================================================
 
-    // Bank E samples on the rising strobe and bank O on the falling one. Each q is taken by its bank's
-    // next edge, a whole bank period after its sample, which leaves the slicer's clock-to-q a period.
-    logic [BANK-1:0] bank_e, bank_o;
+    // Each q is taken by its bank's next edge, a whole bank period after its sample, which leaves the
+    // slicer's clock-to-q a period. No reset on the shifts and holds, whose contents are written only
+    // after a load. Bank O keeps a ninth stage for the symbol that starts an entry under the bank slip.
+    logic [2:0] shift_e [0:7];
+    logic [2:0] shift_o [0:8];
 
-    always_comb
-        for (int lane = 0; lane < LANES; lane++) begin
-            bank_e[lane*3 +: 3] = rx_q[lane*6     +: 3];
-            bank_o[lane*3 +: 3] = rx_q[lane*6 + 3 +: 3];
-        end
-
-    // No reset on the shifts and holds, whose contents are written only after a load. Bank O keeps a
-    // ninth stage for the symbol that starts an entry under the bank slip.
-    logic [BANK-1:0] shift_e [0:7];
-    logic [BANK-1:0] shift_o [0:8];
-
-    always_ff @(posedge sclk) begin
-        shift_e[0] <= bank_e;
+    always_ff @(posedge lane_clk) begin
+        shift_e[0] <= rx_q[2:0];
         for (int i = 1; i < 8; i++) shift_e[i] <= shift_e[i-1];
     end
 
-    always_ff @(negedge sclk) begin
-        shift_o[0] <= bank_o;
+    always_ff @(negedge lane_clk) begin
+        shift_o[0] <= rx_q[5:3];
         for (int i = 1; i < 9; i++) shift_o[i] <= shift_o[i-1];
     end
 
@@ -76,58 +47,64 @@ module bq_rx_deser #(
     // Divider and hold registers
     // ==============================================================
 
-    logic       run_seen;
-    logic [1:0] epoch_seen, tag_begin, hold_tag;
-    logic [3:0] divider;            // [2:0] strobe period of an entry, [3] entry of a half-speed pair
-    logic       due, due_o, loaded;
+    logic [3:0] divider, preset;         // [2:0] strobe period of an entry, [3] entry of a pair
+    logic [2:0] divider_o;
+    logic       counting, due, due_o, loaded;
 
-    bq_sync #(.WIDTH(3)) strobe_sync (
-        .clk(sclk), .rst_n(sclk_rst_n), .d({divider_run, epoch}), .q({run_seen, epoch_seen}));
+    assign preset = {word_slip[3], 3'd7 - word_slip[2:0]};
 
-    // The divider stands at a preset while the run request is low, so the slips set where the first
-    // hold load falls after the release. Slips change only while the divider is held. loaded falls a
-    // strobe period before the preset, so the entry_clock edge that the preset can make writes nothing.
-    always_ff @(posedge sclk or negedge sclk_rst_n)
-        if (!sclk_rst_n) begin
-            divider   <= '0;
-            due       <= 1'b0;
-            loaded    <= 1'b0;
-            tag_begin <= '0;
-            hold_tag  <= '0;
-        end else if (!run_seen) begin
-            if (!loaded) divider <= {word_slip[3], 3'd7 - word_slip[2:0]};
-            due    <= 1'b0;
-            loaded <= 1'b0;
+    // The divider stands at the preset while run is low, so the slips set where the first hold load
+    // falls after the release. loaded falls a strobe period before the preset, so the entry_clock edge
+    // that the preset can make writes nothing.
+    always_ff @(posedge lane_clk or negedge lane_rst_n)
+        if (!lane_rst_n) begin
+            divider  <= '0;
+            counting <= 1'b0;
+            due      <= 1'b0;
+            loaded   <= 1'b0;
         end else begin
-            divider <= divider + 4'd1;
-            due     <= divider[2:0] == 3'd6;
-            if (due) begin
-                loaded    <= 1'b1;
-                tag_begin <= epoch_seen;
-                hold_tag  <= tag_begin;
+            counting <= run;
+            if (!run) begin
+                if (!loaded) divider <= preset;
+                due    <= 1'b0;
+                loaded <= 1'b0;
+            end else begin
+                divider <= divider + 4'd1;
+                due     <= divider[2:0] == 3'd6;
+                if (due) loaded <= 1'b1;
             end
         end
 
-    always_ff @(negedge sclk or negedge sclk_rst_n)
-        if (!sclk_rst_n) due_o <= 1'b0;
-        else             due_o <= due;
+    // Bank O counts on its own edge half a period behind bank E, so its load is a whole-period path
+    // rather than a copy of due across half a period.
+    always_ff @(negedge lane_clk or negedge lane_rst_n)
+        if (!lane_rst_n) begin
+            divider_o <= '0;
+            due_o     <= 1'b0;
+        end else if (!counting) begin
+            divider_o <= preset[2:0];
+            due_o     <= 1'b0;
+        end else begin
+            divider_o <= divider_o + 3'd1;
+            due_o     <= divider_o == 3'd6;
+        end
 
     // Symbol 0 is the oldest. Bank O's hold loads half a period after bank E's, from the same periods.
-    logic [BANK-1:0] hold_e [0:7];
-    logic [BANK-1:0] hold_o [0:7];
-    logic [BANK-1:0] hold_o_before;
+    logic [2:0] hold_e [0:7];
+    logic [2:0] hold_o [0:7];
+    logic [2:0] hold_o_before;
 
-    always_ff @(posedge sclk)
+    always_ff @(posedge lane_clk)
         if (due) for (int i = 0; i < 8; i++) hold_e[i] <= shift_e[7-i];
 
-    always_ff @(negedge sclk)
+    always_ff @(negedge lane_clk)
         if (due_o) begin
             for (int i = 0; i < 8; i++) hold_o[i] <= shift_o[7-i];
             hold_o_before <= shift_o[8];
         end
 
     // ==============================================================
-    // Divided strobe clock: the entry and the FIFO's write side
+    // Divided clock: the entry and the FIFO's write side
     // ==============================================================
 
     // entry_clock falls at the hold load and rises four strobe periods later, in the middle of the
@@ -140,133 +117,57 @@ module bq_rx_deser #(
     assign entry_clock = divider[2];
 `endif
 
-    logic [BANK*8-1:0] first_later;    // later samples of the first entry of a pair
-    logic [1:0]        first_tag;
-    logic [ENTRY-1:0]  entry;
-    logic [1:0]        entry_tag;
-    logic              second, write;
-
     // Bank slip 1 starts the entry one symbol earlier, on bank O. In half speed the later sample of
     // each repeated pair is kept, which is bank O without the slip and bank E with it.
-    logic [ENTRY-1:0] entry_straight, entry_slipped, entry_later;
+    logic [23:0] first_later;            // later samples of the first entry of a pair
+    logic [47:0] entry, entry_straight, entry_slipped, entry_later;
+    logic        second, write;
 
     always_comb
-        for (int lane = 0; lane < LANES; lane++)
-            for (int i = 0; i < 8; i++) begin
-                logic [2:0] e, o, o_before;
-                e = hold_e[i][lane*3 +: 3];
-                o = hold_o[i][lane*3 +: 3];
-                o_before = i == 0 ? hold_o_before[lane*3 +: 3] : hold_o[i-1][lane*3 +: 3];
-                entry_straight[lane*48 + 6*i     +: 3] = e;
-                entry_straight[lane*48 + 6*i + 3 +: 3] = o;
-                entry_slipped[lane*48 + 6*i      +: 3] = o_before;
-                entry_slipped[lane*48 + 6*i + 3  +: 3] = e;
-                entry_later[lane*48 + 3*i        +: 3] = first_later[(i*BANK) + lane*3 +: 3];
-                entry_later[lane*48 + 3*(i+8)    +: 3] = bank_slip ? e : o;
-            end
+        for (int i = 0; i < 8; i++) begin
+            entry_straight[6*i     +: 3] = hold_e[i];
+            entry_straight[6*i + 3 +: 3] = hold_o[i];
+            entry_slipped[6*i      +: 3] = i == 0 ? hold_o_before : hold_o[i-1];
+            entry_slipped[6*i + 3  +: 3] = hold_e[i];
+            entry_later[3*i        +: 3] = first_later[3*i +: 3];
+            entry_later[3*(i+8)    +: 3] = bank_slip ? hold_e[i] : hold_o[i];
+        end
 
-    assign entry     = (half && !wide) ? entry_later : bank_slip ? entry_slipped : entry_straight;
-    assign entry_tag = (half && !wide) ? first_tag : hold_tag;
+    assign entry = (half && !wide) ? entry_later : bank_slip ? entry_slipped : entry_straight;
 
     // In half speed one entry is written a pair of holds, on the second.
     assign second = divider[3];
     assign write  = loaded && (!half || second);
 
     always_ff @(posedge entry_clock)
-        if (!second) begin
+        if (!second)
             for (int i = 0; i < 8; i++)
-                for (int lane = 0; lane < LANES; lane++)
-                    first_later[(i*BANK) + lane*3 +: 3] <= bank_slip ? hold_e[i][lane*3 +: 3]
-                                                                     : hold_o[i][lane*3 +: 3];
-            first_tag <= hold_tag;
-        end
+                first_later[3*i +: 3] <= bank_slip ? hold_e[i] : hold_o[i];
 
     // ==============================================================
     // FIFO into the word clock
     // ==============================================================
 
-    logic [ENTRY+1:0] head;
-    logic             read, go, reading_line;
+    // Pointers only: the strobe lane keeps the same write pointer with its synchroniser and decides
+    // for every lane when an entry is read. No reset on the memory, whose entries are read only after
+    // their pointer has passed.
+    logic [47:0] memory [0:3];
+    logic [1:0]  write_pointer, read_pointer;
 
-    bq_fifo #(.WIDTH(ENTRY + 2)) fifo (
-        .write_clk(entry_clock), .write_rst_n(sclk_rst_n), .write, .write_data({entry_tag, entry}),
-        .read_clk(wclk), .read_rst_n(wclk_rst_n), .read, .head, .occupancy);
+    always_ff @(posedge entry_clock)
+        if (write) memory[write_pointer] <= entry;
 
-    always_comb begin
-        go = 1'b0;
-        reading_line = 1'b0;
-        read = 1'b0;
-        case (read_mode)
-            READ_RUN: begin
-                go = read_started || occupancy >= START;
-                reading_line = go;
-                read = go;
-            end
-            READ_DRAIN:
-                read = occupancy != 3'd0;
-            READ_FREE: begin
-                read = occupancy != 3'd0;
-                reading_line = read;
-            end
-            READ_PAUSE: ;
-            default: ;
-        endcase
-    end
-
-    // ==============================================================
-    // Line word
-    // ==============================================================
+    always_ff @(posedge entry_clock or negedge lane_rst_n)
+        if (!lane_rst_n) write_pointer <= '0;
+        else if (write)  write_pointer <= write_pointer + 2'd1;
 
     always_ff @(posedge wclk or negedge wclk_rst_n)
         if (!wclk_rst_n) begin
-            read_started <= 1'b0;
-            underflow    <= 1'b0;
-            line_valid   <= 1'b0;
+            read_pointer <= '0;
             line         <= '0;
-            line_tag     <= '0;
         end else begin
-            read_started <= read_mode == READ_RUN && go;
-            if (read_mode == READ_RUN && go && occupancy == 3'd0) underflow <= 1'b1;
-            line_valid <= reading_line;
-            if (reading_line) begin
-                line     <= head[ENTRY-1:0];
-                line_tag <= {head[ENTRY+1], head[ENTRY+1] ^ head[ENTRY]};
-            end
-        end
-
-    // ==============================================================
-    // Alignment marker on lane 0: level 2 or 3 after eight symbols of level 0
-    // ==============================================================
-
-    logic [23:0] previous;          // last 8 symbols of lane 0
-    logic [23:0] zero;
-    logic [15:0] hit;
-
-    always_comb begin
-        for (int i = 0; i < 8; i++)
-            zero[i] = ~previous[3*i + 1] & ~previous[3*i];
-        for (int k = 0; k < 16; k++)
-            zero[8 + k] = ~line[3*k + 1] & ~line[3*k];
-        for (int k = 0; k < 16; k++)
-            hit[k] = line[3*k + 1] & (&zero[k +: 8]);
-    end
-
-    always_ff @(posedge wclk or negedge wclk_rst_n)
-        if (!wclk_rst_n) begin
-            previous        <= '0;
-            marker_found    <= 1'b0;
-            marker_high     <= 1'b0;
-            marker_position <= '0;
-        end else begin
-            marker_found <= line_valid && hit != '0;
-            if (line_valid) begin
-                previous <= line[24 +: 24];
-                for (int k = 15; k >= 0; k--)
-                    if (hit[k]) begin
-                        marker_position <= 4'(k);
-                        marker_high     <= line[3*k + 2];
-                    end
-            end
+            if (read) read_pointer <= read_pointer + 2'd1;
+            if (take) line <= memory[read_pointer];
         end
 
     // ==============================================================
@@ -274,11 +175,7 @@ module bq_rx_deser #(
     // ==============================================================
 
     always_comb
-        for (int lane = 0; lane < LANES; lane++)
-            for (int i = 0; i < 16; i++) begin
-                logic [2:0] t;
-                t = line[lane*48 + 3*i +: 3];
-                data_word[lane*32 + 2*i +: 2] = {t[1], t[1] ? ~t[2] : t[0]};
-            end
+        for (int i = 0; i < 16; i++)
+            data_word[2*i +: 2] = {line[3*i + 1], line[3*i + 1] ? ~line[3*i + 2] : line[3*i]};
 
 endmodule

@@ -14,7 +14,6 @@ module bq_seq #(
     input  logic                 tx_valid,
 
     // codes in effect
-    input  logic [LANES*30-1:0]  trims,
     input  logic [5:0]           coarse_step,
     input  logic [7:0]           unit_interval,
     input  logic                 mode_request,
@@ -22,10 +21,6 @@ module bq_seq #(
     input  logic [3:0]           word_slip,
 
     // code writes
-    output logic [LANES*6-1:0]   trim_load,
-    output logic [LANES*30-1:0]  trim_value,
-    output logic [LANES-1:0]     tap_load,
-    output logic [LANES*3-1:0]   tap_value,
     output logic                 strobe_load,
     output logic [1:0]           coarse_value,
     output logic [5:0]           fine_value,
@@ -34,7 +29,31 @@ module bq_seq #(
     output logic [3:0]           word_slip_value,
     output logic                 train_cycles_load,
     output logic                 wake_cycles_load,
-    output logic [LANES-1:0]     lane_error,
+
+    // training steps of every lane, and what the lanes found
+    output logic                 sar_middle_only,
+    output logic                 trim_init,
+    output logic                 trim_trial,
+    output logic [4:0]           sar_bit,
+    output logic                 middle_keep,
+    output logic                 trim_mean,
+    output logic                 tap_start,
+    output logic                 sweep_clear,
+    output logic [4:0]           issue_code,
+    output logic                 tap_issue,
+    output logic                 outer_issue,
+    output logic [4:0]           record_code,
+    output logic                 record_first,
+    output logic                 tap_record,
+    output logic                 outer_record,
+    output logic                 tap_final,
+    output logic                 outer_final,
+    output logic [1:0]           flag_kind,
+    output logic                 all_slicers,
+    output logic [4:0]           done_count,
+    output logic                 count_check,
+    input  logic [LANES-1:0]     lane_bad,
+    input  logic [LANES*6-1:0]   flags,
 
     // transmit side
     output logic                 tx_en,
@@ -59,7 +78,6 @@ module bq_seq #(
     output logic                 stats_fresh,
     output logic                 ref_load,
     output logic                 check,
-    output logic                 check_repeated,
     input  logic                 line_valid,
     input  logic [1:0]           line_tag,
     input  logic                 read_started,
@@ -67,9 +85,6 @@ module bq_seq #(
     input  logic                 marker_found,
     input  logic                 marker_high,
     input  logic [3:0]           marker_position,
-    input  logic [LANES*48-1:0]  counts,
-    input  logic                 checked,
-    input  logic [LANES*6-1:0]   mismatch,
     output logic                 rx_valid,
 
     // status
@@ -83,7 +98,8 @@ module bq_seq #(
     output logic [2:0]           phase,
     output logic [4:0]           latency,
     output logic [15:0]          words_accepted,
-    output logic [15:0]          words_delivered
+    output logic [15:0]          words_delivered,
+    output logic [4:0]           fewest_counted
 );
 
     // ==============================================================
@@ -111,25 +127,26 @@ module bq_seq #(
 
     localparam logic [2:0] STROBE_SLICER = 3'd7;
 
-    // dwell lengths in word clocks, entries measured in each
-    localparam logic [15:0] DWELL_STROBE = 16'd10;
+    // Dwell lengths in word clocks and entries measured in each. Every code counts at least 8 whole
+    // entries of its own after the gate and the dropped first entry, so it sees the whole PRBS7Q period.
+    localparam logic [15:0] DWELL_STROBE = 16'd12;
     localparam logic [15:0] DWELL_TAP    = 16'd16;
-    localparam logic [15:0] DWELL_OUTER  = 16'd8;
+    localparam logic [15:0] DWELL_OUTER  = 16'd10;
     localparam logic [4:0]  ENTRIES_SAR   = 5'd16;
-    localparam logic [4:0]  ENTRIES_SWEEP = 5'd6;
+    localparam logic [4:0]  ENTRIES_SWEEP = 5'd8;
     localparam logic [4:0]  ENTRIES_TAP   = 5'd14;
 
     localparam logic [7:0]  CHECK_TRAIN  = 8'd64;
     localparam logic [7:0]  CHECK_WAKE   = 8'd16;
     localparam logic [7:0]  MARK_WAIT    = 8'd40;
 
-    // phase time-outs in word clocks
+    // Phase time-outs in word clocks. A strobe sweep takes at most 256 codes of 12 word clocks.
     function automatic logic [15:0] time_limit(input logic [2:0] which);
         case (which)
             PHASE_OFFSET: return 16'd512;
-            PHASE_COARSE: return 16'd2048;
+            PHASE_COARSE: return 16'd3328;
             PHASE_THRESH: return 16'd1024;
-            PHASE_FINE:   return 16'd2048;
+            PHASE_FINE:   return 16'd3328;
             PHASE_ALIGN:  return 16'd160;
             PHASE_CHECK:  return 16'd160;
             PHASE_WAKE:   return 16'd64;
@@ -162,11 +179,11 @@ module bq_seq #(
         return position;
     endfunction
 
-    function automatic logic [6:0] first_set(input logic [LANES*6-1:0] flags);
+    function automatic logic [6:0] first_set(input logic [LANES*6-1:0] found);
         logic [6:0] index;
         index = '0;
         for (int i = LANES*6 - 1; i >= 0; i--)
-            if (flags[i]) index = 7'(i);
+            if (found[i]) index = 7'(i);
         return index;
     endfunction
 
@@ -198,9 +215,7 @@ module bq_seq #(
     logic        waking, wake_pending;
     logic [1:0]  epoch;
     logic [2:0]  sar_step;              // 0 to 4: bits 4 to 0, 5: verify
-    logic [LANES*6-1:0] sar_mask;
     logic        middle_pass;
-    logic [4:0]  middle_first [0:LANES*2-1];
 
     // sweep
     logic [1:0]  sweep_coarse;
@@ -218,7 +233,7 @@ module bq_seq #(
     logic [4:0]  entries_wanted;
     logic [1:0]  measure_epoch, done_epoch;
     logic        measure_active, measure_skipped, measure_reported;
-    logic [4:0]  measure_count, done_count;
+    logic [4:0]  measure_count;
 
     // marker and lockstep
     logic [15:0] mark_word;
@@ -249,32 +264,22 @@ module bq_seq #(
 
     assign coarse_times_step = 8'(sweep_coarse) * {2'b00, coarse_step};
 
-    // slicer classes, position 1 is the middle slicer of a bank
-    function automatic logic is_middle(input int s);
-        return (s % 3) == 1;
-    endfunction
+    // Each lane returns its flags of the kind that the state asks for: trims at a rail in the trim
+    // searches, outer trims without a clean middle, and lockstep mismatches.
+    localparam logic [1:0] FLAG_MISMATCH = 2'd0;
+    localparam logic [1:0] FLAG_TRIM     = 2'd1;
+    localparam logic [1:0] FLAG_OUTER    = 2'd2;
 
-    logic [7:0] count_of [0:LANES*6-1];
-    always_comb
-        for (int s = 0; s < LANES*6; s++) count_of[s] = counts[8*s +: 8];
+    assign flag_kind   = (state == ST_OFFSET || state == ST_MIDDLE) ? FLAG_TRIM
+                       : state == ST_OUTER ? FLAG_OUTER : FLAG_MISMATCH;
+    assign all_slicers = state == ST_FINE;
 
-    // ones above half of the samples, eight a slicer an entry
-    logic [LANES*6-1:0] mostly_ones, any_errors;
-    always_comb
-        for (int s = 0; s < LANES*6; s++) begin
-            mostly_ones[s] = {2'b00, count_of[s]} > {3'b000, done_count, 2'b00};
-            any_errors[s]  = count_of[s] != 8'd0 || done_count == 5'd0;
-        end
+    logic [LANES*6-1:0] saturated, outer_failed, mismatch;
+    assign saturated    = flags;
+    assign outer_failed = flags;
+    assign mismatch     = flags;
 
-    // strobe sweep: a lane fails a code on any error of the slicers in use
-    logic [LANES-1:0] lane_bad;
-    always_comb
-        for (int lane = 0; lane < LANES; lane++) begin
-            lane_bad[lane] = 1'b0;
-            for (int s = 0; s < 6; s++)
-                if (any_errors[lane*6 + s] && (state == ST_FINE || is_middle(s)))
-                    lane_bad[lane] = 1'b1;
-        end
+    logic checked;
 
     // ==============================================================
     // Measurement of one dwell
@@ -353,7 +358,6 @@ module bq_seq #(
     assign marker_good = state == ST_MARK && marker_found && !realign && marker_expected;
     assign ref_load    = marker_good;
     assign check       = state == ST_CHECK && line_valid;
-    assign check_repeated = half_repeat;
     assign tx_accept   = state == ST_READY && tx_ready && tx_valid;
     assign alternate_phase = middle_pass;
     assign count_errors = state == ST_COARSE || state == ST_TAP || state == ST_OUTER || state == ST_FINE;
@@ -380,61 +384,9 @@ module bq_seq #(
     assign sweep_issue = timer == 16'd0 && !sweep_last;
     assign sweep_done  = sweep_closed && results == issued && !measure_done;
 
-    logic [LANES*6-1:0] saturated;
-    always_comb
-        for (int s = 0; s < LANES*6; s++) begin
-            logic [4:0] code;
-            code = trims[5*s +: 5];
-            saturated[s] = sar_mask[s] && (code == 5'd31 || (code == 5'd0 && !mostly_ones[s]));
-        end
-
-    // outer slicer index within a lane: 0 qe0, 1 qe2, 2 qo0, 3 qo2
-    function automatic int outer_slicer(input int index);
-        return (index / 2) * 3 + (index % 2) * 2;
-    endfunction
-
-    logic [4:0]  outer_first [0:LANES*4-1];
-    logic [4:0]  outer_last  [0:LANES*4-1];
-    logic        outer_seen  [0:LANES*4-1];
-    logic [9:0]  tap_best_errors [0:LANES-1];
-    logic [2:0]  tap_best        [0:LANES-1];
-    logic [2:0]  tap_zero_first  [0:LANES-1];
-    logic [2:0]  tap_zero_last   [0:LANES-1];
-    logic        tap_zero_seen   [0:LANES-1];
     logic [1:0]  window_state    [0:LANES-1];
     logic        run_open, run_left_edge, seen_bad, have_best;
     position_t   run_start, run_end, best_start, best_end;
-
-    // middle of each outer slicer's error-free run of codes
-    logic [4:0] outer_middle [0:LANES*4-1];
-    always_comb
-        for (int i = 0; i < LANES*4; i++)
-            outer_middle[i] = 5'(({1'b0, outer_first[i]} + {1'b0, outer_last[i]}) >> 1);
-
-    logic [LANES*6-1:0] outer_failed;
-    always_comb begin
-        outer_failed = '0;
-        for (int i = 0; i < LANES*4; i++)
-            if (!outer_seen[i] || outer_middle[i] == 5'd0 || outer_middle[i] == 5'd31)
-                outer_failed[(i / 4) * 6 + outer_slicer(i % 4)] = 1'b1;
-    end
-
-    // next trial code of every slicer
-    logic [LANES*30-1:0] sar_next;
-    logic [4:0]          sar_bit;
-    assign sar_bit = 5'd16 >> sar_step;
-    always_comb
-        for (int s = 0; s < LANES*6; s++)
-            sar_next[5*s +: 5] = (mostly_ones[s] ? trims[5*s +: 5] : trims[5*s +: 5] & ~sar_bit)
-                                 | (sar_bit >> 1);
-
-    // outer-slicer errors of a lane at one tap
-    logic [9:0] tap_errors [0:LANES-1];
-    always_comb
-        for (int lane = 0; lane < LANES; lane++)
-            tap_errors[lane] = done_count == 5'd0 ? 10'h3ff
-                             : {2'b00, count_of[lane*6]} + {2'b00, count_of[lane*6 + 2]}
-                             + {2'b00, count_of[lane*6 + 3]} + {2'b00, count_of[lane*6 + 5]};
 
     // A coarse sweep that starts and ends inside the eye joins its two end runs, one unit interval
     // apart, into one window whose edges both lie inside the sweep.
@@ -456,13 +408,41 @@ module bq_seq #(
     assign best_centre   = (best_start + best_end) >>> 1;
     assign joined_centre = (run_start + initial_end + unit) >>> 1;
 
+    // Trim steps of every lane: the trial bit set first, then kept while the slicer decides mostly one.
+    logic in_sar_state;
+    assign in_sar_state = state == ST_OFFSET || state == ST_MIDDLE;
+    assign sar_bit      = 5'd16 >> sar_step;
+    assign trim_init    = in_sar_state && timer == 16'd0 && sar_step == 3'd0;
+    assign trim_trial   = in_sar_state && !trim_init && measure_done && sar_step < 3'd5;
+    assign trim_mean    = in_sar_state && !trim_init && measure_done && sar_step >= 3'd5
+                          && state == ST_MIDDLE && middle_pass;
+
+    // Tap and outer-trim sweeps, and the records each lane keeps of them
+    assign tap_start    = state == ST_START && timer == 16'd0;
+    assign issue_code   = sweep_code;
+    assign tap_issue    = state == ST_TAP && sweep_issue;
+    assign outer_issue  = state == ST_OUTER && sweep_issue;
+    assign tap_final    = state == ST_TAP && !sweep_issue && sweep_done;
+    assign outer_final  = state == ST_OUTER && !sweep_issue && sweep_done;
+    assign record_code  = step_value[done_epoch][4:0];
+    assign record_first = results == 8'd0;
+
+    // Every strobe code but the coarse sweep's comes from a position on the joined scale, through one
+    // wrap and one conversion.
+    position_t request_position;
+    logic      request_direct, request_wrap;
+    logic [7:0] direct_code, position_code;
+
+    assign position_code = code_of(request_wrap ? wrapped(request_position, position_limit, unit) : request_position,
+                                   coarse_step);
+    assign {request_coarse, request_fine} = request_direct ? direct_code : position_code;
+
     always_comb begin
-        trim_load = '0;
-        trim_value = trims;
-        tap_load = '0;
-        tap_value = '0;
         strobe_request = 1'b0;
-        {request_coarse, request_fine} = code_of(10'sd32, coarse_step);
+        request_direct = 1'b1;
+        request_wrap = 1'b0;
+        request_position = sweep_position;
+        direct_code = {2'd0, 6'd32};
         slip_load = 1'b0;
         bank_slip_value = slip_pending[0];
         word_slip_value = slip_pending[4:1];
@@ -470,92 +450,37 @@ module bq_seq #(
 
         case (state)
             ST_START:
-                if (timer == 16'd0) begin
-                    tap_load  = '1;
-                    tap_value = {LANES{3'd4}};
-                    strobe_request = 1'b1;
-                    {request_coarse, request_fine} = {2'd0, 6'd32};
-                end
+                if (timer == 16'd0) strobe_request = 1'b1;
 
             ST_HOLD:
                 slip_load = timer >= 16'd4 && occupancy == 3'd0;
 
-            // successive approximation: trial bit set, then kept while the slicer decides mostly one
-            ST_OFFSET, ST_MIDDLE:
-                if (timer == 16'd0 && sar_step == 3'd0) begin
-                    for (int s = 0; s < LANES*6; s++)
-                        if (sar_mask[s]) begin
-                            trim_load[s] = 1'b1;
-                            trim_value[5*s +: 5] = 5'd16;
-                        end
-                    if (state == ST_MIDDLE) begin
-                        strobe_request = 1'b1;
-                        {request_coarse, request_fine} = code_of(crossing, coarse_step);
-                    end
-                end else if (measure_done && sar_step < 3'd5) begin
-                    for (int s = 0; s < LANES*6; s++)
-                        if (sar_mask[s]) begin
-                            trim_load[s] = 1'b1;
-                            trim_value[5*s +: 5] = sar_next[5*s +: 5];
-                        end
-                end else if (measure_done && state == ST_MIDDLE && middle_pass) begin
-                    // mean of the codes found on rising and on falling crossings
-                    for (int i = 0; i < LANES*2; i++) begin
-                        trim_load[3*i + 1] = 1'b1;
-                        trim_value[5*(3*i + 1) +: 5] =
-                            5'(({1'b0, middle_first[i]} + {1'b0, trims[5*(3*i + 1) +: 5]} + 6'd1) >> 1);
-                    end
+            ST_MIDDLE:
+                if (trim_init || trim_mean) begin
                     strobe_request = 1'b1;
-                    {request_coarse, request_fine} = code_of(centre, coarse_step);
+                    request_direct = 1'b0;
+                    request_position = trim_init ? crossing : centre;
                 end
 
             ST_COARSE, ST_FINE:
                 if (sweep_issue) begin
                     strobe_request = 1'b1;
                     if (state == ST_COARSE) begin
-                        request_coarse = sweep_coarse;
-                        request_fine   = sweep_fine;
+                        direct_code    = {sweep_coarse, sweep_fine};
                         step_value_now = {2'b00, coarse_times_step} + {4'd0, sweep_fine};
-                    end else
-                        {request_coarse, request_fine} = code_of(wrapped(sweep_position, position_limit, unit), coarse_step);
+                    end else begin
+                        request_direct = 1'b0;
+                        request_wrap   = 1'b1;
+                    end
                 end else if (sweep_done) begin
-                    strobe_request = 1'b1;
-                    if (state == ST_FINE)
-                        {request_coarse, request_fine} = code_of(wrapped(best_centre, position_limit, unit), coarse_step);
-                    else if (joined_window)
-                        {request_coarse, request_fine} = code_of(wrapped(joined_centre, position_limit, unit), coarse_step);
-                    else
-                        {request_coarse, request_fine} = code_of(best_centre, coarse_step);
+                    strobe_request   = 1'b1;
+                    request_direct   = 1'b0;
+                    request_wrap     = state == ST_FINE || joined_window;
+                    request_position = (state == ST_COARSE && joined_window) ? joined_centre : best_centre;
                 end
 
-            ST_TAP:
-                if (sweep_issue) begin
-                    tap_load  = '1;
-                    tap_value = {LANES{sweep_code[2:0]}};
-                    step_value_now = {5'd0, sweep_code};
-                end else if (sweep_done) begin
-                    tap_load = '1;
-                    for (int lane = 0; lane < LANES; lane++)
-                        tap_value[lane*3 +: 3] = tap_zero_seen[lane]
-                            ? 3'(({1'b0, tap_zero_first[lane]} + {1'b0, tap_zero_last[lane]}) >> 1)
-                            : tap_best[lane];
-                end
-
-            ST_OUTER:
-                if (sweep_issue) begin
-                    step_value_now = {5'd0, sweep_code};
-                    for (int lane = 0; lane < LANES; lane++)
-                        for (int i = 0; i < 4; i++) begin
-                            trim_load[lane*6 + outer_slicer(i)] = 1'b1;
-                            trim_value[5*(lane*6 + outer_slicer(i)) +: 5] = sweep_code;
-                        end
-                end else if (sweep_done)
-                    for (int lane = 0; lane < LANES; lane++)
-                        for (int i = 0; i < 4; i++) begin
-                            trim_load[lane*6 + outer_slicer(i)] = 1'b1;
-                            trim_value[5*(lane*6 + outer_slicer(i)) +: 5] =
-                                outer_middle[lane*4 + i];
-                        end
+            ST_TAP, ST_OUTER:
+                if (sweep_issue) step_value_now = {5'd0, sweep_code};
 
             default: ;
         endcase
@@ -591,10 +516,12 @@ module bq_seq #(
     // Lockstep errors
     // ==============================================================
 
-    always_comb
-        for (int lane = 0; lane < LANES; lane++)
-            lane_error[lane] = state == ST_CHECK && checked && mismatch[lane*6 +: 6] != 6'd0;
+    // Each lane counts its own lockstep errors in CHECK.
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) checked <= 1'b0;
+        else        checked <= check;
 
+    assign count_check   = state == ST_CHECK && checked;
     assign flagged_index = first_set(mismatch);
 
     // ==============================================================
@@ -952,32 +879,31 @@ module bq_seq #(
     // OFFSET and the middle trims
     // ==============================================================
 
+    // The second middle pass runs with the pattern one symbol on, so each bank sees the other crossing.
+    assign middle_keep = middle_repeat;
+
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            sar_step    <= '0;
-            sar_mask    <= '0;
-            middle_pass <= 1'b0;
-            for (int i = 0; i < LANES*2; i++) middle_first[i] <= '0;
+            sar_step        <= '0;
+            sar_middle_only <= 1'b0;
+            middle_pass     <= 1'b0;
         end else begin
             // every slicer for OFFSET, the middle slicers after the outer trims
             if (prime_done) begin
                 sar_step <= '0;
-                if (resume == ST_OFFSET) sar_mask <= '1;
+                if (resume == ST_OFFSET) sar_middle_only <= 1'b0;
             end
             if (outer_done) begin
-                sar_step    <= '0;
-                middle_pass <= 1'b0;
-                for (int s = 0; s < LANES*6; s++) sar_mask[s] <= is_middle(s % 6);
+                sar_step        <= '0;
+                middle_pass     <= 1'b0;
+                sar_middle_only <= 1'b1;
             end
 
             if (sar_trial) sar_step <= sar_step + 3'd1;
 
-            // second pass with the pattern one symbol on, so each bank sees the other crossing
             if (middle_repeat) begin
                 middle_pass <= 1'b1;
                 sar_step    <= '0;
-                for (int i = 0; i < LANES*2; i++)
-                    middle_first[i] <= trims[5*(3*i + 1) +: 5];
             end
         end
 
@@ -1049,6 +975,11 @@ module bq_seq #(
     // Sweep records
     // --------------------------------------------------------------
 
+    // Each lane records its own tap and outer-trim results; the strobe window is shared.
+    assign tap_record   = in_sweep && measure_done && state == ST_TAP;
+    assign outer_record = in_sweep && measure_done && state == ST_OUTER;
+    assign sweep_clear  = sweep_start;
+
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             highest          <= '0;
@@ -1064,19 +995,7 @@ module bq_seq #(
             run_end          <= '0;
             best_start       <= '0;
             best_end         <= '0;
-            for (int i = 0; i < LANES*4; i++) begin
-                outer_first[i] <= '0;
-                outer_last[i]  <= '0;
-                outer_seen[i]  <= 1'b0;
-            end
-            for (int lane = 0; lane < LANES; lane++) begin
-                tap_best_errors[lane] <= '0;
-                tap_best[lane]        <= '0;
-                tap_zero_first[lane]  <= '0;
-                tap_zero_last[lane]   <= '0;
-                tap_zero_seen[lane]   <= 1'b0;
-                window_state[lane]    <= '0;
-            end
+            for (int lane = 0; lane < LANES; lane++) window_state[lane] <= '0;
         end else begin
             if (in_sweep && measure_done)
                 case (state)
@@ -1116,25 +1035,7 @@ module bq_seq #(
                                 default: ;
                             endcase
                     end
-                    ST_TAP:
-                        for (int lane = 0; lane < LANES; lane++) begin
-                            if (results == 8'd0 || tap_errors[lane] < tap_best_errors[lane]) begin
-                                tap_best_errors[lane] <= tap_errors[lane];
-                                tap_best[lane] <= step_value[done_epoch][2:0];
-                            end
-                            if (tap_errors[lane] == 10'd0) begin
-                                if (!tap_zero_seen[lane]) tap_zero_first[lane] <= step_value[done_epoch][2:0];
-                                tap_zero_last[lane] <= step_value[done_epoch][2:0];
-                                tap_zero_seen[lane] <= 1'b1;
-                            end
-                        end
-                    default:
-                        for (int i = 0; i < LANES*4; i++)
-                            if (!any_errors[(i / 4) * 6 + outer_slicer(i % 4)]) begin
-                                if (!outer_seen[i]) outer_first[i] <= step_value[done_epoch][4:0];
-                                outer_last[i] <= step_value[done_epoch][4:0];
-                                outer_seen[i] <= 1'b1;
-                            end
+                    default: ;
                 endcase
 
             if (sweep_start) begin
@@ -1144,11 +1045,7 @@ module bq_seq #(
                 have_best     <= 1'b0;
                 start_clean   <= 1'b0;
                 initial_run   <= 1'b0;
-                for (int i = 0; i < LANES*4; i++) outer_seen[i] <= 1'b0;
-                for (int lane = 0; lane < LANES; lane++) begin
-                    tap_zero_seen[lane] <= 1'b0;
-                    window_state[lane]  <= '0;
-                end
+                for (int lane = 0; lane < LANES; lane++) window_state[lane] <= '0;
             end
         end
 
@@ -1196,6 +1093,7 @@ module bq_seq #(
     // ==============================================================
 
     logic [31:0] valid_pipe;
+    logic        train_half;
     // The data word is decoded from the line register itself, a word clock ahead of the registered
     // marker flag that the latency was counted to.
     assign rx_valid = latency > 5'd1 && valid_pipe[latency - 5'd2];
@@ -1208,6 +1106,7 @@ module bq_seq #(
             waking          <= 1'b0;
             wake_pending    <= 1'b0;
             mode_half       <= 1'b0;
+            train_half      <= 1'b0;
             tx_wide         <= 1'b0;
             rx_wide         <= 1'b0;
         end else begin
@@ -1220,14 +1119,21 @@ module bq_seq #(
             if (wake_req && (state == ST_DRAIN || state == ST_GATE)) wake_pending <= 1'b1;
 
             // A cold training takes the mode asked for, with wide words in half speed until CHECK ends.
-            // The receive side takes the width of the transmit side at its next restart.
+            // The mode changes only once the strobe side has stopped writing, and the receive side takes
+            // the width of the transmit side at each restart.
             if (restart) begin
                 waking       <= 1'b0;
                 wake_pending <= 1'b0;
-                mode_half    <= mode_request;
-                tx_wide      <= mode_request;
+                train_half   <= mode_request;
             end
-            if (hold_done)  rx_wide <= tx_wide;
+            if (hold_done) begin
+                if (resume == ST_OFFSET) begin
+                    mode_half <= train_half;
+                    tx_wide   <= train_half;
+                    rx_wide   <= train_half;
+                end else
+                    rx_wide <= tx_wide;
+            end
             if (check_done) tx_wide <= 1'b0;
 
             if (wake_start) begin
@@ -1238,5 +1144,12 @@ module bq_seq #(
                 rx_wide      <= 1'b0;
             end
         end
+
+    // fewest entries counted at one code since training started
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)        fewest_counted <= '1;
+        else if (restart)  fewest_counted <= '1;
+        else if (measure_done && done_count < fewest_counted)
+            fewest_counted <= done_count;
 
 endmodule

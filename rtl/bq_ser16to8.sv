@@ -29,7 +29,7 @@ module bq_ser16to8 #(
     // and counts the slots from there.
     logic                toggle_seen, load;
     logic [1:0]          slot, out_slot, last_slot;
-    logic [LANES*32-1:0] held;
+    logic [LANES*32-1:0] held;                 // turns on by the symbols of each slot
     logic                held_generated, held_marker, held_repeat, held_wide;
 
     assign last_slot = (repeat_symbols || wide) ? 2'd3 : 2'd1;
@@ -57,7 +57,14 @@ module bq_ser16to8 #(
                 held_marker    <= marker;
                 held_repeat    <= repeat_symbols;
                 held_wide      <= wide;
-            end
+            end else
+                for (int lane = 0; lane < LANES; lane++) begin
+                    logic [31:0] word_now;
+                    word_now = held[lane*32 +: 32];
+                    // a wide marker word is sent twice, so the symbols turn round rather than shift out
+                    held[lane*32 +: 32] <= held_repeat ? {word_now[7:0], word_now[31:8]}
+                                                       : {word_now[15:0], word_now[31:16]};
+                end
         end
 
     // ==============================================================
@@ -84,13 +91,10 @@ module bq_ser16to8 #(
             for (int j = 0; j < 8; j++) begin
                 logic [1:0] symbol;
                 int         index;
-                index = held_repeat ? 4*int'(out_slot) + j/2 : 8*int'(out_slot[0]) + j;
-                if (held_generated)
-                    symbol = held_repeat ? prbs[2*(j/2) +: 2] : prbs[2*j +: 2];
-                else
-                    symbol = held[lane*32 + 2*index +: 2];
+                index = held_repeat ? j/2 : j;
+                symbol = held_generated ? prbs[2*index +: 2] : held[lane*32 + 2*index +: 2];
                 // The first half of a wide marker word ends on level 2, the second on level 3
-                if (held_marker && held_wide && out_slot[1] == 1'b0 && index == 15) symbol = 2'b11;
+                if (held_marker && held_wide && out_slot == 2'd1 && j == 7) symbol = 2'b11;
                 msb_next[lane*8 + j] = symbol[1];
                 lsb_next[lane*8 + j] = symbol[1] ^ symbol[0];
             end

@@ -7,7 +7,8 @@ module bq_top #(
     input  logic                 rst_n,
     input  logic                 wclk,
     input  logic                 clk200,
-    input  logic                 sclk,
+    input  logic                 sclk,             // the strobe lane's own clock
+    input  logic [LANES-1:0]     lane_clk,         // each lane's bank clocks from its spine tap
 
     input  logic [LANES*32-1:0]  tx_word,
     input  logic                 tx_valid,
@@ -62,10 +63,6 @@ module bq_top #(
     // Sequencer and registers
     // ==============================================================
 
-    logic [LANES*6-1:0]  trim_load, mismatch;
-    logic [LANES*30-1:0] trim_value;
-    logic [LANES-1:0]    tap_load, lane_error;
-    logic [LANES*3-1:0]  tap_value;
     logic                strobe_load, slip_load, bank_slip_value, train_cycles_load, wake_cycles_load;
     logic [1:0]          coarse_value;
     logic [5:0]          fine_value, coarse_step;
@@ -75,43 +72,58 @@ module bq_top #(
     logic                tx_accept, tx_wide, tx_gen_load, alternate_phase;
     logic [1:0]          tx_kind;
     logic                divider_run, rx_wide, count_errors, stats_add, stats_fresh;
-    logic                ref_load, check, check_repeated, checked;
+    logic                ref_load, check;
     logic [1:0]          read_mode, epoch_gray, line_tag;
     logic                line_valid, read_started, underflow, marker_found, marker_high;
     logic [2:0]          occupancy;
     logic [3:0]          marker_position;
-    logic [4:0]          latency;
-    logic [LANES*48-1:0] line;
-    logic [LANES*48-1:0] counts;
-    logic [LANES-1:0]    lane_checked;
+    logic [4:0]          latency, fewest_counted;
     logic [15:0]         words_accepted, words_delivered;
+
+    // every lane's training steps and results
+    logic                sar_middle_only, trim_init, trim_trial, middle_keep, trim_mean;
+    logic                tap_start, sweep_clear, tap_issue, outer_issue, record_first;
+    logic                tap_record, outer_record, tap_final, outer_final, all_slicers, count_check;
+    logic [4:0]          sar_bit, issue_code, record_code, done_count;
+    logic [1:0]          flag_kind;
+    logic [LANES-1:0]    lane_bad;
+    logic [LANES*6-1:0]  flags;
+
+    // register port into the lanes
+    logic [LANES-1:0]    host_write, host_read;
+    logic [1:0]          host_field;
+    logic [LANES*16-1:0] lane_read_data;
 
     bq_seq #(.LANES(LANES)) sequencer (
         .clk(wclk), .rst_n(wclk_rst_n),
         .train_req, .idle_req, .wake_req, .tx_valid,
-        .trims(rx_trim), .coarse_step, .unit_interval, .mode_request, .bank_slip, .word_slip,
-        .trim_load, .trim_value, .tap_load, .tap_value, .strobe_load, .coarse_value, .fine_value,
+        .coarse_step, .unit_interval, .mode_request, .bank_slip, .word_slip,
+        .strobe_load, .coarse_value, .fine_value,
         .slip_load, .bank_slip_value, .word_slip_value, .train_cycles_load, .wake_cycles_load,
-        .lane_error,
+        .sar_middle_only, .trim_init, .trim_trial, .sar_bit, .middle_keep, .trim_mean,
+        .tap_start, .sweep_clear, .issue_code, .tap_issue, .outer_issue, .record_code, .record_first,
+        .tap_record, .outer_record, .tap_final, .outer_final, .flag_kind, .all_slicers, .done_count,
+        .count_check, .lane_bad, .flags,
         .tx_en, .tx_bal, .tx_ready, .tx_accept, .tx_kind, .tx_wide, .tx_gen_load, .alternate_phase,
         .mode_half,
         .rx_zero, .clk_en, .divider_run, .read_mode, .rx_wide, .epoch_gray, .count_errors,
-        .stats_add, .stats_fresh, .ref_load, .check, .check_repeated,
+        .stats_add, .stats_fresh, .ref_load, .check,
         .line_valid, .line_tag, .read_started, .occupancy, .marker_found, .marker_high, .marker_position,
-        .counts, .checked, .mismatch, .rx_valid,
+        .rx_valid,
         .trained, .busy, .error_flag, .error_lane, .error_slicer, .error_phase, .cycles, .phase,
-        .latency, .words_accepted, .words_delivered);
+        .latency, .words_accepted, .words_delivered, .fewest_counted);
 
     bq_regs #(.LANES(LANES)) registers (
         .clk(wclk), .rst_n(wclk_rst_n),
         .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
-        .busy, .trim_load, .trim_value, .tap_load, .tap_value, .strobe_load, .coarse_value,
+        .busy, .strobe_load, .coarse_value,
         .fine_value, .slip_load, .bank_slip_value, .word_slip_value, .train_cycles_load,
-        .wake_cycles_load, .cycles, .lane_error,
+        .wake_cycles_load, .cycles,
+        .host_write, .host_read, .host_field, .lane_read_data,
         .trained, .error_flag, .mode_half, .tx_ready, .phase, .error_lane, .error_slicer,
         .error_phase, .latency, .words_accepted, .words_delivered, .occupancy, .clocks_gated(!clk_en),
-        .underflow,
-        .trims(rx_trim), .taps(rx_tap), .zcode(rx_zcode), .strobe_coarse, .strobe_fine,
+        .underflow, .fewest_counted,
+        .zcode(rx_zcode), .strobe_coarse, .strobe_fine,
         .coarse_step, .unit_interval, .mode_request, .bank_slip, .word_slip);
 
     // ==============================================================
@@ -130,21 +142,8 @@ module bq_top #(
 
     assign from_host = tx_kind == KIND_DATA && tx_accept;
 
-    // every lane's lockstep reference, one word a word clock
-    logic [LANES*64-1:0] reference;
-
-    bq_prbs7_ring #(.LANES(LANES), .WINDOW(64), .SHORT(32), .LONG(64)) reference_ring (
-        .clk(wclk), .rst_n(wclk_rst_n), .restart(ref_load), .step(1'b1), .long_step(rx_wide),
-        .windows(reference));
-
-    for (genvar lane = 0; lane < LANES; lane++) begin : lanes
+    for (genvar lane = 0; lane < LANES; lane++) begin : transmit
         logic [31:0] next_word;
-
-        bq_prbs7 prbs (
-            .clk(wclk), .rst_n(wclk_rst_n),
-            .wide(rx_wide), .reference(reference[lane*64 +: 64]), .check, .repeated(check_repeated),
-            .first_bank(bank_slip), .line(line[lane*48 +: 48]), .checked(lane_checked[lane]),
-            .mismatch(mismatch[lane*6 +: 6]));
 
         // marker: level 0 to the last symbol, which is level 3; alternate: levels 1 and 2
         assign next_word = from_host                   ? tx_word[lane*32 +: 32]
@@ -155,14 +154,7 @@ module bq_top #(
         always_ff @(posedge wclk or negedge wclk_rst_n)
             if (!wclk_rst_n) line_word[lane*32 +: 32] <= '0;
             else             line_word[lane*32 +: 32] <= next_word;
-
-        bq_stats stats (
-            .clk(wclk), .rst_n(wclk_rst_n),
-            .line_valid, .line(line[lane*48 +: 48]), .skip(mode_half && rx_wide), .first_bank(bank_slip),
-            .count_errors, .add(stats_add), .fresh(stats_fresh), .counts(counts[lane*48 +: 48]));
     end
-
-    assign checked = &lane_checked;
 
     always_ff @(posedge wclk or negedge wclk_rst_n)
         if (!wclk_rst_n) begin
@@ -188,15 +180,81 @@ module bq_top #(
         .tx_msb, .tx_lsb);
 
     // ==============================================================
-    // Receive path
+    // Strobe lane
     // ==============================================================
 
-    bq_rx_deser #(.LANES(LANES)) deserialiser (
-        .sclk, .sclk_rst_n, .rx_q,
-        .wclk, .wclk_rst_n,
-        .divider_run, .bank_slip, .word_slip, .epoch(epoch_gray), .read_mode, .half(mode_half),
-        .wide(rx_wide),
-        .line_valid, .line, .line_tag, .read_started, .occupancy, .underflow,
-        .marker_found, .marker_high, .marker_position, .data_word(rx_word));
+    logic run, read, take;
+
+    bq_strobe strobe (
+        .sclk, .sclk_rst_n, .run,
+        .word_slip, .half(mode_half), .wide(rx_wide),
+        .wclk, .wclk_rst_n, .divider_run, .epoch(epoch_gray), .read_mode,
+        .read, .take, .line_valid, .line_tag, .read_started, .occupancy, .underflow);
+
+    // ==============================================================
+    // DQ lanes
+    // ==============================================================
+
+    // Every lane's lockstep reference, one entry a word clock. A wide word's first 16 symbols are
+    // never written on the receive side, so the ring skips them at its restart.
+    logic [LANES*32-1:0] reference;
+
+    bq_prbs7_ring #(.LANES(LANES), .WINDOW(32), .SHORT(32), .LONG(64), .SKIP(32)) reference_ring (
+        .clk(wclk), .rst_n(wclk_rst_n), .restart(ref_load), .step(1'b1), .long_step(rx_wide),
+        .windows(reference));
+
+    for (genvar lane = 0; lane < LANES; lane++) begin : lanes
+        bq_lane slice (
+            .lane_clk(lane_clk[lane]), .rst_n, .rx_q(rx_q[lane*6 +: 6]), .run,
+            .bank_slip, .word_slip, .half(mode_half), .wide(rx_wide),
+            .wclk, .wclk_rst_n, .read, .take, .line_valid, .data_word(rx_word[lane*32 +: 32]),
+            .expected(reference[lane*32 +: 32]), .check, .count_check,
+            .count_errors, .stats_add, .stats_fresh, .done_count, .all_slicers, .lane_bad(lane_bad[lane]),
+            .sar_middle_only, .trim_init, .trim_trial, .sar_bit, .middle_keep, .trim_mean,
+            .tap_start, .sweep_clear, .issue_code, .tap_issue, .outer_issue, .record_code, .record_first,
+            .tap_record, .outer_record, .tap_final, .outer_final, .flag_kind, .flags(flags[lane*6 +: 6]),
+            .host_write(host_write[lane]), .host_read(host_read[lane]), .host_field, .host_data(reg_wdata[14:0]),
+            .read_data(lane_read_data[lane*16 +: 16]),
+            .trim(rx_trim[lane*30 +: 30]), .tap(rx_tap[lane*3 +: 3]));
+    end
+
+    // ==============================================================
+    // Alignment marker on lane 0: level 2 or 3 after eight symbols of level 0
+    // ==============================================================
+
+    // Gray symbols: level 0 is 00, level 2 is 11 and level 3 is 10.
+    logic [15:0] previous;          // last 8 symbols of lane 0
+    logic [23:0] zero;
+    logic [15:0] hit;
+    logic [31:0] marker_word;
+
+    assign marker_word = rx_word[31:0];
+
+    always_comb begin
+        for (int i = 0; i < 8; i++)
+            zero[i] = previous[2*i +: 2] == 2'b00;
+        for (int k = 0; k < 16; k++)
+            zero[8 + k] = marker_word[2*k +: 2] == 2'b00;
+        for (int k = 0; k < 16; k++)
+            hit[k] = marker_word[2*k + 1] & (&zero[k +: 8]);
+    end
+
+    always_ff @(posedge wclk or negedge wclk_rst_n)
+        if (!wclk_rst_n) begin
+            previous        <= '0;
+            marker_found    <= 1'b0;
+            marker_high     <= 1'b0;
+            marker_position <= '0;
+        end else begin
+            marker_found <= line_valid && hit != '0;
+            if (line_valid) begin
+                previous <= marker_word[16 +: 16];
+                for (int k = 15; k >= 0; k--)
+                    if (hit[k]) begin
+                        marker_position <= 4'(k);
+                        marker_high     <= !marker_word[2*k];
+                    end
+            end
+        end
 
 endmodule

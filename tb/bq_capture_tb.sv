@@ -1,5 +1,5 @@
 // ------------------------------------------------------------------
-// bq_capture_tb.sv : strobe-domain capture of bq_rx_deser
+// bq_capture_tb.sv : strobe-domain capture of the lanes
 // ------------------------------------------------------------------
 `timescale 1ps / 1ps
 
@@ -10,6 +10,7 @@ module bq_capture_tb;
     parameter int CLOCK_TO_Q_O = 560;     // ps after the falling strobe
     parameter int BANK_SLIP    = 0;
     parameter int COUNT        = 64;      // entries checked after the aligning one
+    parameter int WORD_PHASE   = 200;     // ps from a rising strobe to the word clock's rise
 
     localparam int HALF_PERIOD = 625;
     localparam int WORD_LIMIT  = COUNT + 64;
@@ -28,9 +29,9 @@ module bq_capture_tb;
 
     always #HALF_PERIOD sclk = ~sclk;
 
-    // word clock rising 200 ps after a rising strobe, eight strobe periods a word
+    // word clock rising WORD_PHASE after a rising strobe, eight strobe periods a word
     initial begin
-        #(HALF_PERIOD + 200);
+        #(HALF_PERIOD + WORD_PHASE);
         forever begin
             wclk = 1'b1;
             #(8 * HALF_PERIOD);
@@ -96,20 +97,26 @@ module bq_capture_tb;
 
     logic                divider_run = 1'b0;
     logic [1:0]          read_mode = READ_PAUSE;
-    logic                line_valid, read_started, underflow, marker_found, marker_high;
+    logic                run, read, take, line_valid, read_started, underflow;
     logic [LANES*48-1:0] line;
     logic [1:0]          line_tag;
     logic [2:0]          occupancy;
-    logic [3:0]          marker_position;
-    logic [LANES*32-1:0] data_word;
 
-    bq_rx_deser #(.LANES(LANES)) dut (
-        .sclk, .sclk_rst_n, .rx_q,
-        .wclk, .wclk_rst_n,
-        .divider_run, .bank_slip(1'(BANK_SLIP)), .word_slip(4'd0), .epoch(2'd0), .read_mode,
-        .half(1'b0), .wide(1'b0),
-        .line_valid, .line, .line_tag, .read_started, .occupancy, .underflow,
-        .marker_found, .marker_high, .marker_position, .data_word);
+    bq_strobe strobe (
+        .sclk, .sclk_rst_n, .run,
+        .word_slip(4'd0), .half(1'b0), .wide(1'b0),
+        .wclk, .wclk_rst_n, .divider_run, .epoch(2'd0), .read_mode,
+        .read, .take, .line_valid, .line_tag, .read_started, .occupancy, .underflow);
+
+    // every lane on the same strobe, as from its own spine tap
+    for (genvar lane = 0; lane < LANES; lane++) begin : lanes
+        logic [31:0] data_word;
+
+        bq_rx_deser deserialiser (
+            .lane_clk(sclk), .lane_rst_n(sclk_rst_n), .rx_q(rx_q[lane*6 +: 6]), .run,
+            .bank_slip(1'(BANK_SLIP)), .word_slip(4'd0), .half(1'b0), .wide(1'b0),
+            .wclk, .wclk_rst_n, .read, .take, .line(line[lane*48 +: 48]), .data_word);
+    end
 
     // ==============================================================
     // Sequencer steps
@@ -119,6 +126,7 @@ module bq_capture_tb;
         if (CLOCK_TO_Q_E <= 0 || CLOCK_TO_Q_O <= 0) $fatal(1, "clock-to-q must be positive");
         if (COUNT < 1) $fatal(1, "COUNT must be at least 1");
         if (BANK_SLIP != 0 && BANK_SLIP != 1) $fatal(1, "BANK_SLIP must be 0 or 1");
+        if (WORD_PHASE < 1 || WORD_PHASE >= 16 * HALF_PERIOD) $fatal(1, "WORD_PHASE must lie inside a word period");
 
         // Both resets start unknown, so the fall to low is an edge that the asynchronous resets see.
         sclk_rst_n = 1'b0;
@@ -163,10 +171,38 @@ module bq_capture_tb;
         return wrong;
     endfunction
 
+    // ==============================================================
+    // FIFO margin: from the read of an entry to the write that overwrites its slot
+    // ==============================================================
+
+    localparam int ENTRY_LIMIT = WORD_LIMIT + 8;
+
+    longint read_at [0:ENTRY_LIMIT-1];
+    int     writes = 0, reads = 0;
+    longint margin = -1;
+
+    always @(posedge strobe.entry_clock)
+        if (strobe.write) begin
+            if (writes >= 4 && writes - 4 < ENTRY_LIMIT) begin
+                longint left;
+                left = writes - 4 < reads ? $time - read_at[writes - 4] : -1;
+                if (left < 0) $display("entry %0d overwritten before it was read", writes - 4);
+                if (margin < 0 || left < margin) margin = left;
+            end
+            writes++;
+        end
+
+    always @(posedge wclk)
+        if (wclk_rst_n && strobe.read) begin
+            if (reads < ENTRY_LIMIT) read_at[reads] = $time;
+            reads++;
+        end
+
     task automatic report();
         $display("capture_alignment = %0d", alignment);
         $display("capture_symbols_checked = %0d", symbols_checked);
         $display("capture_errors = %0d", errors);
+        $display("capture_fifo_margin_ps = %0d", margin);
     endtask
 
     // The latency is not known, so the first entry must match the sent stream at exactly one place.

@@ -24,11 +24,13 @@ module bq_reset_tb;
     logic [15:0]         reg_wdata = '0;
     logic [LANES*6-1:0]  rx_q = '0;
     logic [31:0]         noise = 32'h1234_5678;
+    logic [LANES-1:0]    lane_clk;
 
     // 100 MHz word clock with clk200 rising on its edges, 800 MHz strobe
     always #5000 wclk   = ~wclk;
     always #2500 clk200 = ~clk200;
     always #625  sclk   = ~sclk;
+    assign lane_clk = {LANES{sclk}};
 
     // slicer decisions from a fixed-seed generator, so every input is known
     always @(posedge sclk) begin
@@ -53,7 +55,7 @@ module bq_reset_tb;
     logic [2:0]          error_slicer, error_phase, phase;
 
     bq_top #(.LANES(LANES)) dut (
-        .rst_n, .wclk, .clk200, .sclk,
+        .rst_n, .wclk, .clk200, .sclk, .lane_clk,
         .tx_word, .tx_valid, .tx_ready, .train_req, .idle_req, .wake_req,
         .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
         .tx_msb, .tx_lsb, .tx_en, .tx_bal,
