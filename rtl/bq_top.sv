@@ -127,7 +127,7 @@ module bq_top #(
         .coarse_step, .unit_interval, .mode_request, .bank_slip, .word_slip);
 
     // ==============================================================
-    // Transmit word
+    // Transmit words, serialiser slots and PRBS7Q
     // ==============================================================
 
     localparam logic [1:0] KIND_DATA      = 2'd1;
@@ -136,14 +136,17 @@ module bq_top #(
 
     // PRBS7Q comes from the serialiser's own generators, so only data, markers and the alternating
     // pattern cross from the word clock.
-    logic [LANES*32-1:0] line_word;
     logic                word_toggle, word_generated, word_restart, word_marker, word_repeat, word_wide;
-    logic                from_host;
+    logic                from_host, load, held_generated, held_marker, held_repeat, held_wide;
+    logic [1:0]          out_slot;
+    logic [LANES*16-1:0] generated_bits;
 
     assign from_host = tx_kind == KIND_DATA && tx_accept;
 
+    // Each lane's word register stays here on the word clock, so the crossing into its planes'
+    // clk200 register is timed with both trees of this block.
     for (genvar lane = 0; lane < LANES; lane++) begin : transmit
-        logic [31:0] next_word;
+        logic [31:0] next_word, line_word;
 
         // marker: level 0 to the last symbol, which is level 3; alternate: levels 1 and 2
         assign next_word = from_host                   ? tx_word[lane*32 +: 32]
@@ -152,8 +155,14 @@ module bq_top #(
                          : 32'd0;
 
         always_ff @(posedge wclk or negedge wclk_rst_n)
-            if (!wclk_rst_n) line_word[lane*32 +: 32] <= '0;
-            else             line_word[lane*32 +: 32] <= next_word;
+            if (!wclk_rst_n) line_word <= '0;
+            else             line_word <= next_word;
+
+        bq_tx_lane planes (
+            .clk200, .rst_n(clk200_rst_n), .line_word,
+            .load, .out_slot, .held_generated, .held_marker, .held_repeat, .held_wide,
+            .generated_bits(generated_bits[lane*16 +: 16]),
+            .tx_msb(tx_msb[lane*8 +: 8]), .tx_lsb(tx_lsb[lane*8 +: 8]));
     end
 
     always_ff @(posedge wclk or negedge wclk_rst_n)
@@ -175,9 +184,9 @@ module bq_top #(
 
     bq_ser16to8 #(.LANES(LANES)) serialiser (
         .clk200, .rst_n(clk200_rst_n),
-        .word(line_word), .word_toggle, .generated(word_generated), .restart(word_restart),
+        .word_toggle, .generated(word_generated), .restart(word_restart),
         .marker(word_marker), .repeat_symbols(word_repeat), .wide(word_wide),
-        .tx_msb, .tx_lsb);
+        .load, .out_slot, .held_generated, .held_marker, .held_repeat, .held_wide, .generated_bits);
 
     // ==============================================================
     // Strobe lane
