@@ -352,8 +352,11 @@ module bq_seq #(
 
     assign marker_expected = marker_position == 4'd15 && marker_high;
     assign marker_swapped  = half_repeat && marker_position == 4'd7 && marker_high;
+    // A release after wake can land a strobe period off the one that ALIGN trained against, so the
+    // wake's marker may move the slips once, as ALIGN's first marker does.
     assign realign = state == ST_MARK && marker_found && (half_repeat ? marker_swapped
-                     : mark == MARK_ALIGN_FIRST && ((sigma_new ^ sigma_now) & sigma_mask) != 5'd0);
+                     : (mark == MARK_ALIGN_FIRST || mark == MARK_WAKE)
+                       && ((sigma_new ^ sigma_now) & sigma_mask) != 5'd0);
 
     assign marker_good = state == ST_MARK && marker_found && !realign && marker_expected;
     assign ref_load    = marker_good;

@@ -5,7 +5,7 @@ module bq_strobe (
     // the strobe lane's own clock
     input  logic       sclk,
     input  logic       sclk_rst_n,
-    output logic       run,              // divider release for every lane, on the rising strobe
+    output logic       run,              // divider release for every lane's relay, on the rising strobe
 
     // held while the divider stands
     input  logic [3:0] word_slip,
@@ -42,25 +42,30 @@ module bq_strobe (
 
     logic [1:0] epoch_seen, tag_begin, hold_tag, first_tag;
     logic [3:0] divider;
-    logic       due, loaded;
+    logic       due, loaded, relayed;
 
-    // One synchroniser for every lane, so all lanes leave the preset on the same strobe edge.
+    // One synchroniser for every lane, so all lanes leave the preset on the same strobe edge. Each
+    // lane takes the release through a relay flip-flop of its own beside it, so this divider takes
+    // it a strobe period later too.
     bq_sync #(.WIDTH(3)) strobe_sync (
         .clk(sclk), .rst_n(sclk_rst_n), .d({divider_run, epoch}), .q({run, epoch_seen}));
 
     // The same count as each lane's divider, so this write pointer moves with theirs.
     always_ff @(posedge sclk or negedge sclk_rst_n)
         if (!sclk_rst_n) begin
+            relayed   <= 1'b0;
             divider   <= '0;
             due       <= 1'b0;
             loaded    <= 1'b0;
             tag_begin <= '0;
             hold_tag  <= '0;
-        end else if (!run) begin
+        end else if (!relayed) begin
+            relayed <= run;
             if (!loaded) divider <= {word_slip[3], 3'd7 - word_slip[2:0]};
             due    <= 1'b0;
             loaded <= 1'b0;
         end else begin
+            relayed <= run;
             divider <= divider + 4'd1;
             due     <= divider[2:0] == 3'd6;
             if (due) begin

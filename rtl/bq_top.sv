@@ -213,8 +213,17 @@ module bq_top #(
         .windows(reference));
 
     for (genvar lane = 0; lane < LANES; lane++) begin : lanes
+        // The release crosses the die in two strobe periods, through a relay beside the lane, so no
+        // single period has to reach the farthest lane. It is low through the reset, so its release
+        // is safe.
+        logic run_relay;
+
+        always_ff @(posedge lane_clk[lane] or negedge rst_n)
+            if (!rst_n) run_relay <= 1'b0;
+            else        run_relay <= run;
+
         bq_lane slice (
-            .lane_clk(lane_clk[lane]), .rst_n, .rx_q(rx_q[lane*6 +: 6]), .run,
+            .lane_clk(lane_clk[lane]), .rst_n, .rx_q(rx_q[lane*6 +: 6]), .run(run_relay),
             .bank_slip, .word_slip, .half(mode_half), .wide(rx_wide),
             .wclk, .wclk_rst_n, .read, .take, .line_valid, .data_word(rx_word[lane*32 +: 32]),
             .expected(reference[lane*32 +: 32]), .check, .count_check,

@@ -111,9 +111,15 @@ module bq_capture_tb;
     // every lane on the same strobe, as from its own spine tap
     for (genvar lane = 0; lane < LANES; lane++) begin : lanes
         logic [31:0] data_word;
+        logic        run_relay;
+
+        // the release's relay beside the lane, as in bq_top
+        always_ff @(posedge sclk or negedge sclk_rst_n)
+            if (!sclk_rst_n) run_relay <= 1'b0;
+            else             run_relay <= run;
 
         bq_rx_deser deserialiser (
-            .lane_clk(sclk), .lane_rst_n(sclk_rst_n), .rx_q(rx_q[lane*6 +: 6]), .run,
+            .lane_clk(sclk), .lane_rst_n(sclk_rst_n), .rx_q(rx_q[lane*6 +: 6]), .run(run_relay),
             .bank_slip(1'(BANK_SLIP)), .word_slip(4'd0), .half(1'b0), .wide(1'b0),
             .wclk, .wclk_rst_n, .read, .take, .line(line[lane*48 +: 48]), .data_word);
     end
