@@ -101,10 +101,14 @@ The analog ports of one lane and its strobe are listed below. Codes and enables 
 4. Logic
 ========
 
-The logic (bq_top) serves 16 DQ lanes and the strobe on four clocks: the word clock (100 MHz, or
-50 MHz in half speed), the 200 MHz serialiser clock, the strobe (sclk, 800 MHz), which is the slicer
-clock itself and stops while the slicer clocks are gated, and the divided strobe (sclk/8). Its ports
-towards the controller and the analog slice are listed below.
+The logic (bq_top) serves 16 DQ lanes and the strobe. It is built as one DQ slice, bq_lane, hardened
+once and placed once per lane, under a small top that holds one sequencer for every lane, the register
+block, the serialiser's slot counter with the shared PRBS7 generator, the shared lockstep reference and
+the strobe lane's own module, bq_strobe. It runs on the word clock (100 MHz, or 50 MHz in half speed),
+the 200 MHz serialiser clock, each lane's own strobe clock from its spine tap (lane_clk, 800 MHz, which
+is the slicer clock itself and stops while the slicer clocks are gated), the strobe lane's clock (sclk)
+and the divided strobe clocks (sclk/8 in bq_strobe and lane_clk/8 in each lane). Its ports towards the
+controller and the analog slice are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -133,9 +137,12 @@ towards the controller and the analog slice are listed below.
    * - strobe_coarse, strobe_fine, clk_en
      - 2, 6, 1
      - strobe codes and slicer clock enable
+   * - sclk, lane_clk
+     - 1, 16
+     - the strobe lane's clock and each DQ lane's bank clocks from its spine tap
    * - rx_q
      - 96
-     - slicer latch outputs of every lane, captured on the strobe
+     - slicer latch outputs of every lane, captured on the lane's own clock
    * - rx_word, rx_valid
      - 512, 1
      - recovered words at the DRAM side
@@ -149,86 +156,56 @@ joined scale of coarse setting times 30 plus fine code, each coarse setting over
 adds, and joins the two ends of the scale one UI apart through the bank swap. THRESHOLD trains each
 lane's tap and outer trims on PRBS7Q and then its middle trims on two steady patterns one symbol apart.
 STROBE fine centres the joint window of all three eyes of every lane over 0.4 UI, ALIGN sets the bank
-and word slips from a marker word, and CHECK runs PRBS7Q in lockstep. A trim that ends at code 0 or 31
-without a crossing, a window with an edge outside its sweep and a phase's time-out each raise the error
-flag, which names lane, slicer and phase. Idle stops accepting words, lets every accepted word reach the
-DRAM side and then gates the driver tails and the slicer clocks, keeping bias and codes. Wake sends a
-2-word strobe preamble and a marker word, releases the strobe-domain divider a fixed number of strobe
-edges later and checks 16 words in lockstep.
+and word slips from a marker word, and CHECK runs PRBS7Q in lockstep. Every code is judged on at least
+8 whole entries of its own decisions (128 symbols, the whole PRBS7Q period) after the gap that a code
+change costs and the entry dropped behind it, so a strobe code dwells 12 word clocks and an outer trim
+code 10. A trim that ends at code 0 or 31 without a crossing, a window with an edge outside its sweep
+and a phase's time-out each raise the error flag, which names lane, slicer and phase. Idle stops
+accepting words, lets every accepted word reach the DRAM side and then gates the driver tails and the
+slicer clocks, keeping bias and codes. Wake sends a 2-word strobe preamble and a marker word, releases
+the strobe-domain dividers a fixed number of strobe edges later and checks 16 words in lockstep.
 
-The logic goes through the kit's stock OpenROAD flow (``make flow``, flow/run.sh with flow/config.mk),
-timed at the slow and fast library corners (1.08 V and 125 C, 1.32 V and -40 C) with a 5 % derate early
-and late, the repairs on global-route parasitics and routability-driven placement on, the core at
-about 50 %, and detailed routing run to its end. The constraints (flow/bq_top.sdc) are listed below.
-Each crossing between the strobe domains and the word clock is bounded by set_max_delay without clock
-latency, with its hold check cut, and port budgets count from the mean clock arrival once the tree is
-built.
+The sequencer steps every lane's training datapath at once. Each bq_lane keeps its own event counts,
+trims, tap, trim-search and sweep records and error count, and returns its flags of the kind that the
+phase asks for (a trim at a rail, an outer trim without a clean middle, a lockstep mismatch) and whether
+it saw an error at the strobe code under test. The sequencer keeps what the lanes share: the state, the
+dwell epochs and their measurement, the strobe window over all lanes and which lane has none. Register
+reads reach one lane's fields through the address, and only that lane drives its read data.
 
-.. list-table::
-   :header-rows: 1
+Only the capture and the 1:8 stage run at the strobe rate, on the lane's own clock. Bank E's decisions
+are captured on the rising edge and bank O's on the falling edge, each a whole bank period after its
+own sample, so the slicer's clock-to-q has a strobe period. Each bank shifts 1:8 and loads a hold
+register every eighth strobe period. Bank O counts on its own falling edge, half a period behind bank E,
+so its load is a whole-period path. The divided clock falls at that load and rises four strobe periods
+later, in the middle of the holds' stable window, and writes the lane's FIFO (4 entries of 16 symbols).
+At full rate one entry is written every eighth strobe period. In half speed one entry is written every
+sixteenth: in data it holds the later sample of each repeated pair, and while training it holds the
+second 16 of the word's 32 distinct symbols, which the lockstep reference skips as well. The bank slip
+starts an entry on bank O, the word slip moves it by strobe periods, and in half speed a fourth slip
+bit moves it by one entry of the pair. Slips and strobe codes change only while the strobe stands: a
+code change gates the slicer clocks for two word clocks, so the dividers stop and no clock pulse is cut
+short, and ALIGN starts from a fresh release so that the slips alone say where an entry begins. The
+mode changes only once the strobe side has stopped writing. The shifts, holds and FIFO memory carry no
+reset.
 
-   * - clock or path
-     - constraint
-   * - wclk
-     - 10 ns (full rate)
-   * - clk200, rising edges on wclk's
-     - 5 ns
-   * - sclk, bank captures, 1:8 shifts and holds
-     - 1.25 ns
-   * - entry_clock, generated on the buffer behind the divider, sclk/8
-     - 10 ns
-   * - all clocks
-     - 50 ps of setup and 20 ps of hold uncertainty
-   * - rx_q, bank E from the rising strobe, bank O from the falling one
-     - input delay 0.56 ns late (the slow corner's latest clock-to-q, transistor lane), 0 early
-   * - hold registers to entry_clock
-     - four strobe periods of setup, hold at the next load
-   * - transmit word into the clk200 register
-     - two clk200 periods of setup, hold on the launching edge
-   * - Gray write pointer and run request with Gray epoch, into the first synchroniser stage
-     - 1.25 ns
-   * - FIFO memory to the word clock
-     - 10 ns
-   * - rst_n to the three reset synchronisers
-     - 2.5 ns
-   * - ports
-     - 20 % of the period outside, 5 % for hold on inputs
+bq_strobe holds the one synchroniser of the divider release and the training epoch for every lane. Its
+synchronised release leaves a flip-flop on the strobe lane's clock and reaches every lane's divider
+within a strobe period, so every lane and the strobe lane write each entry on the same strobe period.
+bq_strobe keeps a divider equal to the lanes' and a FIFO of the entries' epoch tags, whose Gray write
+pointer crosses into the word clock, and decides for every lane when an entry is read. The lanes keep
+only their FIFO memory and pointers. In lockstep the reader starts with one entry seen, so an entry is
+read at least a whole entry before the write that overwrites its slot: the capture bench measured 10.0
+to 19.4 ns at every phase of the word clock in steps of half a strobe period (tests/logic/capture_test.sh,
+RTL).
 
-Only the capture and the 1:8 stage run at the strobe rate. Bank E's decisions are captured on the
-rising strobe and bank O's on the falling strobe, each a whole bank period after its own sample, so the
-slicer's clock-to-q has a strobe period. Each bank shifts 1:8 and loads a hold register every eighth
-strobe period (bank O half a period after bank E, from the same periods). The divided strobe falls at
-that load and rises four strobe periods later, in the middle of the holds' stable window, and writes the
-FIFO (4 entries of 16 symbols of every lane and a 2-bit epoch tag, one read port) that the word clock
-reads. At full rate one entry is written every eighth strobe period. In half speed one entry is written
-every sixteenth: in data it holds the later sample of each repeated pair, and while training it holds
-the second 16 of the word's 32 distinct symbols, which the lockstep reference skips as well. The bank
-slip starts an entry on bank O, the word slip moves it by strobe periods, and in half speed a fourth
-slip bit moves it by one entry of the pair. Slips and strobe codes change only while the strobe
-stands: a code change gates the slicer clocks for two word clocks, so the divider stops and no clock
-pulse is cut short, and ALIGN starts from a fresh release of the divider so that the slips alone say
-where an entry begins. The shifts, holds and FIFO memory carry no reset.
+Each lane's transmit word crosses from the word clock into a clk200 register on the clk200 edge that
+coincides with the next word clock edge, a declared two-cycle path, and turns on by the symbols of each
+slot. PRBS7Q is generated on the clk200 side from one PRBS7 period shared by every lane (each lane's
+seed is a phase of it), so only data words, markers and the alternating pattern cross, and half-speed
+training needs no wider crossing for its 32 symbols a word. The lockstep reference reads the same shared
+period on the word clock.
 
-The transmit word crosses from the word clock into a clk200 register on the clk200 edge that coincides
-with the next word clock edge. PRBS7Q is generated on the clk200 side from one PRBS7 period shared by
-every lane (each lane's seed is a phase of it), so only data words, markers and the alternating pattern
-cross, and half-speed training needs no wider crossing for its 32 symbols a word. The lockstep
-reference reads the same shared period on the word clock.
-
-The logic misses its flow rows. The flow bench has 55 minutes on the one thread that sign-off gives it,
-which the flow cannot meet at the logic's present size (the clean-clone run of commit 0b27d82 was stopped
-during it). A run outside sign-off on one thread
-(RTL of commit 0b27d82) printed 10,929 flip-flops and 126,947 cells
-after synthesis, 68,937 of them the buffers that ABC places and the floorplan removes, and reached the
-end of global routing after 44.9 CPU minutes at 76,912 instances, with 1,651 flip-flops on the strobe
-(786 on its rising and 865 on its falling edge). There, setup slack was -0.945 ns at slow with 900
-failing endpoints, the worst the hold-load enable's fan-out of about 400 within a strobe period, and
-hold slack -2.012 ns on rx_q into the bank captures, because
-the strobe tree spans the die and is about 2 ns deep while the slicer's earliest clock-to-q is taken as
-0. Its detailed routing redid pin access and had 5,207 markers at 30 % of the first iteration 17
-minutes later. The four
-attempts and their figures are in Bunquat design failures, section 5, and the rows stand in
-``signoff/pending``.
+FLOW_PARAGRAPH
 
 5. Registers
 ============
@@ -324,6 +301,12 @@ The register port runs on the word clock with an 8-bit address and 16-bit data, 
      - 0x0078
      - one unit interval in fine codes, used by the next training to join the ends of the strobe
        scale through the bank swap, to place the half-UI crossing and to set the fine span (0.4 UI)
+   * - 0x0c
+     - COUNTED
+     - 4:0
+     - R
+     - 0x001f
+     - fewest entries of 16 symbols that any code of the last training counted
    * - 0x10 + L
      - TAP
      - 2:0
@@ -344,11 +327,11 @@ The register port runs on the word clock with an 8-bit address and 16-bit data, 
      - trims of lane L, bank O: bits 4:0 qo0, bits 9:5 qo1, bits 14:10 qo2
    * - 0x40 + L
      - LANE_ERRORS
-     - 15:0
+     - 7:0
      - R, a write clears
      - 0x0000
      - words of lane L with a slicer mismatch in the lockstep checks of CHECK and wake,
-       held at 0xffff
+       held at 0xff
 
 6. Training and wake
 ====================

@@ -577,3 +577,247 @@ delay work and stand open. Figures come from the runs named in each row.
      - CPU seconds of each bench printed
      - open: the flow costs well over its 50 CPU minutes on one thread at about 80,000 instances (flow_cpu in
        signoff/pending)
+
+7. Findings on the re-cut logic and the linear gain stage
+=========================================================
+
+The landed lane of commit 15976b1 was reviewed from its netlists, RTL, constraints, flow settings,
+benches and configuration, with short runs of one block at slow and the project's own flow at one and
+four lanes on one thread. Findings S1 to S5 concern the slicer, C1 to C5 the benches and CI's cost, H1
+to H7 the logic and its flow, and one more reading of the changed plan gave Q1 to Q6. The logic's
+hardened slice answers H1 to H7, C1, Q1 and Q6; the others are owed by the slicer, strobe delay, model
+and two-chip work and stand open. Figures come from the runs named in each row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 4 27 20 12
+
+   * - id
+     - failing case
+     - sev.
+     - fix
+     - test or run
+     - status
+   * - S1
+     - The 31 trim sinks a side double the slicer's integrating nodes.
+     - A
+     - The trim as a small third input pair from a per-slicer DAC.
+     - slicer timing bench; 30-sample offset run
+     - open
+   * - S2
+     - The SR stage and its wire take 382 of the slicer's 846 ps at slow.
+     - A
+     - Inverters sized for the SR's gates, q buffered for its wire and flop.
+     - slicer timing bench, the drive's end against q's settle
+     - open
+   * - S3
+     - Regeneration takes 316 ps with tau 71 ps.
+     - B
+     - A latch sized for its nodes.
+     - slicer timing bench
+     - open
+   * - S4
+     - The clock edge at the tails is 92 to 95 ps at slow.
+     - B
+     - A local clock stage per lane.
+     - slicer timing bench, the edge
+     - open
+   * - S5
+     - No data decision at slow sits near the threshold, so the settle row guards training and the
+       capture window.
+     - C
+     - The rows stay; the capture margin at 2 mV is printed.
+     - slicer timing bench
+     - open
+   * - C1
+     - On a time-out sign-off kills the flow bench's process group, so its tools' CPU is never counted
+       in the whole run's figure.
+     - A
+     - flow/run.sh stops its own flow before the bench's limit, reaps its tools, prints its CPU and
+       fails.
+     - whole run's CPU minutes in the README
+     - FLOW_C1
+   * - C2
+     - delay_step and both ranges read coarse setting 0 only.
+     - A
+     - Rows over every setting that the logic selects.
+     - delay bench at three corners
+     - open
+   * - C3
+     - The model's strobe table simulates every code of every setting, nine times a run.
+     - B
+     - Every fourth code plus code 63 and two check codes, interpolated.
+     - characterisation tests; model bench
+     - open
+   * - C4
+     - The trim-polarity fault reruns the model bench at three corners.
+     - B
+     - A project row at tt alone.
+     - fault caught at tt
+     - open
+   * - C5
+     - slicer_timing runs its slow-only runs at every corner.
+     - B
+     - Those runs at slow alone.
+     - slicer timing bench
+     - open
+   * - H1
+     - One lane of the flat logic took 46.2 CPU minutes through the flow on one thread, four lanes
+       106.9, so no flat cut of 16 lanes closes.
+     - A
+     - bq_lane hardened once with the stock flow's BLOCKS and placed 16 times under bq_top.
+     - flow bench prints both runs and their CPU minutes
+     - FLOW_H1
+   * - H2
+     - 633 flip-flops and 3,183 cells a lane and 7,088 shared in flat synthesis.
+     - B
+     - One sequencer stepping every lane's training datapath, register reads through the address,
+       the lane's transmit planes in the slice so the shared serialiser keeps only slots, flags and the
+       PRBS7 ring.
+     - cells and flip-flops printed by the flow; training counts at three corners
+     - FLOW_H2
+   * - H3
+     - Detailed routing's first pass leaves about 0.35 markers an instance and each later pass
+       re-routes most of the die.
+     - B
+     - The cause found in the router's report first.
+     - flow bench prints each iteration's violations
+     - FLOW_H3
+   * - H4
+     - rx_q reached the bank captures at the end of a strobe tree of 1.67 to 2.08 ns at slow, past the
+       slicers' q window.
+     - A
+     - Each lane's captures on its own bank clocks inside bq_lane, rx_q's input delay from the slicer's
+       q at each corner: 0.90 ns latest (settled at 2 mV, slow) and 0.25 ns earliest (fast, below the
+       336 ps at 20 mV by the measured slope), slicer timing bench of the clean-clone run of commit
+       5061a84.
+     - flow bench; capture bench at 900 and 250 ps
+     - FLOW_H4
+   * - H5
+     - In lockstep (START = 2) slot n was read at the word clock just before entry n + 4 overwrote it.
+     - A
+     - The reader starts with one entry seen (START = 1).
+     - capture bench: the read's lead over the overwrite at 16 phases of the word clock, and a
+       planted reader one entry late
+     - met: 10.0 to 19.4 ns at every phase, against a floor of half an entry (5 ns); the planted late
+       reader falls to 0 ns at half of the phases and is caught (capture bench, RTL)
+   * - H6
+     - A training request from READY changed mode_half on the edge that dropped the divider's run
+       request, while the strobe side still wrote.
+     - B
+     - The mode and the transmit width change when the hold is done, with the divider stopped and the
+       FIFO empty.
+     - logic bench: training requested from READY into each mode, then 256 words compared
+     - met: retrain_ready_to_half and retrain_ready_to_full pass (logic bench, synthetic set)
+   * - H7
+     - due to due_o was a half-period path, -0.07 ns at slow for one lane.
+     - B
+     - Bank O counts on its own falling edge and arms its own load.
+     - flow slack; capture bench
+     - FLOW_H7
+   * - Q1
+     - A code that loses two words to its gate sees 96 of 127 PRBS7Q symbols.
+     - B
+     - Each code counts 8 whole entries after the gap and the dropped entry: strobe dwells of 12 word
+       clocks, outer-trim dwells of 10, phase time-outs of 3328 for the strobe sweeps.
+     - logic and model benches print the fewest symbols that a code counted and the counts
+     - met: 128 symbols at every code; cold training 4166, 4168 and 4166 word clocks at full rate and
+       4158, 4161 and 4158 in half speed at slow, tt and fast (model bench, signoff sim at each corner on
+       the sources of this change)
+   * - Q2
+     - Codes 0 and 63 never run at settings 1 to 3.
+     - A
+     - Codes 0, 32 and 63 at every setting for the ranges.
+     - delay bench at three corners
+     - open
+   * - Q3
+     - The trim pair at 0.229 mV per mV needs +-328 mV of DAC.
+     - B
+     - A wider trim pair.
+     - trim range at slow and fast
+     - open
+   * - Q4
+     - The bench shares lacked the DLL bench.
+     - B
+     - The DLL bench with its own share.
+     - CPU seconds of every bench
+     - open
+   * - Q5
+     - No bench gives the slicer's shortest clock-to-q at fast.
+     - B
+     - One short fast run at outer-level overdrive.
+     - slicer timing bench at fast
+     - open: the flow takes 0.25 ns from the slope of the 2 to 20 mV runs until that run exists
+   * - Q6
+     - A block abstract with slow and fast views only, and 17 copies putting a slicer-less strobe lane
+       in a DQ slice.
+     - C
+     - A typical view for the block; 16 copies, and the strobe lane's logic its own module (bq_strobe).
+     - flow bench
+     - FLOW_Q6
+
+The cut into hardened slices changed the plan's split of modules and clocks (the strobe lane's own
+module with the one synchroniser, each lane's clock port, the transmit planes in a slice), so the
+changed plan was given to one more reader with only the specification and the plan. Its five findings
+are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 4 27 20 12
+
+   * - id
+     - failing case
+     - sev.
+     - fix
+     - test or run
+     - status
+   * - K1
+     - The transmit planes and the receive captures were in one slice, although tx_ser2 sits at the
+       controller's pads and the slicers at the DRAM's.
+     - A
+     - The transmit planes are a slice of their own on clk200 (bq_tx_lane), hardened once and placed
+       16 times, and bq_lane holds the receive half only.
+     - flow bench, both slices' runs
+     - FLOW_K1
+   * - K2
+     - The release's one-period path from bq_strobe reaches the farthest of 16 slices placed at their
+       lanes' pitch, about 2.2 mm, and closes only to about 1.3 mm at slow.
+     - A
+     - The release passes a relay flip-flop on each lane's own clock beside the lane, and bq_strobe's
+       divider takes it a period later to match, so each hop has a strobe period.
+     - flow bench, the paths from strobe.strobe_sync to each relay and on to each slice; capture
+       bench with the relays
+     - FLOW_K2
+   * - K3
+     - The release after wake can land a strobe period off the one that ALIGN trained against, when a
+       strobe edge sits at the request's transition or drifts across it while idle, and every word is
+       then shifted by two symbols.
+     - A
+     - At full rate the wake's marker may move the slips once, as ALIGN's first marker does, at a cost
+       of about 20 word clocks.
+     - a model case whose release lands a strobe period late
+     - partly: the realignment is built at full rate; in half speed a shifted wake still raises the
+       flag and asks for training. No bench yet makes the release land late, because the model's
+       synchroniser resolves at a fixed phase and moving the strobe by a whole period changes no
+       sampled symbol
+   * - K4
+     - The word register and the clk200 register that takes it on the coinciding edge sat inside one
+       slice, where the top sees only the abstract, so the skew between the top's wclk and clk200 trees
+       was checked by neither run.
+     - B
+     - The word register stays in bq_top, so the two-cycle path from it into the transmit slice's pin
+       is timed in the top run with both trees.
+     - flow bench, top run
+     - FLOW_K4
+   * - K5
+     - In half-speed training each entry keeps 16 consecutive symbols of a 32-symbol word, so 8
+       entries reach only 68 of the 127 PRBS7Q positions.
+     - B
+     - Not fixed. Sending one 16-symbol window twice a word, or a window after its predecessor, makes
+       the kept halves consecutive only when the receive side keeps the second half. Before ALIGN it
+       keeps 16 symbols at any offset, and at offsets past 16 an entry runs into the repeated half, so
+       training flagged lane 0's qe0 in THRESHOLD (logic bench, tried and reverted). A continuous line
+       keeps every 16-symbol window consecutive, so the next step is more entries a code in half
+       speed or an entry of both halves.
+     - a logic bench case that counts the PRBS7Q positions reaching the counters at each code
+     - open

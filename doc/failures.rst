@@ -393,9 +393,9 @@ These failures were met while the logic and the link model were built and closed
        -2.012 ns on rx_q into the bank captures, because the strobe tree spans the die and is about 2 ns
        deep. Detailed routing redid pin access and had 5,207 markers at 30 % of its first iteration 17
        minutes later.
-     - Not yet fixed. The hold-load enable needs copies kept apart, the captures a short local clock
-       beside the rx_q pins and a measured earliest clock-to-q, and the flow's time on one thread about
-       three times fewer instances (bq_seq is 37 % of the generic cells).
+     - The logic is cut into a receive slice (bq_lane) and a transmit slice (bq_tx_lane), each
+       hardened once and placed once per lane, with each lane's captures on its own clock beside its
+       rx_q pins and bank O's load counted on its own edge (attempt 5 below).
    * - bq_seq, bq_rx_deser
      - With strobe codes changed only behind the slicer clock gate, ALIGN's first marker moved the
        slips by the wrong amount and training failed in ALIGN. Each gate stops the strobe, and with it
@@ -424,6 +424,20 @@ These failures were met while the logic and the link model were built and closed
      - The first entry assembly assigned parts of one vector in three branches, which synthesis read
        as 768 logic loops.
      - Three whole vectors, one a mode, and a multiplexer.
+   * - bq_seq
+     - With 8 whole entries a code the strobe sweeps dwell 12 word clocks, and STROBE coarse took 1999
+       word clocks at every corner against its time-out of 2048 (model bench at slow).
+     - The strobe sweeps' time-outs come from the largest sweep, 256 codes of 13 word clocks (3328).
+   * - bq_ser16to8, bq_stats
+     - Sending each half-speed training window twice, or after its predecessor, so that 8 entries
+       hold 128 consecutive PRBS7Q symbols, flagged lane 0's qe0 in THRESHOLD in the logic bench's
+       half-speed cases. Before ALIGN the receive side keeps 16 symbols at any offset in each 32, and
+       at offsets past 16 an entry runs into the repeated half.
+     - Reverted to the continuous line; the coverage of half-speed codes stays open (review finding
+       K5, Bunquat design review, section 7).
+   * - flow (attempt 5)
+     - FLOW_ATTEMPT5
+     - FLOW_ATTEMPT5_FIX
 
 6. Open misses
 ==============
@@ -437,6 +451,13 @@ The misses below are still open after the runs named.
    * - part
      - miss and what is known
      - next step
+   * - model cases at tt
+     - cold_full_early and cold_half_early (the strobe 65 ps early) flag lane 12's qo1 in THRESHOLD at
+       tt, a listed miss of the model bench (signoff sim at tt on the sources of the hardened slices).
+       The logic of commit 15976b1 flags the same slicer on the same parameter set, so the cause lies
+       in the parameters or the model, not in the cut. Lane 12 carries a drawn offset and skew, and its
+       middle trim runs to a rail on the steady patterns at the crossing.
+     - Read lane 12's middle-trim dwells at the crossing in that case.
    * - lane at slow, drawn rx_cgfe
      - With the extracted input stage the lane erred after 90 of 127 symbols at slow in attempts 1 and
        2 (commits 1aca041 and de03502, whole sign-off runs), with the high slicers 13 and 18 mV above

@@ -32,8 +32,8 @@ module bq_strobe (
     localparam logic [1:0] READ_DRAIN = 2'd2;
     localparam logic [1:0] READ_FREE  = 2'd3;
 
-    // In lockstep the reader starts with one entry seen, so slot n is read almost two entries before
-    // entry n + 4 overwrites it, at every phase of the word clock against the strobe.
+    // In lockstep the reader starts with one entry seen, so slot n is read at least a whole entry
+    // before entry n + 4 overwrites it, at every phase of the word clock against the strobe.
     localparam logic [2:0] START = 3'd1;
 
     // ==============================================================
