@@ -205,7 +205,27 @@ seed is a phase of it), so only data words, markers and the alternating pattern 
 training needs no wider crossing for its 32 symbols a word. The lockstep reference reads the same shared
 period on the word clock.
 
-FLOW_PARAGRAPH
+The logic goes through the kit's stock OpenROAD flow in two runs by one script (``make flow``,
+flow/run.sh). The first hardens bq_lane once through the flow's BLOCKS (flow/bq_lane/config.mk, with
+its abstract's typical view beside slow and fast), and the second places it 16 times under bq_top
+(flow/config.mk), both timed at the slow and fast library corners (1.08 V and 125 C, 1.32 V and -40 C)
+with a 5 % derate early and late and the stock repairs on. In the lane, rx_q's input delay is the
+slicer's q against the lane's own clock: 0.90 ns latest (settled at 2 mV at slow) and 0.25 ns earliest
+(fast), from the slicer timing bench of the clean-clone run of commit 5061a84, bank O from the falling
+edge. Each bank is captured a whole bank period after its sample, and every crossing between the lane
+clocks, sclk, the divided clocks and wclk is bounded by set_max_delay without clock latency, with its
+hold check cut and its reason beside it in the constraints. The script stops both runs within its own
+budget, so their CPU time is counted in the whole run. Global routing keeps most of Metal2 for pin
+access, because the first detailed-routing pass's markers sat on cell pins where Metal2 had been
+filled (Bunquat design failures, section 5).
+
+The logic misses its flow rows. In a run outside sign-off on three threads (RTL of commit a945cf9) the
+lane took 9.4 CPU minutes, routed to 0 markers after 4 iterations, and had -0.182 ns of setup at slow
+and -0.059 ns of hold. The top, with the 16 transmit planes still flat in it (20,783 instances), took
+56.1 CPU minutes, routed to 0 after 11 iterations in two calls, and had -2.230 ns of setup at slow,
++0.007 ns of hold and 7 electrical violations (3 capacitance, 4 fanout). The transmit planes are
+already a module of their own (bq_tx_lane) for a third hardened slice. The attempts stand in
+``signoff/pending``.
 
 5. Registers
 ============

@@ -636,7 +636,9 @@ and two-chip work and stand open. Figures come from the runs named in each row.
      - flow/run.sh stops its own flow before the bench's limit, reaps its tools, prints its CPU and
        fails.
      - whole run's CPU minutes in the README
-     - FLOW_C1
+     - partly: flow/run.sh runs both flows under its own budget (42 minutes), stops and reaps them
+       there and prints their CPU minutes, so the whole run's figure counts them; the flow's CPU
+       is over its 40 minutes (flow_cpu in signoff/pending)
    * - C2
      - delay_step and both ranges read coarse setting 0 only.
      - A
@@ -667,7 +669,8 @@ and two-chip work and stand open. Figures come from the runs named in each row.
      - A
      - bq_lane hardened once with the stock flow's BLOCKS and placed 16 times under bq_top.
      - flow bench prints both runs and their CPU minutes
-     - FLOW_H1
+     - partly: the lane took 9.4 CPU minutes through the flow and the top 56.1 with the transmit
+       planes still flat (flow run outside sign-off on three threads, RTL of commit a945cf9); the flow rows stay pending
    * - H2
      - 633 flip-flops and 3,183 cells a lane and 7,088 shared in flat synthesis.
      - B
@@ -675,14 +678,20 @@ and two-chip work and stand open. Figures come from the runs named in each row.
        the lane's transmit planes in the slice so the shared serialiser keeps only slots, flags and the
        PRBS7 ring.
      - cells and flip-flops printed by the flow; training counts at three corners
-     - FLOW_H2
+     - partly: bq_lane 3,048 cells and 559 flip-flops, bq_tx_lane 204 and 48, bq_top's own logic
+       6,789 cells (Yosys on the typical library), against about 2,500, 550 and 6,000; cold training
+       4143 to 4168 word clocks at three corners
    * - H3
      - Detailed routing's first pass leaves about 0.35 markers an instance and each later pass
        re-routes most of the die.
      - B
      - The cause found in the router's report first.
      - flow bench prints each iteration's violations
-     - FLOW_H3
+     - met: the first pass's Metal2 markers sit on cell pins, where global routing had filled 48.7 % of
+       Metal2 and 7.7 % of Metal4; with Metal2 kept for pin access the first pass fell from 4,632 to
+       2,444 markers and detailed routing from 41.5 to 17.4 CPU minutes on the flat logic at one lane
+       (Bunquat design failures, section 5); in the hardened cut the lane routes to 0 after 4
+       iterations and the top after 11 (flow run outside sign-off on three threads, RTL of commit a945cf9)
    * - H4
      - rx_q reached the bank captures at the end of a strobe tree of 1.67 to 2.08 ns at slow, past the
        slicers' q window.
@@ -692,7 +701,9 @@ and two-chip work and stand open. Figures come from the runs named in each row.
        336 ps at 20 mV by the measured slope), slicer timing bench of the clean-clone run of commit
        5061a84.
      - flow bench; capture bench at 900 and 250 ps
-     - FLOW_H4
+     - partly: the captures sit on the lane's own tree of 115 sinks (57 rising, 58 falling), and the
+       lane's hold is -0.059 ns at slow, -0.050 at fast (flow run outside sign-off on three threads, RTL of commit a945cf9); the capture bench passes at 900 and
+       250 ps
    * - H5
      - In lockstep (START = 2) slot n was read at the word clock just before entry n + 4 overwrote it.
      - A
@@ -714,7 +725,8 @@ and two-chip work and stand open. Figures come from the runs named in each row.
      - B
      - Bank O counts on its own falling edge and arms its own load.
      - flow slack; capture bench
-     - FLOW_H7
+     - partly: the capture bench passes with bank O's own count; the lane's setup at slow is -0.182 ns
+       (flow run outside sign-off on three threads, RTL of commit a945cf9), not yet read path by path
    * - Q1
      - A code that loses two words to its gate sees 96 of 127 PRBS7Q symbols.
      - B
@@ -754,7 +766,8 @@ and two-chip work and stand open. Figures come from the runs named in each row.
      - C
      - A typical view for the block; 16 copies, and the strobe lane's logic its own module (bq_strobe).
      - flow bench
-     - FLOW_Q6
+     - met in the flow's structure: the lane's abstract is written at typical beside slow and fast,
+       16 copies are placed, and bq_strobe is its own module in the top
 
 The cut into hardened slices changed the plan's split of modules and clocks (the strobe lane's own
 module with the one synchroniser, each lane's clock port, the transmit planes in a slice), so the
@@ -778,7 +791,8 @@ are listed below.
      - The transmit planes are a slice of their own on clk200 (bq_tx_lane), hardened once and placed
        16 times, and bq_lane holds the receive half only.
      - flow bench, both slices' runs
-     - FLOW_K1
+     - partly: bq_tx_lane is its own module on clk200 and bq_lane holds the receive half only; the flow
+       does not yet harden bq_tx_lane, whose 16 copies stand flat in the top
    * - K2
      - The release's one-period path from bq_strobe reaches the farthest of 16 slices placed at their
        lanes' pitch, about 2.2 mm, and closes only to about 1.3 mm at slow.
@@ -787,7 +801,8 @@ are listed below.
        divider takes it a period later to match, so each hop has a strobe period.
      - flow bench, the paths from strobe.strobe_sync to each relay and on to each slice; capture
        bench with the relays
-     - FLOW_K2
+     - partly: the relays are built and the capture bench passes with them; the top's setup at slow is
+       -2.230 ns (flow run outside sign-off on three threads, RTL of commit a945cf9), not yet read path by path
    * - K3
      - The release after wake can land a strobe period off the one that ALIGN trained against, when a
        strobe edge sits at the request's transition or drifts across it while idle, and every word is
@@ -808,7 +823,8 @@ are listed below.
      - The word register stays in bq_top, so the two-cycle path from it into the transmit slice's pin
        is timed in the top run with both trees.
      - flow bench, top run
-     - FLOW_K4
+     - built: the word registers stay in bq_top and their paths into the planes are top paths; the
+       top's slack is not yet met
    * - K5
      - In half-speed training each entry keeps 16 consecutive symbols of a 32-symbol word, so 8
        entries reach only 68 of the 127 PRBS7Q positions.

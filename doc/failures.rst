@@ -436,8 +436,18 @@ These failures were met while the logic and the link model were built and closed
      - Reverted to the continuous line; the coverage of half-speed codes stays open (review finding
        K5, Bunquat design review, section 7).
    * - flow (attempt 5)
-     - FLOW_ATTEMPT5
-     - FLOW_ATTEMPT5_FIX
+     - Detailed routing's first pass left about 0.35 markers an instance, and each later pass
+       rerouted most of the die. On the flat logic at one lane (12,380 instances) Metal2 held 3,911
+       of the first pass's 4,632 markers, 2,695 of its shorts and spacing markers centred on a
+       Metal2 track in the band of the cells' Metal1 pins: vertical Metal2 runs of one net crossed
+       the access vias of another net's pin. Global routing had filled 48.7 % of Metal2 and 7.7 % of
+       Metal4 with one adjustment of 0.3 on every layer.
+     - Metal2 is kept mostly for pin access by its global-route adjustment (flow/hooks/fastroute.tcl):
+       the first pass fell to 2,444 markers with 187 Metal2 shorts, and detailed routing from 41.5 to
+       17.4 CPU minutes on two threads. In the hardened cut (flow run outside sign-off on three threads, RTL of commit a945cf9) the lane took 9.4 CPU minutes and
+       routed to 0 after 4 iterations, the top 56.1 with the transmit planes still flat (20,783
+       instances) and routed to 0 after 11 iterations in two calls. Setup was -0.182 ns in the lane and
+       -2.230 ns in the top at slow, hold -0.059 ns in the lane, so the flow rows stay pending.
 
 6. Open misses
 ==============

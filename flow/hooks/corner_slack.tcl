@@ -20,6 +20,7 @@ foreach finding [sta::check_timing_cmd 0 0 0 0 1 0 0] {
 }
 set report [open $::env(REPORTS_DIR)/timing_counts.txt w]
 puts $report "unconstrained_endpoints $unconstrained"
-puts $report [format "sclk_sinks rise %d fall %d" \
-    [llength [all_registers -rise_clock sclk]] [llength [all_registers -fall_clock sclk]]]
+set strobe $::env(BQ_STROBE_CLOCK)
+puts $report [format "strobe_sinks %s rise %d fall %d" $strobe \
+    [llength [all_registers -rise_clock $strobe]] [llength [all_registers -fall_clock $strobe]]]
 close $report

@@ -3,5 +3,9 @@
 # ------------------------------------------------------------------
 
 # The SDC declares entry_clock on this buffer's output. The resizer removes buffers at the
-# floorplan and again before placement, which would take the clock's pin with them.
-set_dont_touch [get_cells deserialiser.entry_driver]
+# floorplan and again before placement, which would take the clock's pin with them. A run
+# whose logic has no divided strobe clock finds no such buffer.
+set clock_drivers [get_cells -quiet *entry_driver]
+if {[llength $clock_drivers]} {
+    set_dont_touch $clock_drivers
+}
