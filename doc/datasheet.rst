@@ -357,70 +357,52 @@ The register port runs on the word clock with an 8-bit address and 16-bit data, 
 ====================
 
 Training and wake times come from the link model at each corner (model bench, in the clean-clone
-sign-off run of commit 0b27d82). The model takes its parameters from block runs at the same corner, on
-the extracted rx_cgfe and the schematics of the other blocks, and states its noise and jitter (1 mV rms
-at the slicer input, 2 ps rms of clock jitter, +-20 ps of lane skew and 20 mV rms of untrimmed slicer
-offset on lanes 1 to 15). Each training and wake figure is that of its mode's nominal case (no strobe
-shift, the model's own rx_s2c sign). The other eleven cases (the strobe at both ends of its spread,
-mode switches after odd and even word counts, wake with either sign of rx_s2c offset) are printed with
-their own figures, and all of them passed at every corner in that run. Every strobe code change gates
-the slicer clocks for two word clocks, and each sweep code waits for a whole dwell of entries, so the
-strobe phases take longer than before the logic's re-cut (3021 to 3041 word clocks in all). A wake into
-half speed whose marker shows the pair one entry off takes one more release of the divider, 50 to 52
-word clocks in the model's mode-switch cases. The word clocks of each phase of the nominal cold training at
-full rate are given below.
+sign-off run of commit df63192, where the bench at fast passed its time limit and printed no figure;
+the fast column comes from a signoff sim of the model bench at fast on the sources before the release
+relay, which moved the counts by a few word clocks). The model takes its parameters from block runs at
+the same corner, on the extracted rx_cgfe and the schematics of the other blocks, and states its noise
+and jitter (1 mV rms at the slicer input, 2 ps rms of clock jitter, +-20 ps of lane skew and 20 mV rms
+of untrimmed slicer offset on lanes 1 to 15). Each training and wake figure is that of its mode's
+nominal case (no strobe shift, the model's own rx_s2c sign). The other eleven cases (the strobe at both
+ends of its spread, mode switches after odd and even word counts, wake with either sign of rx_s2c
+offset) are printed with their own figures. At tt the two cases with the strobe 65 ps early flag lane
+12's qo1 in THRESHOLD and are listed misses. Every strobe code change gates the slicer clocks for two
+word clocks, and every code counts 8 whole entries after the gap and the dropped entry, so the strobe
+phases take about 3,170 word clocks. A wake into half speed whose marker shows the pair one entry off
+takes one more release of the divider, 47 word clocks in the model's mode-switch cases. The word clocks
+of the nominal cold training are given below.
 
 .. list-table::
    :header-rows: 1
 
-   * - phase
+   * - figure
      - slow
      - tt
      - fast
-   * - OFFSET
-     - 154
-     - 154
-     - 154
-   * - STROBE coarse
-     - 1667
-     - 1667
-     - 1667
-   * - THRESHOLD
-     - 674
-     - 674
-     - 674
-   * - STROBE fine
-     - 980
-     - 980
-     - 980
-   * - ALIGN
-     - 47
-     - 49
-     - 47
-   * - CHECK
-     - 65
-     - 65
-     - 65
    * - cold training, full rate (limit 8192)
-     - 3587
-     - 3589
-     - 3587
+     - 4143
+     - 4165
+     - 4166
    * - cold training, half speed (limit 8192)
-     - 3580
-     - 3584
-     - 3580
+     - 4154
+     - 4158
+     - 4158
    * - wake, full rate (limit 64)
+     - 29
      - 30
-     - 31
-     - 30
+     - 29
    * - wake, half speed (limit 64)
+     - 28
      - 29
-     - 30
-     - 29
+     - 28
+   * - fewest symbols counted at one code
+     - 128
+     - 128
+     - 128
    * - error-rate estimate, log10
-     - -21.1
-     - -72.9
-     - -150.8
+     - -24.3
+     - -307.5
+     - not printed
 
 A training trace of lane 0 at tt (codes against word clocks) is plotted below. It was drawn from the
 model bench of the run of commit 9a1ec51, before the re-cut, and has not been redrawn.

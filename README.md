@@ -24,7 +24,11 @@ GaAs technology", Microelectronics Journal 33 (2002), section 2.
 ## Results
 
 Every figure below comes from the whole sign-off run of `bash .ci/run` on a clean clone of commit
-3c6507d (79.1 minutes, 226.4 CPU minutes) unless the table names another run. Where a cell gives
+df63192 (86.5 minutes, 343.6 CPU minutes) unless the table names another run. That run ended in
+SIGNOFF FAIL: the model bench at fast did not finish within its 30-minute limit while other runs
+shared the machine, so the four training rows had no figure at fast and the trim-polarity fault could
+not be judged. Its limit is now 45 minutes (about 15 CPU minutes a corner); the change was not run
+again on a clean clone. The block rows gave the same figures as in the clean-clone run of commit 3c6507d. Where a cell gives
 slow only, the run printed tt and fast too but their lines were not kept. The input stage rx_cgfe is drawn: its figures come from
 its extracted layout (capacitance only, parallel fingers merged, the wire resistances of the layout
 script in series). The other blocks are schematics (kit devices with junction areas and estimated wire
@@ -36,7 +40,7 @@ bench makes first. Rows marked unmet stand in `signoff/pending` with their reaso
 |---|---|---|---|---|
 | error-free PRBS7Q, typical | 127 symbols at tt | 127 symbols (304 bits simulated) | lane bench, rx_cgfe extracted | met |
 | error-free PRBS7Q, every corner | 127 symbols | slow 127, tt 127, fast 127 | lane bench, rx_cgfe extracted | met |
-| smallest eye height, slow, extracted | 40 mV | 120.1 mV at slow | lane bench, rx_cgfe extracted | met |
+| smallest eye height, slow, extracted | 40 mV | 120.2 mV at slow | lane bench, rx_cgfe extracted | met |
 | smallest eye width, slow, extracted | 0.35 UI | 0.585 UI at slow | lane bench, rx_cgfe extracted | met |
 | untrimmed level ratio | 0.92 | 0.984 slow, 0.990 tt, 0.993 fast | driver bench, schematic | met |
 | input impedance at reset code, 800 MHz | 85 to 115 ohm | 106.8 slow, 97.8 tt, 89.8 fast | rxfe bench, rx_cgfe extracted | met |
@@ -44,12 +48,12 @@ bench makes first. Rows marked unmet stand in `signoff/pending` with their reaso
 | DRC and LVS of the drawn block | no error, match | no DRC violation; LVS 65 devices and 11 ports match; area 66,043 um2; the planted missing gate contact caught by LVS | bunquat_cgfe.toml | met |
 | slicer offset after trim, 30 samples | 10 mV | 3.66 mV worst of 30 samples (untrimmed up to 52.9 mV) | slicer bench, schematic with mismatch | met |
 | first symbol after 500 ns idle | 90 % | 99.8 % slow, 98.6 % tt, 98.4 % fast | wake bench, rx_cgfe extracted | met |
-| cold training, full rate and half speed | 8192 word clocks | full rate slow 3587, tt 3589, fast 3587; half speed slow 3580, tt 3584, fast 3580 (nominal cases; all 13 cases passed at every corner) | model bench, model | met |
-| wake with kept codes, each mode | 64 word clocks | full rate 30, 31, 30; half speed 29, 30, 29 (slow, tt, fast; a mode switch into half speed 50 to 52) | model bench, model | met |
-| model against transistors, eye height | 20 % | slow 4.5 %, tt 11.0 %, fast 13.5 % | lane bench, model and rx_cgfe extracted | met |
+| cold training, full rate and half speed | 8192 word clocks | full rate slow 4143, tt 4165; half speed slow 4154, tt 4158 (nominal cases, every code counting 128 symbols); at fast no figure in that run (time-out); a signoff sim of the model bench at fast on the sources before the release relay gave 4166 and 4158 | model bench, model | met at slow and tt; fast not judged in that run |
+| wake with kept codes, each mode | 64 word clocks | full rate 29 slow, 30 tt; half speed 28, 29; fast 29 and 28 in the signoff sim above; a mode switch into half speed 47 | model bench, model | met at slow and tt; fast not judged in that run |
+| model against transistors, eye height | 20 % | slow 8.0 %, tt 11.0 %, fast 13.1 % | lane bench, model and rx_cgfe extracted | met |
 | energy, tt, full rate | 35 pJ/bit | 15.16 pJ/bit | lane bench, rx_cgfe extracted | met |
 | stretch: energy | 20 pJ/bit | 15.16 pJ/bit | lane bench, rx_cgfe extracted | met (gates nothing) |
-| stretch: error-rate estimate | 1e-12 | slow 10^-15.6 | model bench, model (1 mV rms noise, 2 ps rms jitter, +-20 ps skew, 20 mV offset sigma) | met (gates nothing) |
+| stretch: error-rate estimate | 1e-12 | slow 10^-24.3 | model bench, model (1 mV rms noise, 2 ps rms jitter, +-20 ps skew, 20 mV offset sigma) | met (gates nothing) |
 | strobe delay step | 8 ps | 7.58 ps slow, 7.62 ps tt, 5.86 ps fast | delay bench, schematic | met |
 | strobe delay range, early and late | 150 ps | 227.8 and 214.4 ps slow, 220.5 and 213.4 ps tt, 167.2 and 158.9 ps fast | delay bench, schematic | met |
 | rx_gain outer step (own row) | 0.97 | 0.989 to 0.991 over slow, tt and fast | gain bench, schematic, rx_cgfe extracted | met |
@@ -59,12 +63,12 @@ bench makes first. Rows marked unmet stand in `signoff/pending` with their reaso
 | slicer sampling function, peak to 10 % after it, slow (own row) | 60 ps | 88.5 ps (69.8 tt, 48.0 fast) | slicer timing bench, schematic (clean-clone run of commit 5061a84) | unmet (pending) |
 | slicer threshold's memory of the last decision (own row) | 4 mV | 2.6 mV slow, 0.55 tt, 0.23 fast | slicer timing bench, schematic (clean-clone run of commit 5061a84) | met |
 | replayed 0 0 0 3 0 segment decided right (own row) | yes | yes at slow, tt and fast | slicer timing bench, schematic (clean-clone run of commit 5061a84) | met |
-| logic bench around the model | 0 failures, flag raised | 0 failures, unreachable offset flagged (lane 5, qo2, OFFSET) | logic bench, model on the synthetic parameter set | met |
+| logic bench around the model | 0 failures, flag raised | 0 failures in 10 cases, unreachable offset flagged (lane 5, qo2, OFFSET) | logic bench, model on the synthetic parameter set | met |
 | logic reset test in Icarus | no unknown output | 0 unknown output bits | logic bench | met |
-| OpenROAD flow, slack and violations | 0 ns, 0 | the flow bench has a 50-minute limit on one thread (its budget), which the flow cannot meet; a run outside sign-off (RTL of commit 0b27d82, one thread) reached the end of global routing after 44.9 CPU minutes with setup -0.945 ns and hold -2.012 ns at slow (rx_q into the bank captures behind a 2 ns strobe tree), and its detailed routing had 5,207 markers at 30 % of the first iteration 17 minutes later | flow bench; flow run outside sign-off, logic after global routing | unmet (four attempts recorded) |
+| OpenROAD flow, slack and violations | 0 ns, 0 | under sign-off on one thread the script stopped both runs at its 40-minute budget (39.5 CPU minutes, the lane 8.8 of them, the top in detailed routing), so no slack was printed; a run outside sign-off on three threads (RTL of commit a945cf9) finished both: lane 9.4 CPU minutes, setup -0.182 ns and hold -0.059 ns at slow; top 56.1 CPU minutes with the transmit planes flat, setup -2.230 ns at slow, hold +0.007 ns; both routed to 0 markers | flow bench; flow run outside sign-off | unmet (five attempts recorded) |
 
 The project's own rows hold the trained instant and every slicer's threshold to a quarter of the
-model's eye on the transistor lane: instant 0.001 to 0.015 and threshold 0.090 to 0.119 over the
+model's eye on the transistor lane: instant 0.001 to 0.033 and threshold 0.086 to 0.107 over the
 three corners. A row of the project's own holds the flow's slew, capacitance and fanout violations
 and unconstrained endpoints at 0; it stands in `signoff/pending` with the flow rows. The lane carried
 127 symbols at every corner with the linear rx_gain; the slicer's slow resolution that turned one
@@ -81,7 +85,11 @@ length given below), and the rows open in `signoff/pending` (the flow's rows) ar
 
 The cold training and wake figures above are those of each mode's nominal case (no strobe shift, the
 model's own rx_s2c sign). The model bench prints every other case with its figures and verdict and
-lists a failing one as a miss; none failed in that run. The logic bench runs on tests/cases/link_synthetic.params, a synthetic parameter set made from
+lists a failing one as a miss. At tt, cold_full_early and cold_half_early flag lane 12's qo1 in
+THRESHOLD; the logic of commit 15976b1 flags the same slicer on the same parameters (model_cases in
+`signoff/pending`). Since the logic was cut into hardened slices every code counts 8 whole entries,
+so cold training takes about 4,150 word clocks instead of 3,590. In half speed those 128 symbols
+cover 68 of the 127 PRBS7Q positions (review finding K5, open). The logic bench runs on tests/cases/link_synthetic.params, a synthetic parameter set made from
 equations with a main cursor of 0.85 and not characterised at any corner.
 
 ## Commands
@@ -108,37 +116,38 @@ C++ programs need g++ and FFTW (Debian's libfftw3-dev) and the plots need gnuplo
 these Debian packages where they are missing. `.ci/run` ends with one line that gives the whole run's wall time and CPU minutes (user and system,
 children included), for the CPU budget of about 150 minutes in Bunquat architecture, section 7, and
 `make check` prints every bench's CPU seconds after the sign-off (build/bin/bench_cpu, also `make
-bench-cpu`). In the clean-clone run of commit 3c6507d the benches cost the CPU seconds below.
+bench-cpu`). In the clean-clone run of commit df63192 the benches cost the CPU seconds below.
 
 | bench | slow | tt | fast |
 |---|---|---|---|
-| lane (block runs, training on the model, transistor lane) | 1093 | 1150 | 1268 |
-| model (block runs, training and cases) | 793 | 781 | 815 |
-| delay (four coarse settings) | 1386 | 1417 | 1352 |
-| slicer (30 mismatch samples, tt only) | | 537 | |
-| wake | 157 | 172 | 169 |
-| gain | 17 | 16 | 14 |
-| slicer timing (clean-clone run of commit 5061a84) | 728 | 696 | 687 |
-| driver, rxfe, logic | about 8, 2 | about 8, 2, 10 | about 8, 2 |
-| flow (one thread) | | timed out at its 50-minute limit; it prints no CPU line then | |
-| fault rerun: trim polarity (model bench) | 633 | 549 | 621 |
-| fault reruns: equal tails (driver bench, three corners), saturated trim (logic) | | about 28 in all, 10 | |
+| lane (block runs, training on the model, transistor lane) | 1218 | 1281 | 1467 |
+| model (block runs, training and cases) | 890 | 890 | timed out at 30 minutes, no CPU line |
+| delay (four coarse settings) | 1678 | 1731 | 1839 |
+| slicer (30 mismatch samples, tt only) | | 559 | |
+| slicer timing | 884 | 868 | 845 |
+| wake | 166 | 175 | 168 |
+| gain | 25 | 22 | 21 |
+| driver, rxfe, logic | 9, 2 | 9, 2, 16 | 8, 2 |
+| flow (one thread, both runs) | | 2370 (39.5 CPU minutes, stopped at its budget; the lane's run 8.8) | |
+| fault rerun: trim polarity (model bench) | 784 | 672 | 774 |
+| fault reruns: equal tails (driver bench, three corners), saturated trim (logic) | | 32 in all, 17 | |
 
-The CPU seconds that the benches print add up to about 217 CPU minutes without the flow, and
-`time` gave the whole run 79.1 minutes of wall time and 226.4 CPU minutes (user 224.0, system 2.3),
-against the budget of 150 for the whole run (ci_time in `signoff/pending`). The two figures leave no
-room for the flow's 50 minutes on one thread, so one of them does not count what it seems to; which
-one was not found. The delay bench (about 1,400 CPU
-seconds a corner against 300) and the block runs inside the model and lane benches (about 650 a
-corner, against a characterisation of 300) are the largest levers left. The clean-clone run of
-commit 5061a84, which added the slicer timing bench (about 35 CPU minutes over its three corners),
-took 80.3 minutes of wall time and 262.0 CPU minutes (user 259.6, system 2.4, from `time`): inside
-CI's 120 minutes, far over the budget of 150 CPU minutes.
-The logic goes through the kit's stock OpenROAD flow with `make flow` (flow/run.sh with
-flow/config.mk and the constraints flow/bq_top.sdc, work in build/flow), which prints the flip-flop and cell counts after synthesis, then setup and hold slack at the slow and
-fast corners, the routing violations, the slew, capacitance and fanout violations, the unconstrained
-endpoints, the strobe domain's sinks and the flow's CPU minutes; sign-off runs the same script as its
-flow bench, on one thread.
+The benches' own CPU lines add up to 284.2 CPU minutes without the flow and the model at fast, and
+`time` gave the whole run 86.5 minutes of wall time and 343.6 CPU minutes (user 340.1, system 3.5),
+which now counts the flow's 39.5, because the script stops its own tools before the bench's limit.
+Other runs shared the machine in that run, which raised every bench's CPU seconds by about 10 to 20 %
+against the run of commit 3c6507d. The budget is 150 CPU minutes for the whole run (ci_time in
+`signoff/pending`). The delay bench (about 1,700 CPU seconds a corner against 300), the block runs
+inside the model and lane benches and the flow are the largest levers left.
+The logic is cut into a receive slice, bq_lane, hardened once and placed once per lane, under a small
+top. It goes through the kit's stock OpenROAD flow with `make flow` (flow/run.sh, work in build/flow)
+in two runs: bq_lane through the flow's BLOCKS (flow/bq_lane/config.mk and flow/bq_lane/bq_lane.sdc),
+then bq_top with its 16 copies (flow/config.mk and flow/bq_top.sdc). The script prints each run's
+flip-flop and cell counts after synthesis, then setup and hold slack at the slow and fast corners, the
+routing markers after each detailed-routing iteration, the slew, capacitance and fanout violations, the
+unconstrained endpoints, the strobe sinks and each run's CPU minutes. It stops both runs within its own
+budget of 40 minutes (flow/budget.py), so that their CPU time is counted, and then fails. Sign-off runs
+the same script as its flow bench, on one thread.
 Longer runs outside CI are make targets: `make crossed-corners` (the block benches at
 crossed corners, recorded in Bunquat crossed corners), `make power-modes` (the lane's supply power at
 full rate, half speed and idle) and `make model-levels-check` (the lane on codes from a model
@@ -151,8 +160,8 @@ at slow.
 | folder | contents |
 |---|---|
 | ip/tx, ip/rx, ip/ch | one subcircuit a file, and the parents tx_lane, rx_lane, channel and lane |
-| rtl, tb | the logic in SystemVerilog, and its reset test in Icarus |
-| flow | the OpenROAD flow script of the logic, its configuration, constraints, hooks and figure reader |
+| rtl, tb | the logic in SystemVerilog (bq_lane, the receive slice, and bq_tx_lane, the transmit planes, under bq_top), its reset test and the capture bench in Icarus |
+| flow | the OpenROAD flow script of the logic, the configurations and constraints of the lane and the top, hooks, the script's budget and the figure reader |
 | model | the link model around the Verilated logic, and its parameter file |
 | bench | sign-off decks, the block characterisation, the strobe delay program that runs its deck once a coarse setting, the lane, model, logic and power bench programs, and the configurations outside CI (crossed, power) |
 | tools | measurement library (PRBS7Q, waveform tables, eye, level ratio, channel check) and the finger merge of extracted netlists |
