@@ -224,8 +224,13 @@ lane took 9.4 CPU minutes, routed to 0 markers after 4 iterations, and had -0.18
 and -0.059 ns of hold. The top, with the 16 transmit planes still flat in it (20,783 instances), took
 56.1 CPU minutes, routed to 0 after 11 iterations in two calls, and had -2.230 ns of setup at slow,
 +0.007 ns of hold and 7 electrical violations (3 capacitance, 4 fanout). The transmit planes are
-already a module of their own (bq_tx_lane) for a third hardened slice. The attempts stand in
-``signoff/pending``.
+already a module of their own (bq_tx_lane) for a third hardened slice. On one thread in the flow's
+final configuration the lane took 7.9 CPU minutes, with -0.195 ns of setup on the half-period path into
+bank O's own count and -0.248 ns of hold on rx_q into bank O, and the top 50.9, with -1.04 ns of setup on
+the lanes' flags into the sequencer. The top's -2.2 ns came from its constraints, which matched the
+lanes' pins by their short names and so timed the held settings at a strobe period. Under sign-off in
+the clean-clone run of commit df63192 the script stopped both runs at its 40-minute budget. The
+attempts stand in ``signoff/pending``.
 
 5. Registers
 ============

@@ -447,7 +447,12 @@ These failures were met while the logic and the link model were built and closed
        17.4 CPU minutes on two threads. In the hardened cut (flow run outside sign-off on three threads, RTL of commit a945cf9) the lane took 9.4 CPU minutes and
        routed to 0 after 4 iterations, the top 56.1 with the transmit planes still flat (20,783
        instances) and routed to 0 after 11 iterations in two calls. Setup was -0.182 ns in the lane and
-       -2.230 ns in the top at slow, hold -0.059 ns in the lane, so the flow rows stay pending.
+       -2.230 ns in the top at slow, hold -0.059 ns in the lane, so the flow rows stay pending. The
+       top's figure came from its constraints, which matched the lanes' pins by their short names, so
+       the held settings into the lanes were timed at a strobe period; they match full names now. On
+       one thread the lane took 7.9 and the top 50.9 CPU minutes, and the router crashed on its second
+       call after antenna repair while pin access was skipped for both calls, so it is skipped for the
+       first call only (flow/hooks/reuse_pin_access.tcl).
 
 6. Open misses
 ==============

@@ -102,7 +102,7 @@ set lane_pins [get_pins -of_objects [get_cells -filter "ref_name == bq_lane" *] 
 set lane_resets {}
 set lane_held {}
 foreach pin $lane_pins {
-    switch -glob -- [get_name $pin] {
+    switch -glob -- [get_full_name $pin] {
         */rst_n      { lappend lane_resets $pin }
         */bank_slip  -
         */word_slip* -

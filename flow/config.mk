@@ -41,8 +41,8 @@ export CORNERS                 = slow fast
 export SLOW_LIB_FILES          = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib $(ADDITIONAL_SLOW_LIBS)
 export FAST_LIB_FILES          = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib $(ADDITIONAL_FAST_LIBS)
 # Setup repair works on the worst 5 % of the violating endpoints, as ORFS suggests for run
-# time. The rows read the worst slack, and the top's repair over every endpoint took 7 of
-# its CPU minutes on one thread.
+# time. The rows read the worst slack. On one thread the top's two setup repairs took 7.0
+# CPU minutes over every endpoint and 2.5 over the worst 5 %.
 export TNS_END_PERCENT         = 5
 export HOLD_SLACK_MARGIN       = 0.05
 
@@ -112,8 +112,5 @@ export POST_CTS_TCL            = $(BQ_FLOW)/hooks/post_cts.tcl
 export PRE_GLOBAL_ROUTE_TCL    = $(BQ_FLOW)/hooks/lane_antennas.tcl
 export POST_GLOBAL_ROUTE_TCL   = $(BQ_FLOW)/hooks/antenna_margin.tcl
 export POST_FINAL_REPORT_TCL   = $(BQ_FLOW)/hooks/corner_slack.tcl
+export PRE_DETAIL_ROUTE_TCL    = $(BQ_FLOW)/hooks/reuse_pin_access.tcl
 export BQ_STROBE_CLOCK         = sclk
-
-# Global routing runs pin access and leaves the access points in the database, so detailed
-# routing does not run it again, in its first call or after antenna repair.
-export DETAILED_ROUTE_ARGS     = -no_pin_access -drc_report_iter_step 5 -verbose 1

@@ -75,8 +75,5 @@ export FASTROUTE_TCL           = $(BQ_FLOW)/hooks/fastroute.tcl
 export BQ_LAYER_ADJUSTMENTS    = Metal2 0.8 Metal3 0.4 Metal4 0.2 Metal5 0.2
 export POST_CTS_TCL            = $(BQ_FLOW)/hooks/post_cts.tcl
 export POST_FINAL_REPORT_TCL   = $(BQ_FLOW)/hooks/corner_slack.tcl
+export PRE_DETAIL_ROUTE_TCL    = $(BQ_FLOW)/hooks/reuse_pin_access.tcl
 export BQ_STROBE_CLOCK         = lane_clk
-
-# Global routing runs pin access and leaves the access points in the database, so detailed
-# routing does not run it again, in its first call or after antenna repair.
-export DETAILED_ROUTE_ARGS     = -no_pin_access -drc_report_iter_step 5 -verbose 1
