@@ -363,8 +363,8 @@ The register port runs on the word clock with an 8-bit address and 16-bit data, 
 
 Training and wake times come from the link model at each corner (model bench, in the clean-clone
 sign-off run of commit df63192, where the bench at fast passed its time limit and printed no figure;
-the fast column comes from a signoff sim of the model bench at fast on the sources before the release
-relay, which moved the counts by a few word clocks). The model takes its parameters from block runs at
+the fast column comes from a signoff sim of the model bench at fast on the sources of commit b34a06b,
+with 0 listed misses and 12.9 CPU minutes). The model takes its parameters from block runs at
 the same corner, on the extracted rx_cgfe and the schematics of the other blocks, and states its noise
 and jitter (1 mV rms at the slicer input, 2 ps rms of clock jitter, +-20 ps of lane skew and 20 mV rms
 of untrimmed slicer offset on lanes 1 to 15). Each training and wake figure is that of its mode's
@@ -387,11 +387,11 @@ of the nominal cold training are given below.
    * - cold training, full rate (limit 8192)
      - 4143
      - 4165
-     - 4166
+     - 4143
    * - cold training, half speed (limit 8192)
      - 4154
      - 4158
-     - 4158
+     - 4154
    * - wake, full rate (limit 64)
      - 29
      - 30
@@ -407,7 +407,7 @@ of the nominal cold training are given below.
    * - error-rate estimate, log10
      - -24.3
      - -307.5
-     - not printed
+     - -413.0
 
 A training trace of lane 0 at tt (codes against word clocks) is plotted below. It was drawn from the
 model bench of the run of commit 9a1ec51, before the re-cut, and has not been redrawn.

@@ -48,8 +48,8 @@ bench makes first. Rows marked unmet stand in `signoff/pending` with their reaso
 | DRC and LVS of the drawn block | no error, match | no DRC violation; LVS 65 devices and 11 ports match; area 66,043 um2; the planted missing gate contact caught by LVS | bunquat_cgfe.toml | met |
 | slicer offset after trim, 30 samples | 10 mV | 3.66 mV worst of 30 samples (untrimmed up to 52.9 mV) | slicer bench, schematic with mismatch | met |
 | first symbol after 500 ns idle | 90 % | 99.8 % slow, 98.6 % tt, 98.4 % fast | wake bench, rx_cgfe extracted | met |
-| cold training, full rate and half speed | 8192 word clocks | full rate slow 4143, tt 4165; half speed slow 4154, tt 4158 (nominal cases, every code counting 128 symbols); at fast no figure in that run (time-out); a signoff sim of the model bench at fast on the sources before the release relay gave 4166 and 4158 | model bench, model | met at slow and tt; fast not judged in that run |
-| wake with kept codes, each mode | 64 word clocks | full rate 29 slow, 30 tt; half speed 28, 29; fast 29 and 28 in the signoff sim above; a mode switch into half speed 47 | model bench, model | met at slow and tt; fast not judged in that run |
+| cold training, full rate and half speed | 8192 word clocks | full rate slow 4143, tt 4165; half speed slow 4154, tt 4158 (nominal cases, every code counting 128 symbols); at fast no figure in that run (time-out); a signoff sim of the model bench at fast on the sources of commit b34a06b gave 4143 and 4154 | model bench, model | met at slow and tt; fast met in the signoff sim only |
+| wake with kept codes, each mode | 64 word clocks | full rate 29 slow, 30 tt; half speed 28, 29; fast 29 and 28 in the signoff sim above; a mode switch into half speed 47 | model bench, model | met at slow and tt; fast met in the signoff sim only |
 | model against transistors, eye height | 20 % | slow 8.0 %, tt 11.0 %, fast 13.1 % | lane bench, model and rx_cgfe extracted | met |
 | energy, tt, full rate | 35 pJ/bit | 15.16 pJ/bit | lane bench, rx_cgfe extracted | met |
 | stretch: energy | 20 pJ/bit | 15.16 pJ/bit | lane bench, rx_cgfe extracted | met (gates nothing) |
