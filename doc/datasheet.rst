@@ -364,7 +364,7 @@ The register port runs on the word clock with an 8-bit address and 16-bit data, 
 Training and wake times come from the link model at each corner (model bench, in the clean-clone
 sign-off run of commit df63192, where the bench at fast passed its time limit and printed no figure;
 the fast column comes from a signoff sim of the model bench at fast on the sources of commit b34a06b,
-with 0 listed misses and 12.9 CPU minutes). The model takes its parameters from block runs at
+with 0 listed misses and 897 CPU seconds). The model takes its parameters from block runs at
 the same corner, on the extracted rx_cgfe and the schematics of the other blocks, and states its noise
 and jitter (1 mV rms at the slicer input, 2 ps rms of clock jitter, +-20 ps of lane skew and 20 mV rms
 of untrimmed slicer offset on lanes 1 to 15). Each training and wake figure is that of its mode's
