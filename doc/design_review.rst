@@ -710,7 +710,7 @@ and two-chip work and stand open. Figures come from the runs named in each row.
      - The reader starts with one entry seen (START = 1).
      - capture bench: the read's lead over the overwrite at 16 phases of the word clock, and a
        planted reader one entry late
-     - met: 10.0 to 19.4 ns at every phase, against a floor of half an entry (5 ns); the planted late
+     - met: 10.0 to 19.4 ns at every phase, against a floor of one entry (10 ns), met exactly at half of the phases; the planted late
        reader falls to 0 ns at half of the phases and is caught (capture bench, RTL)
    * - H6
      - A training request from READY changed mode_half on the edge that dropped the divider's run

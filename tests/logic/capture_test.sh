@@ -11,10 +11,9 @@ late_reader=tests/faults/bq_strobe_late_reader.patch
 lanes=2
 count=64
 
-# A read must lead the write that overwrites its slot by half an entry, far beyond the skew
-# between the divided strobe and the word clock. The product's lead falls to a whole entry at the
-# phases where the synchroniser sees a write just after a word clock edge.
-least_margin=5000
+# A read must lead the write that overwrites its slot by a whole entry. The product's lead is
+# exactly that at the phases where the synchroniser sees a write just after a word clock edge.
+least_margin=10000
 symbols=$((lanes * count * 16))
 passed=0
 failed=0

@@ -63,7 +63,7 @@ bench makes first. Rows marked unmet stand in `signoff/pending` with their reaso
 | slicer sampling function, peak to 10 % after it, slow (own row) | 60 ps | 88.5 ps (69.8 tt, 48.0 fast) | slicer timing bench, schematic (clean-clone run of commit 5061a84) | unmet (pending) |
 | slicer threshold's memory of the last decision (own row) | 4 mV | 2.6 mV slow, 0.55 tt, 0.23 fast | slicer timing bench, schematic (clean-clone run of commit 5061a84) | met |
 | replayed 0 0 0 3 0 segment decided right (own row) | yes | yes at slow, tt and fast | slicer timing bench, schematic (clean-clone run of commit 5061a84) | met |
-| logic bench around the model | 0 failures, flag raised | 0 failures in 10 cases, unreachable offset flagged (lane 5, qo2, OFFSET) | logic bench, model on the synthetic parameter set | met |
+| logic bench around the model | 0 failures, flag raised | 0 failures in 9 cases, unreachable offset flagged (lane 5, qo2, OFFSET) | logic bench, model on the synthetic parameter set | met |
 | logic reset test in Icarus | no unknown output | 0 unknown output bits | logic bench | met |
 | OpenROAD flow, slack and violations | 0 ns, 0 | under sign-off on one thread the script stopped both runs at its 40-minute budget (39.5 CPU minutes, the lane 8.8 of them, the top in detailed routing), so no slack was printed; a run outside sign-off on three threads (RTL of commit a945cf9) finished both: lane 9.4 CPU minutes, setup -0.182 ns and hold -0.059 ns at slow; top 56.1 CPU minutes with the transmit planes flat, setup -2.230 ns at slow, hold +0.007 ns; both routed to 0 markers | flow bench; flow run outside sign-off | unmet (five attempts recorded) |
 
