@@ -779,6 +779,7 @@ reads them directly.
   budget of 400 ps, and its sampling function falls to 10 % 88.5 ps after its peak against 60 ps
   (section 8). It turned one decision in the run of commit 9a1ec51; the same kind of segment,
   replayed with its input falling 125 ps after the sampling peak, is decided right at every corner.
-- The logic does not yet close the OpenROAD flow. On one thread it reaches the end of global routing after 45 CPU
-  minutes at about 77,000 instances, with -0.945 ns of setup, and -2.012 ns of hold on rx_q into
-  the bank captures behind a strobe tree about 2 ns deep (section 4).
+- The logic does not yet close the OpenROAD flow. On one thread the hardened lane takes 7.9 CPU
+  minutes and the top 50.9, against 40 for both, with -0.195 ns of setup and -0.248 ns of hold in the
+  lane and -1.04 ns of setup in the top at slow (run outside sign-off, section 4).
+- In half-speed training a code's 128 counted symbols cover 68 of the 127 PRBS7Q positions.
