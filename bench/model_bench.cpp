@@ -47,10 +47,19 @@ int find_nominal(const std::vector<bq::CaseSpec>& specs, bq::Scenario scenario, 
     return found;
 }
 
-void print_case(const bq::CaseResult& result) {
+// Lane 0's middle-slicer input with the alternating pattern at the strobe code of the middle-trim search
+double crossing_input_mv(const bq::LinkParameters& parameters, const bq::CaseSpec& spec,
+                         const bq::TrainingOutcome& training) {
+    return 1e3 * bq::crossing_input(parameters, training.crossing_coarse, training.crossing_fine,
+                                    spec.model.strobe_shift).worst;
+}
+
+void print_case(const bq::LinkParameters& parameters, const bq::CaseSpec& spec, const bq::CaseResult& result) {
     const std::string prefix = "case_" + result.name;
     print_count(prefix, result.passed ? 1 : 0);
     if (result.training.failure.empty()) print_count(prefix + "_training_cycles", result.training.cycles);
+    if (result.training.trained || result.training.flagged)
+        print(prefix + "_crossing_input_mv", crossing_input_mv(parameters, spec, result.training));
     for (size_t i = 0; i < result.wakes.size(); ++i)
         if (result.wakes[i].failure.empty())
             print_count(prefix + "_wake" + (result.wakes.size() > 1 ? std::to_string(i) : "") + "_cycles",
@@ -87,6 +96,34 @@ void print_row(const std::string& row, const std::vector<bq::CaseSpec>& specs,
         return;
     }
     print_count(row + "_cycles", result.wakes.front().cycles);
+}
+
+// The middle trims are searched where the alternating pattern crosses, so lane 0's input there is held
+// against the least input found within half a unit interval of that code. A training that flagged
+// still set its crossing, so the figure is printed for it too.
+void print_crossing(const bq::LinkParameters& parameters, const std::vector<bq::CaseSpec>& specs,
+                    const std::vector<bq::CaseResult>& results) {
+    const char* mode_name[2] = {"full", "half"};
+    for (int mode = 0; mode < 2; ++mode) {
+        std::string row = std::string("crossing_input_") + mode_name[mode];
+        int index = find_nominal(specs, bq::Scenario::cold, mode == 1);
+        if (index < 0) {
+            std::printf("%s: no figure, the model has no single nominal cold case\n", row.c_str());
+            continue;
+        }
+        const bq::TrainingOutcome& training = results[index].training;
+        if (!training.trained && !training.flagged) {
+            std::printf("%s: no figure, nominal case %s set no crossing: %s\n", row.c_str(),
+                        results[index].name.c_str(), training.failure.c_str());
+            continue;
+        }
+        const double shift = specs[index].model.strobe_shift;
+        print_count(row + "_coarse", training.crossing_coarse);
+        print_count(row + "_fine", training.crossing_fine);
+        print(row + "_mv", crossing_input_mv(parameters, specs[index], training));
+        print(row + "_least_mv",
+              1e3 * bq::least_crossing_input(parameters, training.crossing_coarse, training.crossing_fine, shift).worst);
+    }
 }
 
 void print_phases(const std::string& mode, const bq::TrainingOutcome& training) {
@@ -186,7 +223,7 @@ int run_model(const bq::LinkParameters& parameters) {
 
     // Every case and its verdict
     int misses = 0;
-    for (const auto& result : results) print_case(result);
+    for (size_t i = 0; i < results.size(); ++i) print_case(parameters, specs[i], results[i]);
     for (const auto& result : results)
         if (!result.passed) {
             ++misses;
@@ -199,6 +236,7 @@ int run_model(const bq::LinkParameters& parameters) {
     print_row("cold_training_half", specs, results, bq::Scenario::cold, true);
     print_row("wake_full", specs, results, bq::Scenario::wake_same_mode, false);
     print_row("wake_half", specs, results, bq::Scenario::wake_same_mode, true);
+    print_crossing(parameters, specs, results);
 
     // Phases, lane 0 and the error rate from the nominal trainings
     const char* mode_name[2] = {"full", "half"};
@@ -225,17 +263,24 @@ int run_model(const bq::LinkParameters& parameters) {
 
 int main(int argc, char** argv) {
     std::atexit(bq::print_cpu_seconds);
-    std::string write_path;
+    std::string write_path, read_path;
     for (int i = 1; i < argc; ++i) {
         if (std::strcmp(argv[i], "--write-params") == 0 && i + 1 < argc) {
             write_path = argv[++i];
+        } else if (std::strcmp(argv[i], "--params") == 0 && i + 1 < argc) {
+            read_path = argv[++i];
         } else {
-            std::fprintf(stderr, "usage: model_bench [--write-params FILE]\n");
+            std::fprintf(stderr, "usage: model_bench [--write-params FILE | --params FILE]\n");
             return 2;
         }
     }
 
     try {
+        // A recorded parameter set runs the model alone, for work on the logic outside sign-off
+        if (!read_path.empty()) {
+            std::printf("model on the recorded parameter set %s, no block runs\n", read_path.c_str());
+            return run_model(bq::read_link_parameters(read_path));
+        }
         bq::CornerRun corner = bq::corner_from_environment();
         bq::LinkParameters parameters = bq::characterise(corner);
         if (write_path.empty()) write_path = corner.folder + "/link.params";   // a record of the run, read by nothing

@@ -18,6 +18,7 @@ namespace {
 constexpr int mode_register        = 0x02;
 constexpr int mode_half_bit        = 0x0001;
 constexpr int counted_register     = 0x0c;      // fewest entries counted at one code
+constexpr int crossing_register    = 0x0d;      // strobe code of the middle-trim search
 constexpr int symbols_an_entry     = 16;
 
 std::string flag_text(int lane, int slicer, int phase) {
@@ -90,6 +91,9 @@ TrainingOutcome run_training(LinkHarness& harness, bool half) {
     }
     outcome.cycles = t.cycles;
     outcome.symbols_per_code = symbols_an_entry * harness.read_register(counted_register);
+    int crossing = harness.read_register(crossing_register);
+    outcome.crossing_coarse = (crossing >> 6) & 3;
+    outcome.crossing_fine = crossing & 63;
     outcome.codes.coarse = harness.strobe_coarse();
     outcome.codes.fine = harness.strobe_fine();
     outcome.codes.impedance = t.rx_zcode;

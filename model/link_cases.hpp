@@ -44,6 +44,7 @@ struct TrainingOutcome {
     Codes codes;                                         // lane 0
     std::array<SlicerCodes, lane_count> lanes{};
     double instant_e = 0, instant_o = 0;                 // s after the launch of the sampled symbol
+    int crossing_coarse = 0, crossing_fine = 0;          // strobe code of the middle-trim search
     std::vector<TraceRow> trace;                         // every word clock from the request on
     std::string failure;                                 // empty when trained without a flag
 };

@@ -264,6 +264,31 @@ ModelEye lane0_eye(const LinkParameters& p, const Codes& codes, const std::vecto
     return lane0_window_eye(p, codes, levels, Window{first, count, false}, strobe_shift);
 }
 
+CrossingInput crossing_input(const LinkParameters& p, int coarse, int fine, double strobe_shift) {
+    const std::vector<int> alternating = {1, 2};
+    CrossingInput input;
+    for (int bank = 0; bank < 2; ++bank) {
+        double instant = bank == 0 ? instant_e(p, coarse, fine, strobe_shift) : instant_o(p, coarse, fine, strobe_shift);
+        EyeSamples samples = sample_periodic(p, alternating, instant);
+        for (double v : samples.value) input.bank[bank] = std::max(input.bank[bank], std::fabs(v));
+    }
+    input.worst = std::max(input.bank[0], input.bank[1]);
+    return input;
+}
+
+CrossingInput least_crossing_input(const LinkParameters& p, int coarse, int fine, double strobe_shift) {
+    double reference = instant_e(p, coarse, fine, strobe_shift);
+    CrossingInput least = crossing_input(p, coarse, fine, strobe_shift);
+    for (size_t c = 0; c < p.strobe_e.size(); ++c)
+        for (size_t f = 0; f < p.strobe_e[c].size(); ++f) {
+            int cc = static_cast<int>(c), ff = static_cast<int>(f);
+            if (std::fabs(instant_e(p, cc, ff, strobe_shift) - reference) > 0.5 * p.unit_interval) continue;
+            CrossingInput here = crossing_input(p, cc, ff, strobe_shift);
+            if (here.worst < least.worst) least = here;
+        }
+    return least;
+}
+
 // ==================================================================
 // Statistical eye
 // ==================================================================

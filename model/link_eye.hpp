@@ -60,6 +60,19 @@ ModelEye lane0_eye(const LinkParameters& parameters, const Codes& codes, int sym
 ModelEye lane0_eye(const LinkParameters& parameters, const Codes& codes, const std::vector<int>& levels, int first,
                    int count, double strobe_shift = 0);
 
+// Lane 0's middle-slicer inputs with the alternating pattern of levels 1 and 2, noise off: the larger
+// magnitude over both pattern phases in each bank at the given strobe code
+struct CrossingInput {
+    double worst = 0;                       // V, the larger of the two banks
+    std::array<double, 2> bank{};           // E, O
+};
+
+CrossingInput crossing_input(const LinkParameters& parameters, int coarse, int fine, double strobe_shift = 0);
+
+// The code within half a unit interval of the given one, by bank E's instant, where that input is least
+CrossingInput least_crossing_input(const LinkParameters& parameters, int coarse, int fine,
+                                   double strobe_shift = 0);
+
 // ==================================================================
 // Statistical eye
 // ==================================================================

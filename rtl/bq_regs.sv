@@ -49,6 +49,7 @@ module bq_regs #(
     input  logic                 clocks_gated,
     input  logic                 underflow,
     input  logic [4:0]           fewest_counted,
+    input  logic [7:0]           crossing_code,
 
     // codes
     output logic [3:0]           zcode,
@@ -78,6 +79,7 @@ module bq_regs #(
     localparam logic [7:0] ADDR_DELIVERED   = 8'h0a;
     localparam logic [7:0] ADDR_UNIT        = 8'h0b;
     localparam logic [7:0] ADDR_COUNTED     = 8'h0c;
+    localparam logic [7:0] ADDR_CROSSING    = 8'h0d;
     // 0x10 to 0x1f tap a lane, 0x20 to 0x3f trims of bank E then O a lane, 0x40 to 0x4f error count a lane
 
     localparam logic [1:0] FIELD_TAP    = 2'd0;
@@ -200,6 +202,7 @@ module bq_regs #(
             ADDR_DELIVERED:   reg_rdata = words_delivered;
             ADDR_UNIT:        reg_rdata = {8'd0, unit_interval};
             ADDR_COUNTED:     reg_rdata = {11'd0, fewest_counted};
+            ADDR_CROSSING:    reg_rdata = {8'd0, crossing_code};
             default:          if (lane_field) reg_rdata = lane_data;
         endcase
     end

@@ -99,7 +99,8 @@ module bq_seq #(
     output logic [4:0]           latency,
     output logic [15:0]          words_accepted,
     output logic [15:0]          words_delivered,
-    output logic [4:0]           fewest_counted
+    output logic [4:0]           fewest_counted,
+    output logic [7:0]           crossing_code
 );
 
     // ==============================================================
@@ -1147,6 +1148,11 @@ module bq_seq #(
                 rx_wide      <= 1'b0;
             end
         end
+
+    // strobe code at which the middle trims are searched
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)                                   crossing_code <= '0;
+        else if (state == ST_MIDDLE && trim_init)     crossing_code <= {request_coarse, request_fine};
 
     // fewest entries counted at one code since training started
     always_ff @(posedge clk or negedge rst_n)

@@ -78,6 +78,7 @@ module bq_top #(
     logic [2:0]          occupancy;
     logic [3:0]          marker_position;
     logic [4:0]          latency, fewest_counted;
+    logic [7:0]          crossing_code;
     logic [15:0]         words_accepted, words_delivered;
 
     // every lane's training steps and results
@@ -111,7 +112,7 @@ module bq_top #(
         .line_valid, .line_tag, .read_started, .occupancy, .marker_found, .marker_high, .marker_position,
         .rx_valid,
         .trained, .busy, .error_flag, .error_lane, .error_slicer, .error_phase, .cycles, .phase,
-        .latency, .words_accepted, .words_delivered, .fewest_counted);
+        .latency, .words_accepted, .words_delivered, .fewest_counted, .crossing_code);
 
     bq_regs #(.LANES(LANES)) registers (
         .clk(wclk), .rst_n(wclk_rst_n),
@@ -122,7 +123,7 @@ module bq_top #(
         .host_write, .host_read, .host_field, .lane_read_data,
         .trained, .error_flag, .mode_half, .tx_ready, .phase, .error_lane, .error_slicer,
         .error_phase, .latency, .words_accepted, .words_delivered, .occupancy, .clocks_gated(!clk_en),
-        .underflow, .fewest_counted,
+        .underflow, .fewest_counted, .crossing_code,
         .zcode(rx_zcode), .strobe_coarse, .strobe_fine,
         .coarse_step, .unit_interval, .mode_request, .bank_slip, .word_slip);
 
