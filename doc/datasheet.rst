@@ -153,10 +153,22 @@ controller and the analog slice are listed below.
 Training runs in six phases while the strobe runs. OFFSET balances the drivers, ties the ladder's
 outer references to mid and searches every trim. STROBE coarse sweeps the middle slicers over the
 joined scale of coarse setting times 30 plus fine code, each coarse setting over the fine codes that it
-adds, and joins the two ends of the scale one UI apart through the bank swap. THRESHOLD trains each
-lane's tap and outer trims on PRBS7Q and then its middle trims on two steady patterns one symbol apart.
-STROBE fine centres the joint window of all three eyes of every lane over 0.4 UI, ALIGN sets the bank
-and word slips from a marker word, and CHECK runs PRBS7Q in lockstep. Every code is judged on at least
+adds, and takes the centre of the widest window with both edges inside the sweep. THRESHOLD trains each
+lane's tap and outer trims on PRBS7Q. It then finds the crossing of the alternating pattern of levels 1
+and 2 from the line, by a bisection from the centre towards the end of the scale with more room, for the
+first code at which most middle slicers of all lanes and both banks decide otherwise than at the centre,
+and searches the middle trims there on two steady patterns one symbol apart. STROBE fine centres the
+joint window of all three eyes of every lane over the coarse window and 12 codes on either side of it,
+ALIGN sets the bank and word slips from a marker word, and CHECK runs PRBS7Q in lockstep. No register
+has to be set for training, because the crossing and the windows are all found on the line and the fine
+step is never assumed.
+
+A coarse sweep that starts and ends inside one eye, with a single crossing between and no whole
+window, joins its two end runs through the bank swap, one unit interval apart. The line then shows one
+crossing only, so the unit interval cannot be measured. It is taken midway between the least value that
+keeps the next crossings outside the sweep and the scale's span less four codes, and the fine sweep of
+such a training wraps at the ends by the same value. No case of the model bench at slow, tt or fast
+meets this, because the scale spans 1.63, 1.67 and 1.25 UI there. Every code is judged on at least
 8 whole entries of its own decisions (128 symbols, the whole PRBS7Q period) after the gap that a code
 change costs and the entry dropped behind it, so a strobe code dwells 12 word clocks and an outer trim
 code 10. A trim that ends at code 0 or 31 without a crossing, a window with an edge outside its sweep
@@ -322,16 +334,23 @@ The register port runs on the word clock with an 8-bit address and 16-bit data, 
    * - 0x0b
      - UNIT_INTERVAL
      - 7:0
-     - RW
-     - 0x0078
-     - one unit interval in fine codes, used by the next training to join the ends of the strobe
-       scale through the bank swap, to place the half-UI crossing and to set the fine span (0.4 UI)
+     - R
+     - 0x0000
+     - twice the distance in fine codes from the coarse centre to the crossing that the last training
+       found, about one unit interval (0 until a training has found it)
    * - 0x0c
      - COUNTED
      - 4:0
      - R
      - 0x001f
      - fewest entries of 16 symbols that any code of the last training counted
+   * - 0x0d
+     - CROSSING
+     - 7:0
+     - R
+     - 0x0000
+     - strobe code at which the last training searched the middle trims (bits 5:0 fine code, bits 7:6
+       coarse setting)
    * - 0x10 + L
      - TAP
      - 2:0

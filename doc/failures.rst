@@ -318,11 +318,20 @@ These failures were met while the logic and the link model were built and closed
    * - bq_seq
      - STROBE coarse flagged healthy lanes when the eye straddled both ends of the joined scale,
        because no window had both edges inside the sweep.
-     - The two end runs are joined one UI apart through the bank swap (register UNIT_INTERVAL).
+     - The two end runs are joined one UI apart through the bank swap.
    * - bq_seq
      - Middle trims searched on an alternating pattern off its crossing saw a flat 50 % and settled
        on the lower edge, 6 mV low for 13 ps of skew.
      - Two passes with a steady 1, 2 pattern one symbol apart, and the mean of their codes.
+   * - bq_seq
+     - Cold training flagged a middle trim in THRESHOLD at slow and in half speed at tt with every
+       register at reset. The crossing was placed half of UNIT_INTERVAL (reset 120 fine codes) from the
+       centre, but one UI is about 90, 92 and 122 codes at slow, tt and fast, so at slow it landed about
+       15 codes late and lane 0's middle slicers saw 41.7 mV there (44.6 mV at tt, from the other end).
+       The same misplacement flagged lane 12's qo1 at tt with the strobe 65 ps early.
+     - The crossing is found on the line by a bisection of the alternating pattern (2.9, 1.2 and
+       4.2 mV at slow, tt and fast), the fine sweep spans the coarse window, and the register is read
+       only.
    * - bq_seq
      - Revisits of the four overlap codes between coarse settings closed runs and made false windows
        of one to four codes.
@@ -466,13 +475,6 @@ The misses below are still open after the runs named.
    * - part
      - miss and what is known
      - next step
-   * - model cases at tt
-     - cold_full_early and cold_half_early (the strobe 65 ps early) flag lane 12's qo1 in THRESHOLD at
-       tt, a listed miss of the model bench (signoff sim at tt on the sources of the hardened slices).
-       The logic of commit 15976b1 flags the same slicer on the same parameter set, so the cause lies
-       in the parameters or the model, not in the cut. Lane 12 carries a drawn offset and skew, and its
-       middle trim runs to a rail on the steady patterns at the crossing.
-     - Read lane 12's middle-trim dwells at the crossing in that case.
    * - lane at slow, drawn rx_cgfe
      - With the extracted input stage the lane erred after 90 of 127 symbols at slow in attempts 1 and
        2 (commits 1aca041 and de03502, whole sign-off runs), with the high slicers 13 and 18 mV above

@@ -34,6 +34,7 @@ module bq_lane (
     input  logic [4:0]  done_count,
     input  logic        all_slicers,
     output logic        lane_bad,
+    output logic [1:0]  middle_high,
 
     // training steps, the same for every lane
     input  logic        sar_middle_only,
@@ -126,6 +127,9 @@ module bq_lane (
             any_errors[s]  = count != 8'd0 || done_count == 5'd0;
             sar_mask[s]    = !sar_middle_only || is_middle(s);
         end
+
+    // middle slicers of both banks, mostly one, for the crossing search
+    assign middle_high = {mostly_ones[4], mostly_ones[1]};
 
     // strobe sweep: any error of the slicers in use
     always_comb begin

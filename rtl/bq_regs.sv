@@ -50,13 +50,13 @@ module bq_regs #(
     input  logic                 underflow,
     input  logic [4:0]           fewest_counted,
     input  logic [7:0]           crossing_code,
+    input  logic [7:0]           unit_measured,
 
     // codes
     output logic [3:0]           zcode,
     output logic [1:0]           strobe_coarse,
     output logic [5:0]           strobe_fine,
     output logic [5:0]           coarse_step,
-    output logic [7:0]           unit_interval,
     output logic                 mode_request,
     output logic                 bank_slip,
     output logic [3:0]           word_slip
@@ -147,7 +147,6 @@ module bq_regs #(
             strobe_coarse <= 2'd0;
             strobe_fine   <= 6'd32;
             coarse_step   <= 6'd30;
-            unit_interval <= 8'd120;
             mode_request  <= 1'b0;
             bank_slip     <= 1'b0;
             word_slip     <= 4'd0;
@@ -157,7 +156,6 @@ module bq_regs #(
             // port
             if (reg_we && reg_addr == ADDR_MODE)        mode_request <= reg_wdata[0];
             if (reg_we && reg_addr == ADDR_COARSE_STEP) coarse_step  <= reg_wdata[5:0];
-            if (reg_we && reg_addr == ADDR_UNIT)        unit_interval <= reg_wdata[7:0];
             if (override && reg_addr == ADDR_IMPEDANCE) zcode        <= reg_wdata[3:0];
             if (gated_override && reg_addr == ADDR_STROBE) begin
                 strobe_fine   <= reg_wdata[5:0];
@@ -200,7 +198,7 @@ module bq_regs #(
             ADDR_WAKE_TIME:   reg_rdata = wake_time;
             ADDR_ACCEPTED:    reg_rdata = words_accepted;
             ADDR_DELIVERED:   reg_rdata = words_delivered;
-            ADDR_UNIT:        reg_rdata = {8'd0, unit_interval};
+            ADDR_UNIT:        reg_rdata = {8'd0, unit_measured};
             ADDR_COUNTED:     reg_rdata = {11'd0, fewest_counted};
             ADDR_CROSSING:    reg_rdata = {8'd0, crossing_code};
             default:          if (lane_field) reg_rdata = lane_data;

@@ -15,7 +15,6 @@ module bq_seq #(
 
     // codes in effect
     input  logic [5:0]           coarse_step,
-    input  logic [7:0]           unit_interval,
     input  logic                 mode_request,
     input  logic                 bank_slip,
     input  logic [3:0]           word_slip,
@@ -53,6 +52,7 @@ module bq_seq #(
     output logic [4:0]           done_count,
     output logic                 count_check,
     input  logic [LANES-1:0]     lane_bad,
+    input  logic [LANES*2-1:0]   middle_high,
     input  logic [LANES*6-1:0]   flags,
 
     // transmit side
@@ -100,7 +100,8 @@ module bq_seq #(
     output logic [15:0]          words_accepted,
     output logic [15:0]          words_delivered,
     output logic [4:0]           fewest_counted,
-    output logic [7:0]           crossing_code
+    output logic [7:0]           crossing_code,
+    output logic [7:0]           unit_measured
 );
 
     // ==============================================================
@@ -136,6 +137,9 @@ module bq_seq #(
     localparam logic [4:0]  ENTRIES_SAR   = 5'd16;
     localparam logic [4:0]  ENTRIES_SWEEP = 5'd8;
     localparam logic [4:0]  ENTRIES_TAP   = 5'd14;
+
+    // The fine sweep covers the coarse window and this many codes on either side of it.
+    localparam logic [9:0]  FINE_MARGIN  = 10'd12;
 
     localparam logic [7:0]  CHECK_TRAIN  = 8'd64;
     localparam logic [7:0]  CHECK_WAKE   = 8'd16;
@@ -173,7 +177,7 @@ module bq_seq #(
     endfunction
 
     // The bank swap makes the scale periodic in one unit interval, so a position beyond either end
-    // is reached one unit interval away.
+    // is reached one unit interval away. Only a sweep that had to join its ends wraps.
     function automatic position_t wrapped(input position_t position, input position_t limit, input position_t period);
         if (position < 0)     return position + period;
         if (position > limit) return position - period;
@@ -200,7 +204,7 @@ module bq_seq #(
     typedef enum logic [4:0] {
         ST_UNTRAINED, ST_READY, ST_FAILED, ST_IDLE,
         ST_START, ST_HOLD, ST_PRIME,
-        ST_OFFSET, ST_COARSE, ST_TAP, ST_OUTER, ST_MIDDLE, ST_FINE,
+        ST_OFFSET, ST_COARSE, ST_TAP, ST_OUTER, ST_CROSS, ST_MIDDLE, ST_FINE,
         ST_MARK, ST_CHECK, ST_SETTLE,
         ST_DRAIN, ST_GATE, ST_WAKE
     } state_t;
@@ -228,6 +232,17 @@ module bq_seq #(
     logic        sweep_last, sweep_closed;
     logic [7:0]  issued, results;
     position_t   step_value [0:3];
+    logic        joined_scale;
+    position_t   unit_held, window_half;
+
+    // crossing search
+    logic              cross_up, cross_measured;
+    logic [7:0]        cross_low, cross_high, cross_probe;
+    logic [LANES*2-1:0] cross_reference;
+    position_t         crossing, cross_position;
+    logic              cross_begin, cross_result, cross_flip, cross_done, cross_missed, cross_issue;
+    logic [7:0]        cross_room, cross_low_next, cross_high_next, cross_limit, cross_next;
+    logic [6:0]        cross_changed;
 
     // measurement
     logic        arm, measure_done;
@@ -252,16 +267,13 @@ module bq_seq #(
     // ==============================================================
 
     logic [5:0] fine_start;
-    position_t  position_limit, span, half_unit, unit, crossing, step_value_now;
+    position_t  position_limit, span, step_value_now;
     logic [7:0] coarse_times_step;
     logic [6:0] flagged_index;
 
     assign fine_start     = (coarse_step >= 6'd60) ? 6'd0 : 6'd60 - coarse_step;
     assign position_limit = 10'(3 * {4'd0, coarse_step} + 10'd63);
-    assign unit           = {2'b00, unit_interval};
-    assign half_unit      = {3'b000, unit_interval[7:1]};
-    assign span           = {4'd0, unit_interval[7:2]} + {5'd0, unit_interval[7:3]} + {7'd0, unit_interval[7:5]};
-    assign crossing       = (centre + half_unit <= position_limit) ? centre + half_unit : centre - half_unit;
+    assign span           = window_half + FINE_MARGIN;
 
     assign coarse_times_step = 8'(sweep_coarse) * {2'b00, coarse_step};
 
@@ -371,7 +383,7 @@ module bq_seq #(
         tx_gen_load = 1'b0;
         case (state)
             ST_READY:  tx_kind = KIND_DATA;
-            ST_MIDDLE: tx_kind = KIND_ALTERNATE;
+            ST_CROSS, ST_MIDDLE: tx_kind = KIND_ALTERNATE;
             ST_MARK: begin
                 if (timer == 16'd0) tx_kind = KIND_MARKER;
                 tx_gen_load = timer == 16'd2;
@@ -392,11 +404,17 @@ module bq_seq #(
     logic        run_open, run_left_edge, seen_bad, have_best;
     position_t   run_start, run_end, best_start, best_end;
 
-    // A coarse sweep that starts and ends inside the eye joins its two end runs, one unit interval
-    // apart, into one window whose edges both lie inside the sweep.
-    logic joined_window;
-    assign joined_window = start_clean && run_open && run_left_edge && initial_end + unit >= run_start
-                           && (!have_best || initial_end + unit - run_start > best_end - best_start);
+    // A coarse sweep that starts and ends inside the eye with one crossing between and no whole window
+    // joins its two end runs, one unit interval apart, into one window. The line shows a single crossing
+    // there, so the unit interval cannot be measured. It is taken midway between the least that keeps
+    // the next crossings outside the sweep and the sweep's span less four codes, which the delay line
+    // exceeds by at least four fine steps.
+    logic      joined_window;
+    position_t unit_low, unit_high, unit_estimate;
+    assign unit_low      = (position_limit - initial_end > run_start) ? position_limit - initial_end : run_start;
+    assign unit_high     = position_limit - 10'sd4;
+    assign unit_estimate = unit_low >= unit_high ? unit_low : (unit_low + unit_high) >>> 1;
+    assign joined_window = start_clean && run_open && run_left_edge && !have_best;
 
     // first lane without a window of its own
     logic [3:0] lane_without;
@@ -410,7 +428,7 @@ module bq_seq #(
 
     position_t best_centre, joined_centre;
     assign best_centre   = (best_start + best_end) >>> 1;
-    assign joined_centre = (run_start + initial_end + unit) >>> 1;
+    assign joined_centre = (run_start + initial_end + unit_estimate) >>> 1;
 
     // Trim steps of every lane: the trial bit set first, then kept while the slicer decides mostly one.
     logic in_sar_state;
@@ -437,8 +455,10 @@ module bq_seq #(
     logic      request_direct, request_wrap;
     logic [7:0] direct_code, position_code;
 
-    assign position_code = code_of(request_wrap ? wrapped(request_position, position_limit, unit) : request_position,
-                                   coarse_step);
+    position_t wrap_unit;
+    assign wrap_unit     = state == ST_COARSE ? unit_estimate : unit_held;
+    assign position_code = code_of(request_wrap ? wrapped(request_position, position_limit, wrap_unit)
+                                                : request_position, coarse_step);
     assign {request_coarse, request_fine} = request_direct ? direct_code : position_code;
 
     always_comb begin
@@ -458,6 +478,13 @@ module bq_seq #(
 
             ST_HOLD:
                 slip_load = timer >= 16'd4 && occupancy == 3'd0;
+
+            ST_CROSS:
+                if (cross_issue) begin
+                    strobe_request = 1'b1;
+                    request_direct = 1'b0;
+                    request_position = cross_position;
+                end
 
             ST_MIDDLE:
                 if (trim_init || trim_mean) begin
@@ -554,6 +581,32 @@ module bq_seq #(
     assign offset_done   = sar_end && saturated == '0 && state == ST_OFFSET;
     assign middle_repeat = sar_end && saturated == '0 && state == ST_MIDDLE && !middle_pass;
     assign middle_done   = sar_end && saturated == '0 && state == ST_MIDDLE && middle_pass;
+
+    // Crossing search: a bisection from the coarse centre towards the end with more room, on the
+    // alternating pattern, for the first code at which most middle slicers of all lanes and both banks
+    // decide otherwise than at the centre. The next crossing lies a unit interval further, beyond 127.
+
+    assign cross_begin  = stepping && state == ST_CROSS && timer == 16'd0 && !cross_measured;
+    assign cross_result = stepping && state == ST_CROSS && measure_done && cross_measured;
+
+    always_comb begin
+        cross_changed = '0;
+        for (int i = 0; i < LANES*2; i++)
+            cross_changed = cross_changed + {6'd0, middle_high[i] ^ cross_reference[i]};
+    end
+    assign cross_flip = cross_probe != 8'd0 && cross_changed > 7'(LANES);
+
+    assign cross_room  = position_limit - centre >= centre ? 8'(position_limit - centre) : 8'(centre);
+    assign cross_limit = cross_room > 8'd127 ? 8'd127 : cross_room;
+
+    assign cross_low_next  = (cross_probe != 8'd0 && !cross_flip) ? cross_probe : cross_low;
+    assign cross_high_next = cross_flip ? cross_probe : cross_high;
+    assign cross_done      = cross_result && cross_high_next - cross_low_next <= 8'd1;
+    assign cross_missed    = cross_done && cross_high_next > cross_limit;
+
+    assign cross_issue = cross_begin || (cross_result && !cross_done);
+    assign cross_next  = cross_begin ? 8'd0 : 8'((({1'b0, cross_low_next} + {1'b0, cross_high_next}) >> 1));
+    assign cross_position = cross_up ? centre + {2'b00, cross_next} : centre - {2'b00, cross_next};
 
     // sweeps
     logic in_sweep, dwell_end, sweep_close, window_found;
@@ -754,7 +807,7 @@ module bq_seq #(
                             state <= ST_OUTER;
                             timer <= '0;
                         end else if (outer_done) begin
-                            state <= ST_MIDDLE;
+                            state <= ST_CROSS;
                             timer <= '0;
                         end else if (sweep_done) begin
                             // outer trim without a clean middle, or strobe sweep without a window
@@ -764,6 +817,15 @@ module bq_seq #(
                                 fail(state == ST_COARSE ? PHASE_COARSE : PHASE_FINE, lane_without, STROBE_SLICER);
                         end
                     end
+
+                    // a crossing beyond the bisection's reach is a window edge outside the sweep
+                    ST_CROSS:
+                        if (cross_missed)
+                            fail(PHASE_THRESH, 4'd0, STROBE_SLICER);
+                        else if (cross_done) begin
+                            state <= ST_MIDDLE;
+                            timer <= '0;
+                        end
 
                     // the next phase starts once the strobe gate has opened again
                     ST_SETTLE:
@@ -868,14 +930,15 @@ module bq_seq #(
             entries_wanted <= ENTRIES_SAR;
         end else begin
             arm <= 1'b0;
-            if (sar_begin || sar_trial || (in_sweep && sweep_issue) || sweep_close) begin
+            if (sar_begin || sar_trial || cross_issue || (in_sweep && sweep_issue) || sweep_close) begin
                 epoch      <= epoch + 2'd1;
                 epoch_gray <= gray2(epoch + 2'd1);
             end
-            if (sar_begin || sar_trial || (in_sweep && sweep_issue && issued == 8'd0))
+            if (sar_begin || sar_trial || cross_issue || (in_sweep && sweep_issue && issued == 8'd0))
                 arm <= 1'b1;
 
             if (sar_begin)   entries_wanted <= ENTRIES_SAR;
+            if (outer_done)  entries_wanted <= ENTRIES_SWEEP;
             if (sweep_start) entries_wanted <= coarse_done ? ENTRIES_TAP : ENTRIES_SWEEP;
         end
 
@@ -928,6 +991,9 @@ module bq_seq #(
             results        <= '0;
             centre         <= '0;
             for (int i = 0; i < 4; i++) step_value[i] <= '0;
+            joined_scale   <= 1'b0;
+            unit_held      <= '0;
+            window_half    <= '0;
         end else begin
             // issue
             if (in_sweep && sweep_issue) begin
@@ -965,14 +1031,61 @@ module bq_seq #(
                 sweep_fine   <= '0;
                 sweep_code   <= '0;
             end
+            // A joined sweep wraps at the ends, and any other stays inside the coarse scale.
             if (middle_done) begin
-                sweep_position <= centre - span;
-                sweep_end      <= centre + span;
+                sweep_position <= (joined_scale || centre >= span) ? centre - span : '0;
+                sweep_end      <= (joined_scale || centre + span <= position_limit) ? centre + span : position_limit;
             end
 
-            // strobe centre
-            if (coarse_done) centre <= joined_window ? wrapped(joined_centre, position_limit, unit) : best_centre;
-            if (fine_done)   centre <= wrapped(best_centre, position_limit, unit);
+            // strobe centre and the coarse window's half width
+            if (coarse_done) begin
+                centre       <= joined_window ? wrapped(joined_centre, position_limit, unit_estimate) : best_centre;
+                joined_scale <= joined_window;
+                unit_held    <= joined_window ? unit_estimate : '0;
+                window_half  <= joined_window ? (initial_end + unit_estimate - run_start) >>> 1
+                                              : (best_end - best_start) >>> 1;
+            end
+            if (fine_done)   centre <= wrapped(best_centre, position_limit, unit_held);
+        end
+
+    // --------------------------------------------------------------
+    // Crossing search
+    // --------------------------------------------------------------
+
+    // The first probe, at the centre, gives each middle slicer's reference decision. The crossing lies
+    // half a unit interval from the centre, so twice its distance is read back as the unit interval.
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            cross_up        <= 1'b0;
+            cross_measured  <= 1'b0;
+            cross_low       <= '0;
+            cross_high      <= '0;
+            cross_probe     <= '0;
+            cross_reference <= '0;
+            crossing        <= '0;
+            unit_measured   <= '0;
+        end else begin
+            if (restart) unit_measured <= '0;
+            if (outer_done) begin
+                cross_up       <= position_limit - centre >= centre;
+                cross_measured <= 1'b0;
+                cross_low      <= '0;
+                cross_high     <= cross_limit + 8'd1;
+                cross_probe    <= '0;
+            end
+            if (cross_issue) begin
+                cross_probe    <= cross_next;
+                cross_measured <= 1'b1;
+            end
+            if (cross_result) begin
+                if (cross_probe == 8'd0) cross_reference <= middle_high;
+                cross_low  <= cross_low_next;
+                cross_high <= cross_high_next;
+            end
+            if (cross_done && !cross_missed) begin
+                crossing      <= cross_up ? centre + {2'b00, cross_high_next} : centre - {2'b00, cross_high_next};
+                unit_measured <= {cross_high_next[6:0], 1'b0};
+            end
         end
 
     // --------------------------------------------------------------

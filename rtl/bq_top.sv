@@ -66,7 +66,7 @@ module bq_top #(
     logic                strobe_load, slip_load, bank_slip_value, train_cycles_load, wake_cycles_load;
     logic [1:0]          coarse_value;
     logic [5:0]          fine_value, coarse_step;
-    logic [7:0]          unit_interval;
+    logic [7:0]          unit_measured;
     logic [3:0]          word_slip_value, word_slip;
     logic                mode_request, bank_slip;
     logic                tx_accept, tx_wide, tx_gen_load, alternate_phase;
@@ -88,6 +88,7 @@ module bq_top #(
     logic [4:0]          sar_bit, issue_code, record_code, done_count;
     logic [1:0]          flag_kind;
     logic [LANES-1:0]    lane_bad;
+    logic [LANES*2-1:0]  middle_high;
     logic [LANES*6-1:0]  flags;
 
     // register port into the lanes
@@ -98,13 +99,13 @@ module bq_top #(
     bq_seq #(.LANES(LANES)) sequencer (
         .clk(wclk), .rst_n(wclk_rst_n),
         .train_req, .idle_req, .wake_req, .tx_valid,
-        .coarse_step, .unit_interval, .mode_request, .bank_slip, .word_slip,
+        .coarse_step, .mode_request, .bank_slip, .word_slip,
         .strobe_load, .coarse_value, .fine_value,
         .slip_load, .bank_slip_value, .word_slip_value, .train_cycles_load, .wake_cycles_load,
         .sar_middle_only, .trim_init, .trim_trial, .sar_bit, .middle_keep, .trim_mean,
         .tap_start, .sweep_clear, .issue_code, .tap_issue, .outer_issue, .record_code, .record_first,
         .tap_record, .outer_record, .tap_final, .outer_final, .flag_kind, .all_slicers, .done_count,
-        .count_check, .lane_bad, .flags,
+        .count_check, .lane_bad, .middle_high, .flags,
         .tx_en, .tx_bal, .tx_ready, .tx_accept, .tx_kind, .tx_wide, .tx_gen_load, .alternate_phase,
         .mode_half,
         .rx_zero, .clk_en, .divider_run, .read_mode, .rx_wide, .epoch_gray, .count_errors,
@@ -112,7 +113,7 @@ module bq_top #(
         .line_valid, .line_tag, .read_started, .occupancy, .marker_found, .marker_high, .marker_position,
         .rx_valid,
         .trained, .busy, .error_flag, .error_lane, .error_slicer, .error_phase, .cycles, .phase,
-        .latency, .words_accepted, .words_delivered, .fewest_counted, .crossing_code);
+        .latency, .words_accepted, .words_delivered, .fewest_counted, .crossing_code, .unit_measured);
 
     bq_regs #(.LANES(LANES)) registers (
         .clk(wclk), .rst_n(wclk_rst_n),
@@ -123,9 +124,9 @@ module bq_top #(
         .host_write, .host_read, .host_field, .lane_read_data,
         .trained, .error_flag, .mode_half, .tx_ready, .phase, .error_lane, .error_slicer,
         .error_phase, .latency, .words_accepted, .words_delivered, .occupancy, .clocks_gated(!clk_en),
-        .underflow, .fewest_counted, .crossing_code,
+        .underflow, .fewest_counted, .crossing_code, .unit_measured,
         .zcode(rx_zcode), .strobe_coarse, .strobe_fine,
-        .coarse_step, .unit_interval, .mode_request, .bank_slip, .word_slip);
+        .coarse_step, .mode_request, .bank_slip, .word_slip);
 
     // ==============================================================
     // Transmit words, serialiser slots and PRBS7Q
@@ -229,6 +230,7 @@ module bq_top #(
             .wclk, .wclk_rst_n, .read, .take, .line_valid, .data_word(rx_word[lane*32 +: 32]),
             .expected(reference[lane*32 +: 32]), .check, .count_check,
             .count_errors, .stats_add, .stats_fresh, .done_count, .all_slicers, .lane_bad(lane_bad[lane]),
+            .middle_high(middle_high[lane*2 +: 2]),
             .sar_middle_only, .trim_init, .trim_trial, .sar_bit, .middle_keep, .trim_mean,
             .tap_start, .sweep_clear, .issue_code, .tap_issue, .outer_issue, .record_code, .record_first,
             .tap_record, .outer_record, .tap_final, .outer_final, .flag_kind, .flags(flags[lane*6 +: 6]),
