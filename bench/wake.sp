@@ -101,14 +101,14 @@ rablr sabl  ablr 500
 * ==================================================================
 * Idle and wake from the logic, 100 ps edges through 1 kohm
 * ==================================================================
-* Idle starts at the word clocks of 330 ns and 870 ns and ends 500 ns
-* later. The first word written after the ending word clock reaches the
-* driver one word clock (10 ns) later at the earliest, and the earliest
-* is taken, so each first symbol starts 10 ns after en rises.
+* Idle starts at the word clocks of 330 ns and 870 ns. The logic keeps
+* symbols on the planes through idle, so en rises with the first symbol
+* at 840 ns and 1380 ns, and the balanced copy's bal falls at the same
+* instants.
 
 * gated copy
-ven   sen   0  pwl(0 0 20n {vdd} 330n {vdd} 330.1n 0 830n 0 830.1n {vdd} 870n {vdd} 870.1n 0
-+                1370n 0 1370.1n {vdd})
+ven   sen   0  pwl(0 0 20n {vdd} 330n {vdd} 330.1n 0 840n 0 840.1n {vdd} 870n {vdd} 870.1n 0
++                1380n 0 1380.1n {vdd})
 ren   sen   enw  1k
 vbalw sbalw 0  0
 rbalw sbalw balw 1k
@@ -116,8 +116,8 @@ rbalw sbalw balw 1k
 * balanced copy
 venr  senr  0  pwl(0 0 20n {vdd})
 renr  senr  enr  1k
-vbal  sbal  0  pwl(0 0 330n 0 330.1n {vdd} 830n {vdd} 830.1n 0 870n 0 870.1n {vdd} 1370n {vdd}
-+                1370.1n 0)
+vbal  sbal  0  pwl(0 0 330n 0 330.1n {vdd} 840n {vdd} 840.1n 0 870n 0 870.1n {vdd} 1380n {vdd}
++                1380.1n 0)
 rbal  sbal  balr 1k
 
 * ==================================================================
