@@ -181,6 +181,7 @@ test: all
 	$(BUILD)/test/test_lane_deck tests/cases
 	$(BUILD)/test/test_bench_cpu tests/cases
 	bash tests/cases/channel_check_test.sh $(BUILD)/bin/channel_check
+	bash tests/bench/wake_symbols_test.sh
 	bash tests/logic/capture_test.sh
 	$(PYTHON_EXE) tests/flow/test_figures.py
 

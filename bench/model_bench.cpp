@@ -60,10 +60,11 @@ void print_case(const bq::LinkParameters& parameters, const bq::CaseSpec& spec, 
     if (result.training.failure.empty()) print_count(prefix + "_training_cycles", result.training.cycles);
     if (result.training.trained || result.training.flagged)
         print(prefix + "_crossing_input_mv", crossing_input_mv(parameters, spec, result.training));
-    for (size_t i = 0; i < result.wakes.size(); ++i)
-        if (result.wakes[i].failure.empty())
-            print_count(prefix + "_wake" + (result.wakes.size() > 1 ? std::to_string(i) : "") + "_cycles",
-                        result.wakes[i].cycles);
+    for (size_t i = 0; i < result.wakes.size(); ++i) {
+        std::string wake = prefix + "_wake" + (result.wakes.size() > 1 ? std::to_string(i) : "");
+        if (result.wakes[i].failure.empty()) print_count(wake + "_cycles", result.wakes[i].cycles);
+        print_count(wake + "_balanced_words", result.wakes[i].balanced_clocks);
+    }
     print_count(prefix + "_words", result.words_compared);
     print_count(prefix + "_word_errors", result.word_errors);
 }

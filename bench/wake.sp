@@ -9,8 +9,7 @@ Bunquat wake: first symbol after 500 ns of idle against 500 ns balanced
 * Data path, one copy
 * ==================================================================
 * tx_predrv x2, tx_drv and tx_bias, the channel, rx_cgfe and rx_gain into
-* six slicers. The slicer clocks idle low, so the path costs few time
-* steps while nothing moves.
+* six slicers, whose clocks are held low.
 .subckt wake_path am abm al abl en bal iref ref icgm sp sn vtx vrx vss
 
 xbias iref vtx nb vtx vss tx_bias
@@ -71,24 +70,68 @@ vcgmr icgmr 0  0.6
 * 500 ohm is about the on-resistance of tx_mux4's output devices.
 * Level 3 is held until 300 ns, because at slow the constant-gm bias of
 * rx_cgfe settles with a time constant of about 36 ns after the ramp.
-* Then 0 0 1 2 3 2 1 3, then level 0, which the 16:8 stage holds as its
-* last word through idle. The level-3 symbol at 840 ns is followed by
-* level 0, the word of level 3 from 850 ns is held through the second
-* idle, and the level-0 symbol at 1380 ns is followed by level 3.
-vam   sam   0  pwl(0 0 20n {vdd} 300n {vdd} 300.06n 0 301.875n 0 301.935n {vdd} 303.75n {vdd} 303.81n 0
-+                304.375n 0 304.435n {vdd} 305n {vdd} 305.06n 0 840n 0 840.06n {vdd} 840.625n {vdd}
-+                840.685n 0 850n 0 850.06n {vdd} 1380n {vdd} 1380.06n 0 1380.625n 0 1380.685n {vdd})
-vabm  sabm  0  pwl(0 0 300n 0 300.06n {vdd} 301.875n {vdd} 301.935n 0 303.75n 0 303.81n {vdd}
-+                304.375n {vdd} 304.435n 0 305n 0 305.06n {vdd} 840n {vdd} 840.06n 0 840.625n 0
-+                840.685n {vdd} 850n {vdd} 850.06n 0 1380n 0 1380.06n {vdd} 1380.625n {vdd} 1380.685n 0)
-val   sal   0  pwl(0 0 20n {vdd} 300n {vdd} 300.06n 0 301.25n 0 301.31n {vdd} 301.875n {vdd} 301.935n 0
-+                302.5n 0 302.56n {vdd} 303.125n {vdd} 303.185n 0 303.75n 0 303.81n {vdd} 305n {vdd}
-+                305.06n 0 840n 0 840.06n {vdd} 840.625n {vdd} 840.685n 0 850n 0 850.06n {vdd}
-+                1380n {vdd} 1380.06n 0 1380.625n 0 1380.685n {vdd})
-vabl  sabl  0  pwl(0 0 300n 0 300.06n {vdd} 301.25n {vdd} 301.31n 0 301.875n 0 301.935n {vdd}
-+                302.5n {vdd} 302.56n 0 303.125n 0 303.185n {vdd} 303.75n {vdd} 303.81n 0 305n 0
-+                305.06n {vdd} 840n {vdd} 840.06n 0 840.625n 0 840.685n {vdd} 850n {vdd} 850.06n 0
-+                1380n 0 1380.06n {vdd} 1380.625n {vdd} 1380.685n 0)
+* Level 0 follows. The planes keep moving through idle and wake, as in
+* the logic, so the inputs carry the 15-symbol pattern
+* 0 2 0 3 2 2 3 1 0 1 2 1 1 3 3 (a PRBS4 in each bit, in phase from
+* 330 ns) over the last idle word, the balanced word and the first four
+* symbols of each wake. Level 3 falls at 840 ns and level 0 at 1380 ns.
+* Elsewhere the inputs hold. Symbols through the whole of idle moved the
+* first symbol by under 0.4 % at tt but took the run past 30 minutes.
+* The four sources are written by bench/wake_symbols.py.
+vam   sam   0  pwl(0 0 20n {vdd} 300n {vdd} 300.06n 0 820n 0 820.06n {vdd} 821.875n {vdd}
++                821.935n 0 823.75n 0 823.81n {vdd} 824.375n {vdd} 824.435n 0 825.625n 0
++                825.685n {vdd} 826.875n {vdd} 826.935n 0 827.5n 0 827.56n {vdd} 828.125n {vdd}
++                828.185n 0 828.75n 0 828.81n {vdd} 831.25n {vdd} 831.31n 0 833.125n 0
++                833.185n {vdd} 833.75n {vdd} 833.81n 0 835n 0 835.06n {vdd} 836.25n {vdd}
++                836.31n 0 836.875n 0 836.935n {vdd} 837.5n {vdd} 837.56n 0 838.125n 0
++                838.185n {vdd} 840.625n {vdd} 840.685n 0 1360n 0 1360.06n {vdd} 1361.25n {vdd}
++                1361.31n 0 1361.875n 0 1361.935n {vdd} 1362.5n {vdd} 1362.56n 0 1363.125n 0
++                1363.185n {vdd} 1365.625n {vdd} 1365.685n 0 1367.5n 0 1367.56n {vdd}
++                1368.125n {vdd} 1368.185n 0 1369.375n 0 1369.435n {vdd} 1370.625n {vdd}
++                1370.685n 0 1371.25n 0 1371.31n {vdd} 1371.875n {vdd} 1371.935n 0 1372.5n 0
++                1372.56n {vdd} 1375n {vdd} 1375.06n 0 1376.875n 0 1376.935n {vdd} 1377.5n {vdd}
++                1377.56n 0 1378.75n 0 1378.81n {vdd} 1380n {vdd} 1380.06n 0 1380.625n 0
++                1380.685n {vdd} 1381.25n {vdd} 1381.31n 0 1381.875n 0 1381.935n {vdd})
+vabm  sabm  0  pwl(0 0 300n 0 300.06n {vdd} 820n {vdd} 820.06n 0 821.875n 0 821.935n {vdd}
++                823.75n {vdd} 823.81n 0 824.375n 0 824.435n {vdd} 825.625n {vdd} 825.685n 0
++                826.875n 0 826.935n {vdd} 827.5n {vdd} 827.56n 0 828.125n 0 828.185n {vdd}
++                828.75n {vdd} 828.81n 0 831.25n 0 831.31n {vdd} 833.125n {vdd} 833.185n 0
++                833.75n 0 833.81n {vdd} 835n {vdd} 835.06n 0 836.25n 0 836.31n {vdd}
++                836.875n {vdd} 836.935n 0 837.5n 0 837.56n {vdd} 838.125n {vdd} 838.185n 0
++                840.625n 0 840.685n {vdd} 1360n {vdd} 1360.06n 0 1361.25n 0 1361.31n {vdd}
++                1361.875n {vdd} 1361.935n 0 1362.5n 0 1362.56n {vdd} 1363.125n {vdd} 1363.185n 0
++                1365.625n 0 1365.685n {vdd} 1367.5n {vdd} 1367.56n 0 1368.125n 0 1368.185n {vdd}
++                1369.375n {vdd} 1369.435n 0 1370.625n 0 1370.685n {vdd} 1371.25n {vdd} 1371.31n 0
++                1371.875n 0 1371.935n {vdd} 1372.5n {vdd} 1372.56n 0 1375n 0 1375.06n {vdd}
++                1376.875n {vdd} 1376.935n 0 1377.5n 0 1377.56n {vdd} 1378.75n {vdd} 1378.81n 0
++                1380n 0 1380.06n {vdd} 1380.625n {vdd} 1380.685n 0 1381.25n 0 1381.31n {vdd}
++                1381.875n {vdd} 1381.935n 0)
+val   sal   0  pwl(0 0 20n {vdd} 300n {vdd} 300.06n 0 821.25n 0 821.31n {vdd} 822.5n {vdd}
++                822.56n 0 823.125n 0 823.185n {vdd} 823.75n {vdd} 823.81n 0 824.375n 0
++                824.435n {vdd} 826.875n {vdd} 826.935n 0 828.75n 0 828.81n {vdd} 829.375n {vdd}
++                829.435n 0 830.625n 0 830.685n {vdd} 831.875n {vdd} 831.935n 0 832.5n 0
++                832.56n {vdd} 833.125n {vdd} 833.185n 0 833.75n 0 833.81n {vdd} 836.25n {vdd}
++                836.31n 0 838.125n 0 838.185n {vdd} 838.75n {vdd} 838.81n 0 840n 0 840.06n {vdd}
++                841.25n {vdd} 841.31n 0 841.875n 0 841.935n {vdd} 1361.25n {vdd} 1361.31n 0
++                1363.125n 0 1363.185n {vdd} 1363.75n {vdd} 1363.81n 0 1365n 0 1365.06n {vdd}
++                1366.25n {vdd} 1366.31n 0 1366.875n 0 1366.935n {vdd} 1367.5n {vdd} 1367.56n 0
++                1368.125n 0 1368.185n {vdd} 1370.625n {vdd} 1370.685n 0 1372.5n 0 1372.56n {vdd}
++                1373.125n {vdd} 1373.185n 0 1374.375n 0 1374.435n {vdd} 1375.625n {vdd}
++                1375.685n 0 1376.25n 0 1376.31n {vdd} 1376.875n {vdd} 1376.935n 0 1377.5n 0
++                1377.56n {vdd} 1380n {vdd} 1380.06n 0 1381.875n 0 1381.935n {vdd})
+vabl  sabl  0  pwl(0 0 300n 0 300.06n {vdd} 821.25n {vdd} 821.31n 0 822.5n 0 822.56n {vdd}
++                823.125n {vdd} 823.185n 0 823.75n 0 823.81n {vdd} 824.375n {vdd} 824.435n 0
++                826.875n 0 826.935n {vdd} 828.75n {vdd} 828.81n 0 829.375n 0 829.435n {vdd}
++                830.625n {vdd} 830.685n 0 831.875n 0 831.935n {vdd} 832.5n {vdd} 832.56n 0
++                833.125n 0 833.185n {vdd} 833.75n {vdd} 833.81n 0 836.25n 0 836.31n {vdd}
++                838.125n {vdd} 838.185n 0 838.75n 0 838.81n {vdd} 840n {vdd} 840.06n 0 841.25n 0
++                841.31n {vdd} 841.875n {vdd} 841.935n 0 1361.25n 0 1361.31n {vdd} 1363.125n {vdd}
++                1363.185n 0 1363.75n 0 1363.81n {vdd} 1365n {vdd} 1365.06n 0 1366.25n 0
++                1366.31n {vdd} 1366.875n {vdd} 1366.935n 0 1367.5n 0 1367.56n {vdd}
++                1368.125n {vdd} 1368.185n 0 1370.625n 0 1370.685n {vdd} 1372.5n {vdd} 1372.56n 0
++                1373.125n 0 1373.185n {vdd} 1374.375n {vdd} 1374.435n 0 1375.625n 0
++                1375.685n {vdd} 1376.25n {vdd} 1376.31n 0 1376.875n 0 1376.935n {vdd}
++                1377.5n {vdd} 1377.56n 0 1380n 0 1380.06n {vdd} 1381.875n {vdd} 1381.935n 0)
 ramw  sam   amw  500
 rabmw sabm  abmw 500
 ralw  sal   alw  500
@@ -101,16 +144,18 @@ rablr sabl  ablr 500
 * ==================================================================
 * Idle and wake from the logic, 100 ps edges through 1 kohm
 * ==================================================================
-* Idle starts at the word clocks of 330 ns and 870 ns. The logic keeps
-* symbols on the planes through idle, so en rises with the first symbol
-* at 840 ns and 1380 ns, and the balanced copy's bal falls at the same
-* instants.
+* Idle starts at the word clocks of 330 ns and 870 ns and ends 500 ns
+* later. At the ending word clock en and bal rise together, so the
+* driver's tails restore while the predrivers are balanced. bal falls one
+* word clock (10 ns) later, as the first symbol is launched, and the
+* balanced copy's bal falls at the same instants.
 
 * gated copy
-ven   sen   0  pwl(0 0 20n {vdd} 330n {vdd} 330.1n 0 840n 0 840.1n {vdd} 870n {vdd} 870.1n 0
-+                1380n 0 1380.1n {vdd})
+ven   sen   0  pwl(0 0 20n {vdd} 330n {vdd} 330.1n 0 830n 0 830.1n {vdd} 870n {vdd} 870.1n 0
++                1370n 0 1370.1n {vdd})
 ren   sen   enw  1k
-vbalw sbalw 0  0
+vbalw sbalw 0  pwl(0 0 830n 0 830.1n {vdd} 840n {vdd} 840.1n 0 1370n 0 1370.1n {vdd} 1380n {vdd}
++                1380.1n 0)
 rbalw sbalw balw 1k
 
 * balanced copy
@@ -130,9 +175,9 @@ xr amr abmr alr ablr enr balr irr refr icgmr spr snr vtx vrx 0 wake_path
 * Time step
 * ==================================================================
 * These pulses touch no circuit. Their corners are breakpoints every
-* 20 ps while a measured edge or symbol crosses the path, so idle can run
-* at 1 ns steps. Steps of 200 ps there read the symbols 7 % low, and
-* 10 ps steps agree with 20 ps within 0.2 %.
+* 20 ps while a measured edge or symbol crosses the path. Steps of 200 ps
+* there read the symbols 7 % low, and 10 ps steps agree with 20 ps within
+* 0.2 %.
 vgrid1 grid1 0 pulse(0 1 299.6n 20p 20p 20p 80p 50)
 rgrid1 grid1 0 1k
 vgrid2 grid2 0 pulse(0 1 839.6n 20p 20p 20p 80p 50)

@@ -333,6 +333,12 @@ These failures were met while the logic and the link model were built and closed
        4.2 mV at slow, tt and fast), the fine sweep spans the coarse window, and the register is read
        only.
    * - bq_seq
+     - tx_en rose on wake with PRBS7Q already on the planes, so the first symbol left while tx_drv's
+       tail gates recharged from ground (about 1.5 ns) and read 2.7 % of its reference at tt (-1.1 %
+       at slow, 11.9 % at fast). The wake bench had launched its symbol 10 ns after en.
+     - tx_en and tx_bal rise together and tx_bal falls a word clock later, so the tails restore while
+       the driver is balanced (99.5, 95.9 and 95.7 % at slow, tt and fast).
+   * - bq_seq
      - Revisits of the four overlap codes between coarse settings closed runs and made false windows
        of one to four codes.
      - Each position enters the record once, and the widest window is chosen.

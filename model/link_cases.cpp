@@ -200,9 +200,15 @@ WakeOutcome wake(LinkHarness& harness) {
     harness.clock();
     t.wake_req = 0;
 
-    bool started = false;
+    // word clocks with the tails on and the driver balanced, before its first symbols
+    bool started = false, enabled = false, sending = false;
     int64_t clocks = 1;
     for (; clocks < wake_limit; ++clocks) {
+        if (t.tx_en && !enabled) enabled = true;
+        if (enabled && !sending) {
+            if (t.tx_bal) ++outcome.balanced_clocks;
+            else sending = true;
+        }
         if (t.busy) started = true;
         if (t.error_flag || (started && !t.busy)) break;
         harness.clock();
@@ -215,6 +221,9 @@ WakeOutcome wake(LinkHarness& harness) {
         outcome.failure = "wake: " + flag_text(t.error_lane, t.error_slicer, t.error_phase);
     else if (!outcome.woke)
         outcome.failure = "no wake within " + std::to_string(wake_limit) + " word clocks";
+    else if (outcome.balanced_clocks < wake_balanced_least)
+        outcome.failure = "wake: the driver sent symbols " + std::to_string(outcome.balanced_clocks) +
+                          " word clocks after tx_en rose, while its tails were still off";
     return outcome;
 }
 

@@ -85,8 +85,13 @@ struct WakeOutcome {
     bool flagged = false;
     bool mode_half = false;
     int64_t cycles = 0;
+    int64_t balanced_clocks = 0;                         // word clocks balanced after tx_en rose
     std::string failure;
 };
+
+// The driver's tails take about 1.5 ns to return after tx_en rises, so its symbols may follow a whole
+// word clock later at the earliest
+constexpr int64_t wake_balanced_least = 1;
 
 WakeOutcome wake(LinkHarness& harness);
 

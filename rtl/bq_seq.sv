@@ -892,6 +892,8 @@ module bq_seq #(
                             busy      <= 1'b0;
                         end
 
+                    // The planes keep their symbols through idle, so the driver wakes balanced and
+                    // sends them only a word clock later, once its tails have been restored.
                     ST_IDLE:
                         if (wake_start) begin
                             state  <= ST_WAKE;
@@ -900,10 +902,12 @@ module bq_seq #(
                             cycles <= '0;
                             busy   <= 1'b1;
                             tx_en  <= 1'b1;
+                            tx_bal <= 1'b1;
                         end
 
                     // two words of strobe preamble, then the slicer clocks, then the divider
                     ST_WAKE: begin
+                        if (timer == 16'd0) tx_bal <= 1'b0;
                         if (timer == 16'd1) clocks_on <= 1'b1;
                         if (wake_release) begin
                             state       <= ST_MARK;
