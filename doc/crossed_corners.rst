@@ -99,10 +99,10 @@ a row, and at slow_cold it stops passing the strobe at its heaviest settings (se
      - 0.15
    * - wake_first_symbol
      - >= 90 %
-     - 95.8
+     - 92.9
+     - 99.9
      - 101.7
-     - 99.6
-     - 94.2
+     - 94.3
    * - delay_step
      - <= 8 ps
      - no figure
@@ -305,7 +305,11 @@ the untrimmed offset lies inside the trim range.
 
 The wake testbench runs the data path from the predrivers to the slicer inputs twice, one copy gated
 for 500 ns and one held balanced, and compares the first symbol after idle with the same symbol in the
-balanced copy. Its figures are listed below.
+balanced copy. As the logic does it, the gated copy's driver is enabled and balanced at the wake's word
+clock, and its first symbol is launched a word clock later as bal falls. The figures below come from
+``signoff sim bench/crossed/crossed.toml wake`` on the sources of commit 08f9a25. The closest corner
+is slow_cold, where the line's common mode is still recovering from idle when the first symbol
+leaves.
 
 .. list-table::
    :header-rows: 1
@@ -316,34 +320,34 @@ balanced copy. Its figures are listed below.
      - ss_bcs
      - ff_wcs
    * - first symbol against reference (%)
-     - 95.8
+     - 92.9
+     - 99.9
      - 101.7
-     - 99.6
-     - 94.2
+     - 94.3
    * - level 3 first symbol, reference (mV)
-     - 185.6, 193.7
-     - 210.3, 206.7
-     - 175.1, 175.8
-     - 284.8, 302.3
+     - 120.6, 129.4
+     - 243.4, 243.6
+     - 98.4, 96.7
+     - 353.6, 375.1
    * - level 0 first symbol, reference (mV)
-     - 186.0, 194.2
-     - 211.5, 207.8
-     - 174.9, 175.5
-     - 285.2, 302.7
+     - 116.5, 125.4
+     - 245.7, 245.9
+     - 97.6, 96.0
+     - 354.4, 376.0
    * - settled level 3, level 0 (mV)
-     - 299.3, 299.5
-     - 289.7, 290.6
-     - 270.2, 270.0
-     - 455.9, 456.1
+     - 309.2, 308.9
+     - 361.0, 360.7
+     - 274.0, 273.7
+     - 495.1, 494.6
    * - path delay (ps)
-     - 2635
-     - 2593
-     - 2599
-     - 2626
+     - 2780
+     - 2693
+     - 2717
+     - 2714
    * - constant-gm current (uA)
      - 20.7
      - 41.2
-     - 36.4
+     - 36.3
      - 25.7
    * - simulated time (ns)
      - 1384

@@ -174,7 +174,8 @@ change costs and the entry dropped behind it, so a strobe code dwells 12 word cl
 code 10. A trim that ends at code 0 or 31 without a crossing, a window with an edge outside its sweep
 and a phase's time-out each raise the error flag, which names lane, slicer and phase. Idle stops
 accepting words, lets every accepted word reach the DRAM side and then gates the driver tails and the
-slicer clocks, keeping bias and codes. Wake sends a 2-word strobe preamble and a marker word, releases
+slicer clocks, keeping bias and codes. Wake enables the drivers balanced for one word clock, so that
+their tails are restored before the planes' symbols go out, sends a 2-word strobe preamble and a marker word, releases
 the strobe-domain dividers a fixed number of strobe edges later and checks 16 words in lockstep.
 
 The sequencer steps every lane's training datapath at once. Each bq_lane keeps its own event counts,
@@ -712,7 +713,10 @@ power of each mode is given below.
 Full rate and half speed each carried 127 UIs without a symbol error in these runs, and in idle the
 strobe and both slicer clocks stopped. In idle vddrx and vddrxs were still falling slowly (6.43 to 6.31
 mW over the window), so the idle total is about 0.1 mW above its settled value. The bias, the
-constant-gm references and the transmit clock buffers stay on in idle (section 4). The
+constant-gm references and the transmit clock buffers stay on in idle (section 4). At a wake the
+drivers are enabled balanced for one word clock, in which the tail gates, pulled to ground in idle,
+return to 90 % within 0.64 to 1.03 ns at fast, tt and slow (wake bench waveforms, schematic, sources
+of commit 08f9a25), so the first symbol leaves with its tails restored. The
 logic's power was not estimated: the flow's report has no switching activity of the design.
 
 10. Area
