@@ -494,7 +494,11 @@ runs, are given in the following table (the same run, rx_cgfe extracted).
 The lane bench runs the transistor lane with lane 0's trained codes through pads and channel over 152
 PRBS7Q symbols (8 ahead, 127 checked, 17 behind). rx_cgfe is its extracted layout (capacitance only,
 parallel fingers merged) behind the wire resistances of section 10, and the other blocks are
-schematics with estimated wire loads. Its figures at each corner, from the clean-clone sign-off run of
+schematics with estimated wire loads. The eye height is the lowest level above a threshold less the
+highest below it at the trained sampling instant, over the 127 checked symbols. The eye width is the
+span of sampling instants over which the smallest eye stays open at some threshold, the threshold
+free to move with the instant, so the opening at one fixed level (the eye's centre or the slicer's
+trained threshold) is narrower. Its figures at each corner, from the clean-clone sign-off run of
 commit 0b27d82, are given below.
 
 .. list-table::

@@ -837,3 +837,35 @@ are listed below.
        speed or an entry of both halves.
      - a logic bench case that counts the PRBS7Q positions reaching the counters at each code
      - open
+
+8. Findings of the corner runs on the hardened lane
+===================================================
+
+Three faults were found by running the lane's logic, slicer and wake at every corner with every
+register at reset, beyond the cases that the project's benches held. Each row gives the failing case,
+the fix and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 4 27 20 12
+
+   * - id
+     - failing case
+     - sev.
+     - fix
+     - test or run
+     - status
+   * - M1
+     - The middle-trim crossing sat half of UNIT_INTERVAL (reset 120 codes, one UI only at fast) from the
+       centre, so lane 0's middle slicers saw 41.7 mV there at slow.
+     - A
+     - The crossing found on the line by bisection, the register read only.
+     - model bench rows crossing_input_full and crossing_input_half at three corners
+     - built: 2.9, 1.2 and 4.2 mV at slow, tt and fast (model on recorded parameters)
+   * - M2
+     - tx_en rose with symbols on the planes, so the first symbol after idle left with tx_drv's tails
+       off (2.7 % at tt).
+     - A
+     - The driver wakes balanced for one word clock.
+     - wake bench at three corners; the model's wake fails a driver sending earlier
+     - built: 99.5, 95.9 and 95.7 % (signoff sim)

@@ -41,7 +41,7 @@ bench makes first. Rows marked unmet stand in `signoff/pending` with their reaso
 | error-free PRBS7Q, typical | 127 symbols at tt | 127 symbols (304 bits simulated) | lane bench, rx_cgfe extracted | met |
 | error-free PRBS7Q, every corner | 127 symbols | slow 127, tt 127, fast 127 | lane bench, rx_cgfe extracted | met |
 | smallest eye height, slow, extracted | 40 mV | 120.2 mV at slow | lane bench, rx_cgfe extracted | met |
-| smallest eye width, slow, extracted | 0.35 UI | 0.585 UI at slow | lane bench, rx_cgfe extracted | met |
+| smallest eye width, slow, extracted | 0.35 UI | 0.585 UI at slow, as the span of sampling instants over which the smallest eye stays open at some threshold, the threshold free to move with the instant (the opening at one fixed level, such as the trained threshold, is narrower) | lane bench, rx_cgfe extracted | met |
 | untrimmed level ratio | 0.92 | 0.984 slow, 0.990 tt, 0.993 fast | driver bench, schematic | met |
 | input impedance at reset code, 800 MHz | 85 to 115 ohm | 106.8 slow, 97.8 tt, 89.8 fast | rxfe bench, rx_cgfe extracted | met |
 | input impedance of the drawn block (its own configuration) | 85 to 115 ohm | 106.8 slow, 97.8 tt, 89.8 fast (code 0: 120.7, 110.9, 102.0; code 15: 97.6, 89.2, 81.8) | rxfe bench in bunquat_cgfe.toml, extracted | met |
