@@ -37,85 +37,100 @@ Cqb  qb   0   5f
 set num_threads=1
 
 * ==================================================================
-* Trim search at zero input, as training runs it
+* Trim search at zero input
 * ==================================================================
-* The first code whose threshold lies above zero is found by bisection.
+* Bit 4 down to bit 0, each kept while the slicer decides one, as
+* bq_lane runs it, so the result is the highest code still deciding
+* one (0 when even code 0 decides zero).
 alterparam vd = 0
-set lo = 0
-set hi = 32
-repeat 5
-  let mid = floor(($lo + $hi)/2)
-  set code = $&mid
+set trained = 0
+foreach weight 16 8 4 2 1
+  let trial = $trained + $weight
+  set code = $&trial
   alterparam code = $code
   reset
   tran 10p 2.5n
   meas tran qa find v(q) at=2.4n
   if qa > 0.5
-    set lo = $code
-  else
-    set hi = $code
+    set trained = $code
   end
   destroy all
 end
-set clow = $lo
-set chigh = $hi
-if $hi > 31
-  set chigh = 31
+let above = $trained + 1
+set next = $&above
+if $trained > 30
+  set next = 30
 end
 
 * ==================================================================
-* Offset searches
+* Thresholds
 * ==================================================================
+* Bisection on the input over +-300 mV to 0.3 mV. The trained code and
+* its neighbour above are searched only where they are not one of the
+* three codes always needed.
 set job = 0
-foreach c 16 $clow $chigh 0 31
-  alterparam code = $c
-  set lo = -0.3
-  set hi = 0.3
-  repeat 11
-    let mid = ($lo + $hi)/2
-    set vmid = $&mid
-    alterparam vd = $vmid
-    reset
-    tran 10p 2.5n
-    meas tran qa find v(q) at=2.4n
-    if qa > 0.5
-      set hi = $vmid
-    else
-      set lo = $vmid
+foreach c 16 0 31 $trained $next
+  set search = 1
+  if $job > 2
+    if $c = 16
+      set value = $off16
+      set search = 0
     end
-    destroy all
+    if $c = 0
+      set value = $off0
+      set search = 0
+    end
+    if $c = 31
+      set value = $off31
+      set search = 0
+    end
   end
-  let offset = 500*($lo + $hi)
-  set value = $&offset
+  if $search = 1
+    alterparam code = $c
+    set lo = -0.3
+    set hi = 0.3
+    repeat 11
+      let mid = ($lo + $hi)/2
+      set vmid = $&mid
+      alterparam vd = $vmid
+      reset
+      tran 10p 2.5n
+      meas tran qa find v(q) at=2.4n
+      if qa > 0.5
+        set hi = $vmid
+      else
+        set lo = $vmid
+      end
+      destroy all
+    end
+    let offset = 500*($lo + $hi)
+    set value = $&offset
+  end
   if $job = 0
     set off16 = $value
   end
   if $job = 1
-    set offlow = $value
-  end
-  if $job = 2
-    set offhigh = $value
-  end
-  if $job = 3
     set off0 = $value
   end
-  if $job = 4
+  if $job = 2
     set off31 = $value
   end
-  let next = $job + 1
-  set job = $&next
+  if $job = 3
+    set offtrained = $value
+  end
+  if $job = 4
+    set offnext = $value
+  end
+  let count = $job + 1
+  set job = $&count
 end
 
 * ==================================================================
 * Figures
 * ==================================================================
 let untrimmed = abs($off16)
-let residual = abs($offlow)
-let trim = $clow
-if abs($offhigh) < abs($offlow)
-  let residual = abs($offhigh)
-  let trim = $chigh
-end
+let residual = abs($offtrained)
+let trim = $trained
 let step = ($off31 - $off0)/31
 let range_low = $off16 - $off0
 let range_high = $off31 - $off16
@@ -125,7 +140,7 @@ echo trim_code = $&trim
 echo trim_step_mv = $&step
 echo trim_range_low_mv = $&range_low
 echo trim_range_high_mv = $&range_high
-echo offset_code16_mv = $off16
+echo "Threshold at code $trained: $offtrained mV, at code $next: $offnext mV"
 
 * ------------------------------------------------------------------
 * CPU time
