@@ -1060,13 +1060,17 @@ void run_thresholds(Context& context) {
     figure("char_reference_common_mode_mv", context.reference_common_mode * 1e3, "%.1f");
 
     // Trim codes at tap 4, every fourth code and both ends. The threshold follows the count of
-    // identical sink units that the code enables, a smooth function of the code, so the codes
-    // between are filled by a monotone cubic through the measured ones. Codes 12 and 20 go first
-    // and set the others' priors.
+    // identical sink units that the code enables, a smooth function of that count, so the codes
+    // between are filled by a monotone cubic through the measured ones against their unit counts.
+    // t4 enables 15 units, so codes 15 and 16 share a count and a cubic in the code itself would
+    // bend across them. Codes 12 and 20 go first and set the others' priors.
+    auto units = [](int trim) { return (trim & 15) + 15 * (trim >> 4); };
+    const int centre = units(16);
     std::vector<Probe> probes;
     for (int position = 0; position < 3; ++position)
         for (int trim : {12, 20})
-            probes.push_back({position, trim, at_tap[position][4] + (trim - 16) * 6e-3, 10e-3, {}, 0, false});
+            probes.push_back(
+                {position, trim, at_tap[position][4] + (units(trim) - centre) * 6e-3, 10e-3, {}, 0, false});
     search_thresholds(context, "char_trims_near", Ladder{4, 0}, probes, 8, cpu);
     std::vector<Probe> far;
     for (int position = 0; position < 3; ++position) {
@@ -1074,23 +1078,25 @@ void run_thresholds(Context& context) {
         for (const auto& probe : probes)
             if (probe.position == position) (probe.trim < 16 ? below : above) = probe.threshold - at_tap[position][4];
         for (int trim : {0, 4, 8, 24, 28, 31}) {
-            double step = trim < 16 ? -below / 4 : above / 4;
-            far.push_back({position, trim, at_tap[position][4] + (trim - 16) * step, 4e-3, {}, 0, false});
+            double step = trim < 16 ? below / (units(12) - centre) : above / (units(20) - centre);
+            far.push_back({position, trim, at_tap[position][4] + (units(trim) - centre) * step, 4e-3, {}, 0, false});
         }
     }
     search_thresholds(context, "char_trims_far", Ladder{4, 0}, far, 8, cpu);
     probes.insert(probes.end(), far.begin(), far.end());
     for (int position = 0; position < 3; ++position) probes.push_back({position, 16, 0, 0, {}, at_tap[position][4], true});
     for (int position = 0; position < 3; ++position) {
-        std::vector<std::pair<double, double>> points;
+        std::vector<std::pair<int, double>> measured;
         for (const auto& probe : probes)
-            if (probe.position == position) points.push_back({probe.trim, probe.threshold - at_tap[position][4]});
-        std::sort(points.begin(), points.end());
+            if (probe.position == position) measured.push_back({probe.trim, probe.threshold - at_tap[position][4]});
+        std::sort(measured.begin(), measured.end());
+        std::vector<std::pair<double, double>> points;
+        for (const auto& [trim, value] : measured) points.push_back({units(trim), value});
         auto& shift = p.trim_shift[position];
-        for (int trim = 0; trim < 32; ++trim) shift[trim] = measure::monotone_cubic(points, trim);
-        for (const auto& point : points)
-            figure(std::string("char_trim_") + position_name[position] + "_c" + std::to_string(int(point.first)) + "_mv",
-                   point.second * 1e3, "%.2f");
+        for (int trim = 0; trim < 32; ++trim) shift[trim] = measure::monotone_cubic(points, units(trim));
+        for (const auto& [trim, value] : measured)
+            figure(std::string("char_trim_") + position_name[position] + "_c" + std::to_string(trim) + "_mv",
+                   value * 1e3, "%.2f");
         figure(std::string("char_trim_step_") + position_name[position] + "_mv", (shift[31] - shift[0]) / 31 * 1e3,
                "%.3f");
     }

@@ -6,7 +6,8 @@
 * ==================================================================
 * Stimulus
 * ==================================================================
-* Each run holds two decisions on the same input, and the second is read.
+* Each run holds two decisions on the same input, and q is read at its
+* end, 2.4 ns, so no measure can keep an old value.
 .param vcm={vdd-0.35} vd=0 code=16
 .param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)} b2={floor(code/4)-2*floor(code/8)}
 .param b3={floor(code/8)-2*floor(code/16)} b4={floor(code/16)}
@@ -49,8 +50,8 @@ foreach weight 16 8 4 2 1
   set code = $&trial
   alterparam code = $code
   reset
-  tran 10p 2.5n
-  meas tran qa find v(q) at=2.4n
+  tran 10p 2.4n
+  let qa = v(q)[length(v(q)) - 1]
   if qa > 0.5
     set trained = $code
   end
@@ -66,8 +67,8 @@ end
 * Thresholds
 * ==================================================================
 * Bisection on the input over +-300 mV to 0.3 mV. The trained code and
-* its neighbour above are searched only where they are not one of the
-* three codes always needed.
+* the next code up (30 at code 31) are searched only where they are not
+* one of the three codes always needed.
 set job = 0
 foreach c 16 0 31 $trained $next
   set search = 1
@@ -94,8 +95,8 @@ foreach c 16 0 31 $trained $next
       set vmid = $&mid
       alterparam vd = $vmid
       reset
-      tran 10p 2.5n
-      meas tran qa find v(q) at=2.4n
+      tran 10p 2.4n
+      let qa = v(q)[length(v(q)) - 1]
       if qa > 0.5
         set hi = $vmid
       else
@@ -130,13 +131,11 @@ end
 * ==================================================================
 let untrimmed = abs($off16)
 let residual = abs($offtrained)
-let trim = $trained
 let step = ($off31 - $off0)/31
 let range_low = $off16 - $off0
 let range_high = $off31 - $off16
 echo offset_untrimmed_mv = $&untrimmed
 echo offset_trimmed_mv = $&residual
-echo trim_code = $&trim
 echo trim_step_mv = $&step
 echo trim_range_low_mv = $&range_low
 echo trim_range_high_mv = $&range_high

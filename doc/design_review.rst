@@ -869,3 +869,10 @@ the fix and the run that covers it.
      - The driver wakes balanced for one word clock.
      - wake bench at three corners; the model's wake fails a driver sending earlier
      - built: 99.5, 95.9 and 95.7 % (signoff sim)
+   * - M3
+     - The offset at the trained code reached 10.1 mV at fast, because t4's 16 units moved together and
+       doubled the step into code 16.
+     - A
+     - t4 enables 15 units, one fewer than binary.
+     - slicer bench at the search's own code, 30 samples at three corners
+     - built: 5.1, 6.6 and 7.2 mV (signoff sim)

@@ -207,6 +207,12 @@ The receiver's failures are listed below.
      - The delay bench took the cke edge after start-up while the line was longer than a period, giving
        a false -15.7 ps step at slow.
      - The bench finds the cke edge of the third input edge near the expected delay.
+   * - rx_slicer
+     - The offset at the code that training keeps reached 10.1 mV at fast (30 mismatch samples). The
+       kit draws one width error for all 16 units of t4, so the step into code 16 could double, and the
+       search keeps the highest code still deciding one, a whole step from zero at worst.
+     - t4 enables 15 units, so codes 15 and 16 share a threshold and no step grows much past one unit
+       (5.1, 6.6 and 7.2 mV at slow, tt and fast).
 
 4. Lane
 =======

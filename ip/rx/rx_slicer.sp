@@ -18,21 +18,29 @@ XMrn   dp  rn  s   vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u
 * ==================================================================
 * Each set bit enables sinks from dn, which raises the threshold. A sink
 * is a long device with its gate at vdd, so its current tracks the input
-* gm over corners, above a minimum switch at its source. The fixed 16
-* units on dp centre code 16, and 15 idle units on dp match the load of dn.
-XMk0   dn   vdd  u0   vss sg13_lv_nmos w=0.15u l=1.15u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1
+* gm over corners, above a minimum switch at its source. The fixed 15
+* units on dp centre codes 15 and 16, and 15 idle units on dp match the
+* load of dn.
+*
+* t4 enables 15 units, one fewer than binary, so codes 15 and 16 share a
+* threshold and no step grows much past one unit under mismatch. With 16
+* units the step into code 16 spread by 0.4 of a step (one sigma), much of
+* it from the switches' thresholds early in the integration. The units are
+* 1.12 um long rather than 1.15 um so that t4's 15 units still span 75 mV
+* at slow.
+XMk0   dn   vdd  u0   vss sg13_lv_nmos w=0.15u l=1.12u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1
 XMs0   u0   t0   s    vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1
-XMk1   dn   vdd  u1   vss sg13_lv_nmos w=0.15u l=1.15u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=2
+XMk1   dn   vdd  u1   vss sg13_lv_nmos w=0.15u l=1.12u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=2
 XMs1   u1   t1   s    vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=2
-XMk2   dn   vdd  u2   vss sg13_lv_nmos w=0.15u l=1.15u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=4
+XMk2   dn   vdd  u2   vss sg13_lv_nmos w=0.15u l=1.12u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=4
 XMs2   u2   t2   s    vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=4
-XMk3   dn   vdd  u3   vss sg13_lv_nmos w=0.15u l=1.15u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=8
+XMk3   dn   vdd  u3   vss sg13_lv_nmos w=0.15u l=1.12u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=8
 XMs3   u3   t3   s    vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=8
-XMk4   dn   vdd  u4   vss sg13_lv_nmos w=0.15u l=1.15u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=16
-XMs4   u4   t4   s    vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=16
-XMkf   dp   vdd  uf   vss sg13_lv_nmos w=0.15u l=1.15u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=16
-XMsf   uf   vdd  s    vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=16
-XMkd   dp   vdd  ud   vss sg13_lv_nmos w=0.15u l=1.15u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=15
+XMk4   dn   vdd  u4   vss sg13_lv_nmos w=0.15u l=1.12u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=15
+XMs4   u4   t4   s    vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=15
+XMkf   dp   vdd  uf   vss sg13_lv_nmos w=0.15u l=1.12u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=15
+XMsf   uf   vdd  s    vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=15
+XMkd   dp   vdd  ud   vss sg13_lv_nmos w=0.15u l=1.12u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=15
 XMsd   ud   vss  s    vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=15
 
 * ==================================================================
