@@ -475,10 +475,10 @@ runs, are given in the following table (the same run, rx_cgfe extracted).
      - 6.97
      - 6.81
      - 5.11
-   * - trim step, middle slicer (mV)
-     - 5.89
-     - 5.93
-     - 6.67
+   * - trim step, middle slicer, mean of 30 samples (mV)
+     - 5.51
+     - 7.09
+     - 7.42
    * - high threshold at tap 0 and 7 (mV)
      - 137 to 244
      - 120 to 209
@@ -487,6 +487,12 @@ runs, are given in the following table (the same run, rx_cgfe extracted).
      - 100.5, 101.8
      - 74.6, 74.7
      - 57.1, 56.8
+
+The trim step row is the exception to the table's run: it is the mean over 30 mismatch samples of
+the middle slicer's step, (threshold at code 31 less threshold at code 0) / 31, from the slicer bench
+(schematic, signoff sim of commit 4d34240, one corner a run). The same run gives the residual offset
+at the code the logic's trim search reaches as 5.13, 6.59 and 7.18 mV worst at slow, tt and fast, and
+the untrimmed offset as up to 49.4, 52.6 and 54.9 mV.
 
 8. Results
 ==========

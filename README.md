@@ -46,7 +46,7 @@ bench makes first. Rows marked unmet stand in `signoff/pending` with their reaso
 | input impedance at reset code, 800 MHz | 85 to 115 ohm | 106.8 slow, 97.8 tt, 89.8 fast | rxfe bench, rx_cgfe extracted | met |
 | input impedance of the drawn block (its own configuration) | 85 to 115 ohm | 106.8 slow, 97.8 tt, 89.8 fast (code 0: 120.7, 110.9, 102.0; code 15: 97.6, 89.2, 81.8) | rxfe bench in bunquat_cgfe.toml, extracted | met |
 | DRC and LVS of the drawn block | no error, match | no DRC violation; LVS 65 devices and 11 ports match; area 66,043 um2; the planted missing gate contact caught by LVS | bunquat_cgfe.toml | met |
-| slicer offset after trim, 30 samples | 10 mV | 3.66 mV worst of 30 samples (untrimmed up to 52.9 mV) | slicer bench, schematic with mismatch | met |
+| slicer offset after trim, 30 samples at each corner | 10 mV | at the code the logic's trim search reaches: 5.13 mV slow, 6.59 tt, 7.18 fast, worst of 30 samples each (untrimmed up to 49.4, 52.6 and 54.9 mV) | slicer bench, schematic with mismatch (signoff sim of commit 4d34240, one corner a run) | met |
 | first symbol after 500 ns idle | 90 % | 99.8 % slow, 98.6 % tt, 98.4 % fast | wake bench, rx_cgfe extracted | met |
 | cold training, full rate and half speed | 8192 word clocks | full rate slow 4143, tt 4165; half speed slow 4154, tt 4158 (nominal cases, every code counting 128 symbols); at fast no figure in that run (time-out); a signoff sim of the model bench at fast on the sources of commit b34a06b gave 4143 and 4154 | model bench, model | met at slow and tt; fast met in the signoff sim only |
 | wake with kept codes, each mode | 64 word clocks | full rate 29 slow, 30 tt; half speed 28, 29; fast 29 and 28 in the signoff sim above; a mode switch into half speed 47 | model bench, model | met at slow and tt; fast met in the signoff sim only |
