@@ -27,8 +27,10 @@ Every figure below comes from the whole sign-off run of `bash .ci/run` on a clea
 df63192 (86.5 minutes, 343.6 CPU minutes) unless the table names another run. That run ended in
 SIGNOFF FAIL: the model bench at fast did not finish within its 30-minute limit while other runs
 shared the machine, so the four training rows had no figure at fast and the trim-polarity fault could
-not be judged. Its limit is now 45 minutes (about 15 CPU minutes a corner); the change was not run
-again on a clean clone. The block rows gave the same figures as in the clean-clone run of commit 3c6507d. Where a cell gives
+not be judged. Its limit is now 45 minutes (about 15 CPU minutes a corner). The latest clean-clone run,
+of commit 304a425 (79.3 minutes, 372.8 CPU minutes), ended in SIGNOFF OPEN with every failure on the
+pending list and the model bench finished at every corner; its figures are named only where a row
+cites that run. The block rows gave the same figures as in the clean-clone run of commit 3c6507d. Where a cell gives
 slow only, the run printed tt and fast too but their lines were not kept. The input stage rx_cgfe is drawn: its figures come from
 its extracted layout (capacitance only, parallel fingers merged, the wire resistances of the layout
 script in series). The other blocks are schematics (kit devices with junction areas and estimated wire
@@ -46,7 +48,7 @@ bench makes first. Rows marked unmet stand in `signoff/pending` with their reaso
 | input impedance at reset code, 800 MHz | 85 to 115 ohm | 106.8 slow, 97.8 tt, 89.8 fast | rxfe bench, rx_cgfe extracted | met |
 | input impedance of the drawn block (its own configuration) | 85 to 115 ohm | 106.8 slow, 97.8 tt, 89.8 fast (code 0: 120.7, 110.9, 102.0; code 15: 97.6, 89.2, 81.8) | rxfe bench in bunquat_cgfe.toml, extracted | met |
 | DRC and LVS of the drawn block | no error, match | no DRC violation; LVS 65 devices and 11 ports match; area 66,043 um2; the planted missing gate contact caught by LVS | bunquat_cgfe.toml | met |
-| slicer offset after trim, 30 samples at each corner | 10 mV | at the code the logic's trim search reaches: 5.13 mV slow, 6.59 tt, 7.18 fast, worst of 30 samples each (untrimmed up to 49.4, 52.6 and 54.9 mV) | slicer bench, schematic with mismatch (signoff sim of commit 4d34240, one corner a run) | met |
+| slicer offset after trim, 30 samples at each corner | 10 mV | at the code the logic's trim search reaches: 5.13 mV slow, 6.59 tt, 7.18 fast, worst of 30 samples each (untrimmed up to 49.4, 52.6 and 54.9 mV) | slicer bench, schematic with mismatch (signoff sim of commit 4d34240, one corner a run; the same figures in the clean-clone run of commit 304a425) | met |
 | first symbol after 500 ns idle | 90 % | 99.8 % slow, 98.6 % tt, 98.4 % fast | wake bench, rx_cgfe extracted | met |
 | cold training, full rate and half speed | 8192 word clocks | full rate slow 4143, tt 4165; half speed slow 4154, tt 4158 (nominal cases, every code counting 128 symbols); at fast no figure in that run (time-out); a signoff sim of the model bench at fast on the sources of commit b34a06b gave 4143 and 4154 | model bench, model | met at slow and tt; fast met in the signoff sim only |
 | wake with kept codes, each mode | 64 word clocks | full rate 29 slow, 30 tt; half speed 28, 29; fast 29 and 28 in the signoff sim above; a mode switch into half speed 47 | model bench, model | met at slow and tt; fast met in the signoff sim only |
@@ -116,29 +118,30 @@ C++ programs need g++ and FFTW (Debian's libfftw3-dev) and the plots need gnuplo
 these Debian packages where they are missing. `.ci/run` ends with one line that gives the whole run's wall time and CPU minutes (user and system,
 children included), for the CPU budget of about 150 minutes in Bunquat architecture, section 7, and
 `make check` prints every bench's CPU seconds after the sign-off (build/bin/bench_cpu, also `make
-bench-cpu`). In the clean-clone run of commit df63192 the benches cost the CPU seconds below.
+bench-cpu`). In the clean-clone run of commit 304a425 (the latest, on an otherwise idle machine) the
+benches cost the CPU seconds below.
 
 | bench | slow | tt | fast |
 |---|---|---|---|
-| lane (block runs, training on the model, transistor lane) | 1218 | 1281 | 1467 |
-| model (block runs, training and cases) | 890 | 890 | timed out at 30 minutes, no CPU line |
-| delay (four coarse settings) | 1678 | 1731 | 1839 |
-| slicer (30 mismatch samples, tt only) | | 559 | |
-| slicer timing | 884 | 868 | 845 |
-| wake | 166 | 175 | 168 |
-| gain | 25 | 22 | 21 |
-| driver, rxfe, logic | 9, 2 | 9, 2, 16 | 8, 2 |
-| flow (one thread, both runs) | | 2370 (39.5 CPU minutes, stopped at its budget; the lane's run 8.8) | |
-| fault rerun: trim polarity (model bench) | 784 | 672 | 774 |
-| fault reruns: equal tails (driver bench, three corners), saturated trim (logic) | | 32 in all, 17 | |
+| lane (block runs, training on the model, transistor lane) | 1298 | 1353 | 1503 |
+| model (block runs, training and cases) | 887 | 854 | 947 |
+| delay (four coarse settings) | 1629 | 1656 | 1655 |
+| slicer (30 mismatch samples a corner) | 577 | 674 | 611 |
+| slicer timing | 929 | 902 | 875 |
+| wake | 189 | 202 | 192 |
+| gain | 21 | 22 | 20 |
+| driver, rxfe, logic | 14, 3 | 18, 3, 13 | 13, 3 |
+| flow (one thread, both runs) | | 2400 (40.0 CPU minutes, stopped at its budget; the lane's run 8.2), printed in minutes, so bench_cpu lists its seconds as missing | |
+| fault rerun: trim polarity (model bench) | 870 | 779 | 823 |
+| fault reruns: equal tails (driver bench, three corners), saturated trim (logic) | | 35 in all, 14 | |
 
-The benches' own CPU lines add up to 284.2 CPU minutes without the flow and the model at fast, and
-`time` gave the whole run 86.5 minutes of wall time and 343.6 CPU minutes (user 340.1, system 3.5),
-which now counts the flow's 39.5, because the script stops its own tools before the bench's limit.
-Other runs shared the machine in that run, which raised every bench's CPU seconds by about 10 to 20 %
-against the run of commit 3c6507d. The budget is 150 CPU minutes for the whole run (ci_time in
-`signoff/pending`). The delay bench (about 1,700 CPU seconds a corner against 300), the block runs
-inside the model and lane benches and the flow are the largest levers left.
+The benches' own CPU lines add up to 284.4 CPU minutes without the flow and 326.4 with the fault
+reruns, and `time` gave the whole run 79.3 minutes of wall time and 372.8 CPU minutes (user 369.4,
+system 3.4), which counts the flow's 40.0, because the script stops its own tools before the bench's
+limit. The run ended in SIGNOFF OPEN (make check exit 0). The budget is 150 CPU minutes for the whole
+run (ci_time in `signoff/pending`), so the run is about 2.5 times over it; on 2 cores it would exceed
+CI's 120-minute wall limit. The delay bench (about 1,650 CPU seconds a corner against 300), the block
+runs inside the model and lane benches and the flow are the largest levers left.
 The logic is cut into a receive slice, bq_lane, hardened once and placed once per lane, under a small
 top. It goes through the kit's stock OpenROAD flow with `make flow` (flow/run.sh, work in build/flow)
 in two runs: bq_lane through the flow's BLOCKS (flow/bq_lane/config.mk and flow/bq_lane/bq_lane.sdc),
