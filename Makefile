@@ -6,7 +6,8 @@ CXX      ?= g++
 CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra
 BUILD    := build
 TOOLS    := tools/prbs.cpp tools/waveform.cpp tools/eye.cpp tools/decisions.cpp tools/spice.cpp
-CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# bunquat.toml last, so that its verdict is signoff's last line
+CONFIGS  := $(filter-out %.limits.toml signoff/bunquat.toml,$(wildcard signoff/*.toml)) signoff/bunquat.toml
 
 # Verilated logic and the link model around it
 VERILATOR      ?= verilator

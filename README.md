@@ -115,8 +115,9 @@ carry the line current, checks that the decks carry the same values, extracts th
 benches simulate. `make layout-plot` draws doc/layout_rx_cgfe.png. `signoff run` ends with one verdict line, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`. The
 C++ programs need g++ and FFTW (Debian's libfftw3-dev) and the plots need gnuplot. Both commands install
-these Debian packages where they are missing. `.ci/run` ends with one line that gives the whole run's wall time and CPU minutes (user and system,
-children included), for the CPU budget of about 150 minutes in Bunquat architecture, section 7, and
+these Debian packages where they are missing. `.ci/run` prints a line that gives the whole run's wall time and CPU minutes (user and system,
+children included), for the CPU budget of about 150 minutes in Bunquat architecture, section 7, then
+ends with signoff's verdict lines once more, bunquat.toml's last; and
 `make check` prints every bench's CPU seconds after the sign-off (build/bin/bench_cpu, also `make
 bench-cpu`). In the clean-clone run of commit 304a425 (the latest, on an otherwise idle machine) the
 benches cost the CPU seconds below.
