@@ -140,7 +140,10 @@ The benches' own CPU lines add up to 284.4 CPU minutes without the flow and 326.
 reruns, and `time` gave the whole run 79.3 minutes of wall time and 372.8 CPU minutes (user 369.4,
 system 3.4), which counts the flow's 40.0, because the script stops its own tools before the bench's
 limit. The run ended in SIGNOFF OPEN (make check exit 0). The budget is 150 CPU minutes for the whole
-run (ci_time in `signoff/pending`), so the run is about 2.5 times over it; on 2 cores it would exceed
+run (ci_time in `signoff/pending`), so the run is about 2.5 times over it; the clean-clone run of
+commit 84eafea, the first with bunquat.toml signed off last, took 70.0 minutes wall and 301.8 CPU
+minutes (user 299.1, system 2.8), make check exit 0, SIGNOFF OPEN, its benches 228.3 CPU minutes
+without the flow (the same benches' CPU seconds differ by up to 20 % between runs on this machine); on 2 cores it would exceed
 CI's 120-minute wall limit. The delay bench (about 1,650 CPU seconds a corner against 300), the block
 runs inside the model and lane benches and the flow are the largest levers left.
 The logic is cut into a receive slice, bq_lane, hardened once and placed once per lane, under a small
